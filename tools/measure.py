@@ -1,0 +1,297 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------
+# measure.py   INL, THD, settling and phase margin from ngspice data
+# ----------------------------------------------------------------------
+"""Figures that the benches' post scripts print as 'name = number'.
+
+Every reader and measure raises MeasureError on data that it cannot
+judge, so that a bench prints no figure rather than a wrong one.
+"""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import numpy
+
+
+class MeasureError(Exception):
+    """The data cannot give the figure."""
+
+
+# ----------------------------------------------------------------------
+# ngspice wrdata files
+# ----------------------------------------------------------------------
+
+def read_wrdata(path, vectors):
+    """Columns of a wrdata file: the scale, then one column for each vector.
+
+    wrdata writes the scale before every vector, so a file of n vectors has
+    2 n columns, and every scale column must be the same.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} does not exist")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            rows.append([float(word) for word in line.split()])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a row of numbers: {line[:60]!r}") from None
+    if len(rows) < 2:
+        raise MeasureError(f"{path} holds fewer than two rows")
+    width = 2 * vectors
+    if any(len(row) != width for row in rows):
+        raise MeasureError(f"{path}: every row must hold {width} numbers for {vectors} vectors")
+    data = numpy.array(rows)
+    if not numpy.all(numpy.isfinite(data)):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    scale = data[:, 0]
+    for column in range(2, width, 2):
+        if not numpy.array_equal(data[:, column], scale):
+            raise MeasureError(f"{path}: the scale columns differ")
+    return [scale] + [data[:, column] for column in range(1, width, 2)]
+
+
+def _ordered(x, y, what):
+    x, y = numpy.asarray(x, float), numpy.asarray(y, float)
+    if x.shape != y.shape or x.ndim != 1 or len(x) < 3:
+        raise MeasureError(f"{what} needs two equal vectors of three points or more")
+    if not (numpy.all(numpy.isfinite(x)) and numpy.all(numpy.isfinite(y))):
+        raise MeasureError(f"{what} got a value that is not finite")
+    return x, y
+
+
+# ----------------------------------------------------------------------
+# End-point nonlinearity
+# ----------------------------------------------------------------------
+
+def endpoint_inl(x, y, low, high):
+    """Largest distance of y from the straight line through its values at low and high.
+
+    Returns (inl, x where it occurs). The sweep may run either way.
+    """
+    x, y = _ordered(x, y, "endpoint_inl")
+    if high <= low:
+        raise MeasureError("endpoint_inl needs low below high")
+    order = numpy.argsort(x)
+    x, y = x[order], y[order]
+    step = numpy.max(numpy.diff(x))
+    if x[0] > low + 1e-9 or x[-1] < high - 1e-9:
+        raise MeasureError(f"the sweep {x[0]:.4g} to {x[-1]:.4g} does not cover {low:.4g} to {high:.4g}")
+    inside = (x >= low - 1e-9) & (x <= high + 1e-9)
+    if inside.sum() < 3 or step > (high - low) / 10:
+        raise MeasureError("the sweep has too few points inside the range")
+    start, end = numpy.interp(low, x, y), numpy.interp(high, x, y)
+    line = start + (end - start) * (x[inside] - low) / (high - low)
+    error = numpy.abs(y[inside] - line)
+    worst = int(numpy.argmax(error))
+    return float(error[worst]), float(x[inside][worst])
+
+
+# ----------------------------------------------------------------------
+# Coherent THD
+# ----------------------------------------------------------------------
+
+def thd_coherent(t, v, frequency, periods, harmonics=10, points=None):
+    """THD in dB and peak amplitude of the last whole periods of a transient, with no window.
+
+    The record is resampled uniformly over exactly periods / frequency,
+    so the fundamental falls in bin 'periods' and harmonic k in k * periods.
+    """
+    t, v = _ordered(t, v, "thd_coherent")
+    if numpy.any(numpy.diff(t) <= 0):
+        raise MeasureError("time must rise through the record")
+    if frequency <= 0 or periods < 1 or harmonics < 2:
+        raise MeasureError("thd_coherent needs a positive frequency, a whole period and two harmonics or more")
+    span = periods / frequency
+    start = t[-1] - span
+    if start < t[0] - 1e-15:
+        raise MeasureError(f"the record is {t[-1] - t[0]:.4g} s long, shorter than {periods} periods")
+    inside = t >= start
+    largest_step = numpy.max(numpy.diff(t[inside])) if inside.sum() > 1 else span
+    if largest_step > 1 / (frequency * 8 * harmonics):
+        raise MeasureError(f"the largest time step {largest_step:.3g} s is too coarse for {harmonics} harmonics")
+    count = points or 1 << max(10, math.ceil(math.log2(8 * harmonics * periods)))
+    grid = start + span * numpy.arange(count) / count
+    spectrum = numpy.abs(numpy.fft.rfft(numpy.interp(grid, t, v))) / count
+    if (harmonics + 1) * periods >= len(spectrum):
+        raise MeasureError("too few points for the harmonics asked")
+    fundamental = spectrum[periods]
+    if fundamental <= 0:
+        raise MeasureError("the record holds no fundamental")
+    power = sum(spectrum[k * periods] ** 2 for k in range(2, harmonics + 1))
+    return 10 * math.log10(max(power, 1e-300) / fundamental ** 2), 2 * fundamental
+
+
+# ----------------------------------------------------------------------
+# Settling time
+# ----------------------------------------------------------------------
+
+def settling_time(t, v, start, tolerance, final):
+    """Time from start until v last leaves final +- tolerance.
+
+    The record must end settled, and must move after start, so that a
+    step that never happened is not read as instant settling.
+    """
+    t, v = _ordered(t, v, "settling_time")
+    if tolerance <= 0:
+        raise MeasureError("settling_time needs a positive tolerance")
+    after = t >= start
+    if after.sum() < 3 or start < t[0]:
+        raise MeasureError(f"the record does not cover the time after {start:.4g} s")
+    times, values = t[after], v[after]
+    outside = numpy.abs(values - final) > tolerance
+    if outside[-1]:
+        raise MeasureError(f"the signal ends {values[-1] - final:+.4g} from its final value, outside {tolerance:.3g}")
+    if not outside.any():
+        raise MeasureError("the signal never left the band after start, so no step was seen")
+    last = int(numpy.nonzero(outside)[0][-1])
+    # Interpolate the crossing into the band.
+    t0, t1 = times[last], times[last + 1]
+    e0, e1 = abs(values[last] - final) - tolerance, abs(values[last + 1] - final) - tolerance
+    crossing = t0 + (t1 - t0) * e0 / (e0 - e1) if e0 != e1 else t1
+    return float(crossing - start)
+
+
+# ----------------------------------------------------------------------
+# Phase margin
+# ----------------------------------------------------------------------
+
+def phase_margin(frequency, gain):
+    """Phase margin in degrees and crossover in Hz of a return ratio.
+
+    gain is the complex return ratio T of a negative-feedback loop, which is
+    positive and real well below crossover. PM = 180 deg + arg T where |T|
+    first falls through 1.
+    """
+    frequency = numpy.asarray(frequency, float)
+    gain = numpy.asarray(gain, complex)
+    if frequency.shape != gain.shape or len(frequency) < 3 or numpy.any(numpy.diff(frequency) <= 0):
+        raise MeasureError("phase_margin needs rising frequencies and a gain at each")
+    if not numpy.all(numpy.isfinite(gain)):
+        raise MeasureError("the loop gain holds a value that is not finite")
+    magnitude = numpy.abs(gain)
+    phase = numpy.degrees(numpy.unwrap(numpy.angle(gain)))
+    if magnitude[0] <= 1:
+        raise MeasureError("the loop gain is below 1 at the lowest frequency")
+    if abs(phase[0]) > 45:
+        raise MeasureError(f"the loop gain starts at {phase[0]:.0f} deg, so its sign looks swapped")
+    below = numpy.nonzero(magnitude < 1)[0]
+    if not len(below):
+        raise MeasureError("the loop gain never falls to 1")
+    k = int(below[0])
+    x0, x1 = math.log10(frequency[k - 1]), math.log10(frequency[k])
+    y0, y1 = math.log10(magnitude[k - 1]), math.log10(magnitude[k])
+    share = y0 / (y0 - y1)
+    crossover = 10 ** (x0 + share * (x1 - x0))
+    angle = phase[k - 1] + share * (phase[k] - phase[k - 1])
+    return 180.0 + angle, crossover
+
+
+def tian_return_ratio(v_voltage, i_voltage, v_current, i_current):
+    """Return ratio from Tian's two injections at one break point.
+
+    The first run injects a voltage (v_voltage, i_voltage are the node
+    voltage and the probe current), the second a current.
+    """
+    a = numpy.asarray(i_voltage, complex) * numpy.asarray(v_current, complex)
+    b = numpy.asarray(v_voltage, complex) * numpy.asarray(i_current, complex)
+    return -1.0 / (1.0 - 1.0 / (2.0 * (a - b) + numpy.asarray(v_voltage, complex) + numpy.asarray(i_current, complex)))
+
+
+# ----------------------------------------------------------------------
+# Worst of several cases
+# ----------------------------------------------------------------------
+
+def worst(values, larger_is_worse=True):
+    """(value, index) of the worst case. An empty or non-finite list raises."""
+    values = list(values)
+    if not values or not all(math.isfinite(value) for value in values):
+        raise MeasureError("worst needs one finite value or more")
+    pick = max if larger_is_worse else min
+    index = values.index(pick(values))
+    return values[index], index
+
+
+# ----------------------------------------------------------------------
+# Command line for post scripts
+# ----------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="figures from ngspice wrdata files")
+    sub = parser.add_subparsers(dest="what", required=True)
+
+    inl = sub.add_parser("inl", help="end-point INL of columns input, output")
+    inl.add_argument("file")
+    inl.add_argument("--low", type=float, required=True)
+    inl.add_argument("--high", type=float, required=True)
+
+    thd = sub.add_parser("thd", help="coherent THD of column v against time")
+    thd.add_argument("file")
+    thd.add_argument("--frequency", type=float, required=True)
+    thd.add_argument("--periods", type=int, required=True)
+    thd.add_argument("--harmonics", type=int, default=10)
+
+    settle = sub.add_parser("settle", help="settling time of each step, in us")
+    settle.add_argument("file")
+    settle.add_argument("--start", type=float, action="append", required=True)
+    settle.add_argument("--until", type=float, action="append", required=True)
+    settle.add_argument("--tolerance", type=float, required=True)
+
+    margin = sub.add_parser("pm", help="least phase margin over Tian probe runs")
+    margin.add_argument("files", nargs="+", help="one file a case: frequency, then re/im of v and i of both runs")
+
+    args = parser.parse_args(argv)
+    try:
+        if args.what == "inl":
+            x, y = read_wrdata(args.file, 2)[1:]
+            value, where = endpoint_inl(x, y, args.low, args.high)
+            print(f"inl_mv = {value * 1e3:.6g}")
+            print(f"inl_at_v = {where:.6g}")
+        elif args.what == "thd":
+            t, v = read_wrdata(args.file, 1)
+            value, amplitude = thd_coherent(t, v, args.frequency, args.periods, args.harmonics)
+            print(f"thd_db = {value:.6g}")
+            print(f"amplitude_vpp = {2 * amplitude:.6g}")
+        elif args.what == "settle":
+            if len(args.start) != len(args.until):
+                raise MeasureError("each --start needs its --until")
+            t, v = read_wrdata(args.file, 1)
+            times = []
+            for start, until in zip(args.start, args.until):
+                window = (t >= start) & (t <= until)
+                if window.sum() < 3:
+                    raise MeasureError(f"no data from {start} to {until}")
+                tail = window & (t >= until - 0.05 * (until - start))
+                final = float(numpy.mean(v[tail]))
+                if numpy.ptp(v[tail]) > args.tolerance / 2:
+                    raise MeasureError(f"the step at {start} s has not settled by {until} s")
+                times.append(settling_time(t[window], v[window], start, args.tolerance, final))
+            value, index = worst(times)
+            for number, time in enumerate(times, 1):
+                print(f"step_{number}_us = {time * 1e6:.6g}")
+            print(f"settle_us = {value * 1e6:.6g}")
+        elif args.what == "pm":
+            margins = []
+            for name in args.files:
+                columns = read_wrdata(name, 8)
+                f = columns[0]
+                v1, i1, v2, i2 = (columns[1 + 2 * k] + 1j * columns[2 + 2 * k] for k in range(4))
+                value, crossover = phase_margin(f, tian_return_ratio(v1, i1, v2, i2))
+                margins.append(value)
+                print(f"case_{len(margins)}_pm_deg = {value:.6g}")
+                print(f"case_{len(margins)}_ugb_hz = {crossover:.6g}")
+            value, index = worst(margins, larger_is_worse=False)
+            print(f"phase_margin_deg = {value:.6g}")
+    except MeasureError as error:
+        print(f"measure error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
