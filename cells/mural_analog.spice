@@ -1,0 +1,33 @@
+* ----------------------------------------------------------------------
+* mural_analog.spice   every analog block of MURAL, loop closed
+* ----------------------------------------------------------------------
+.include mural_tswitch.spice
+.include mural_mux.spice
+.include mural_buffer.spice
+.include mural_bias.spice
+.include mural_pad_esd.spice
+.include mural_rail_clamp.spice
+
+.subckt mural_analog node0 node1 node2 node3 node4 node5 node6 node7
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 en pad vdd vss
+
+* ----------------------------------------------------------------------
+* Signal path
+* ----------------------------------------------------------------------
+xmux node0 node1 node2 node3 node4 node5 node6 node7
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 mux vdd vss mural_mux
+* The loop closes at the core side of the pad network, where stability benches break it
+xbuffer mux core core ibias en vdd vss mural_buffer
+xpad core pad vdd vss mural_pad_esd
+
+* ----------------------------------------------------------------------
+* Bias and supply protection
+* ----------------------------------------------------------------------
+xbias ibias en vdd vss mural_bias
+xclamp vdd vss mural_rail_clamp
+
+* estimated wire loads
+Cwire_core  core  vss 20f
+Cwire_ibias ibias vss 10f
+Cwire_en    en    vss 15f
+.ends mural_analog
