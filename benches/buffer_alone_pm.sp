@@ -1,0 +1,90 @@
+* buffer_alone_pm.sp   loop gain of mural_buffer into the pad load
+
+* ----------------------------------------------------------------------
+* Models and cells
+* ----------------------------------------------------------------------
+
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/mural_buffer.spice
+
+.option itl1=500 itl2=500 rshunt=1e12
+
+.param rsource_l = 1
+
+* ----------------------------------------------------------------------
+* Supply, enable and bias
+* ----------------------------------------------------------------------
+
+vsupply    vdd        0          {vdd}
+venable    en_src     0          {vdd}
+xen_res    en_src     en         0          sky130_fd_pr__res_high_po  w=1 l=3
+
+* the bias block's output mirror, fed from a 2 uA reference
+iref       ref        0          2u
+xref       ref        ref        vdd        vdd        sky130_fd_pr__pfet_01v8  w=20 l=2 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+xref_out   ibias      ref        vdd        vdd        sky130_fd_pr__pfet_01v8  w=20 l=2 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+
+* ----------------------------------------------------------------------
+* Input source and mux node
+* ----------------------------------------------------------------------
+
+* rsource_l = 1 is the buffer alone, 30 adds 10 kohm and 307 adds 100 kohm
+vlevel     level      0          0.9
+xsource    level      channel    0          sky130_fd_pr__res_high_po  w=1 l={rsource_l}
+xchannel   channel    mux        0          sky130_fd_pr__res_high_po  w=1 l=30
+xmux_cap   mux        0          sky130_fd_pr__cap_mim_m3_1  w=22 l=22
+
+* ----------------------------------------------------------------------
+* Buffer, probe and pad load
+* ----------------------------------------------------------------------
+
+xdut       mux        feedback   out        ibias      en         vdd        0          mural_buffer
+
+* loop broken by a 0 V source with AC injection, in the out-to-inn wire
+vprobe     feedback   out        dc 0 ac 1
+
+xsec_n     0          out        sky130_fd_pr__diode_pw2nd_05v5  area=160  pj=52
+xsec_p     out        vdd        sky130_fd_pr__diode_pd2nw_05v5  area=270  pj=66
+xseries    out        pad        0          sky130_fd_pr__res_high_po  w=5.73 l=2.2
+xpri_n     0          pad        sky130_fd_pr__diode_pw2nd_05v5  area=800  pj=120
+xpri_p     pad        vdd        sky130_fd_pr__diode_pd2nw_05v5  area=1350 pj=150
+ctester    pad        0          10p
+
+* ----------------------------------------------------------------------
+* Analysis
+* ----------------------------------------------------------------------
+
+.control
+save v(vdd) v(mux) v(out) v(feedback) @m.xdut.xin_n_plus.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xin_p_plus.msky130_fd_pr__pfet_01v8_lvt[id]
+op
+set supply = "$&v(vdd)"
+
+* handover level, where both pairs carry equal current
+let sweep_top = v(vdd) - 0.4
+set sweep_top = "$&sweep_top"
+dc vlevel 0.4 $sweep_top 0.01
+let pair_n = @m.xdut.xin_n_plus.msky130_fd_pr__nfet_01v8_lvt[id]
+let pair_p = @m.xdut.xin_p_plus.msky130_fd_pr__pfet_01v8_lvt[id]
+meas dc handover_v when pair_n=pair_p
+echo "handover_v = $&handover_v"
+let top = v(vdd)[0] - 0.3
+set levels = ( 0.3 "$&handover_v" "$&top" )
+
+* loop gain at each level
+foreach level $levels
+  alter vlevel dc = $level
+  ac dec 40 10 1g
+  let loop = -v(out)/v(feedback)
+  let loop_db = db(loop)
+  let loop_phase = 180/pi*cph(loop)
+  meas ac ugb_hz when loop_db=0 fall=1
+  meas ac phase_at_ugb find loop_phase at=ugb_hz
+  let margin = 180 + phase_at_ugb
+  echo "level_v = $level"
+  echo "ugb_hz = $&ugb_hz"
+  echo "phase_margin_deg = $&margin"
+  destroy all
+end
+.endc
+
+.end

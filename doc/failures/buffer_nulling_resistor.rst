@@ -1,0 +1,12 @@
+Buffer phase margin at the handover
+===================================
+
+The first cut carried a 2 kohm nulling resistor in series with each Miller
+capacitor. At tt the loop gain of the buffer alone crossed at 6.3 MHz at the
+handover level (1.04 V), where both pairs conduct and the input
+transconductance doubles, and the phase margin was 48 deg.
+
+The resistor was raised to 13 kohm (res_high_po, w=1 l=40). Its zero now sits
+near the output pole and the margin at the same level is 74 deg at tt and
+66 deg at ss, 0 C, 1.62 V. Larger values push the crossover up faster than
+they add phase (18 kohm gave 66 deg at 12 MHz at tt).
