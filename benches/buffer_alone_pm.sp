@@ -1,4 +1,7 @@
+MURAL buffer alone, loop gain into the pad network
+* ----------------------------------------------------------------------
 * buffer_alone_pm.sp   loop gain of mural_buffer into the pad load
+* ----------------------------------------------------------------------
 
 * ----------------------------------------------------------------------
 * Models and cells
@@ -6,6 +9,8 @@
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/mural_buffer.spice
+.include ../cells/mural_bias.spice
+.include ../cells/mural_pad_esd.spice
 
 .option itl1=500 itl2=500 rshunt=1e12
 
@@ -19,10 +24,7 @@ vsupply    vdd        0          {vdd}
 venable    en_src     0          {vdd}
 xen_res    en_src     en         0          sky130_fd_pr__res_high_po  w=1 l=3
 
-* the bias block's output mirror, fed from a 2 uA reference
-iref       ref        0          2u
-xref       ref        ref        vdd        vdd        sky130_fd_pr__pfet_01v8  w=20 l=2 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
-xref_out   ibias      ref        vdd        vdd        sky130_fd_pr__pfet_01v8  w=20 l=2 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+xbias      ibias      en         vdd        0          mural_bias
 
 * ----------------------------------------------------------------------
 * Input source and mux node
@@ -43,11 +45,7 @@ xdut       mux        feedback   out        ibias      en         vdd        0  
 * loop broken by a 0 V source with AC injection, in the out-to-inn wire
 vprobe     feedback   out        dc 0 ac 1
 
-xsec_n     0          out        sky130_fd_pr__diode_pw2nd_05v5  area=160  pj=52
-xsec_p     out        vdd        sky130_fd_pr__diode_pd2nw_05v5  area=270  pj=66
-xseries    out        pad        0          sky130_fd_pr__res_high_po  w=5.73 l=2.2
-xpri_n     0          pad        sky130_fd_pr__diode_pw2nd_05v5  area=800  pj=120
-xpri_p     pad        vdd        sky130_fd_pr__diode_pd2nw_05v5  area=1350 pj=150
+xpad       out        pad        vdd        0          mural_pad_esd
 ctester    pad        0          10p
 
 * ----------------------------------------------------------------------
@@ -55,6 +53,7 @@ ctester    pad        0          10p
 * ----------------------------------------------------------------------
 
 .control
+set num_threads=1
 save v(vdd) v(mux) v(out) v(feedback) @m.xdut.xin_n_plus.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xin_p_plus.msky130_fd_pr__pfet_01v8_lvt[id]
 op
 set supply = "$&v(vdd)"

@@ -1,4 +1,7 @@
+MURAL buffer open-loop gain against input level
+* ----------------------------------------------------------------------
 * buffer_open_loop.sp   open-loop DC gain of mural_buffer against input level
+* ----------------------------------------------------------------------
 
 * ----------------------------------------------------------------------
 * Models and cells
@@ -6,6 +9,8 @@
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/mural_buffer.spice
+.include ../cells/mural_bias.spice
+.include ../cells/mural_pad_esd.spice
 
 .option itl1=500 itl2=500 rshunt=1e12
 
@@ -17,10 +22,7 @@ vsupply    vdd        0          {vdd}
 venable    en_src     0          {vdd}
 xen_res    en_src     en         0          sky130_fd_pr__res_high_po  w=1 l=3
 
-* the bias block's output mirror, fed from a 2 uA reference
-iref       ref        0          2u
-xref       ref        ref        vdd        vdd        sky130_fd_pr__pfet_01v8  w=20 l=2 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
-xref_out   ibias      ref        vdd        vdd        sky130_fd_pr__pfet_01v8  w=20 l=2 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+xbias      ibias      en         vdd        0          mural_bias
 
 * ----------------------------------------------------------------------
 * Input source and mux node
@@ -41,11 +43,7 @@ xdut       mux        feedback   out        ibias      en         vdd        0  
 xfeedback  out        feedback   0          sky130_fd_pr__res_high_po  w=1 l=3000
 xhold      feedback   0          sky130_fd_pr__cap_mim_m3_1  w=100 l=100
 
-xsec_n     0          out        sky130_fd_pr__diode_pw2nd_05v5  area=160  pj=52
-xsec_p     out        vdd        sky130_fd_pr__diode_pd2nw_05v5  area=270  pj=66
-xseries    out        pad        0          sky130_fd_pr__res_high_po  w=5.73 l=2.2
-xpri_n     0          pad        sky130_fd_pr__diode_pw2nd_05v5  area=800  pj=120
-xpri_p     pad        vdd        sky130_fd_pr__diode_pd2nw_05v5  area=1350 pj=150
+xpad       out        pad        vdd        0          mural_pad_esd
 ctester    pad        0          10p
 
 * ----------------------------------------------------------------------
@@ -55,6 +53,7 @@ ctester    pad        0          10p
 * Gain is out over the differential input at 10 mHz, which holds whether
 * or not the DC feedback has opened at that frequency.
 .control
+set num_threads=1
 save v(vdd) v(mux) v(out) v(feedback)
 op
 let first = 0.1

@@ -59,7 +59,10 @@ ctester pad 0 10p
 * ----------------------------------------------------------------------
 * Each window is the last 0.5 us of a 10 us slot after the channel's frame.
 .control
-tran 5n 101u
+save v(pad) v(node0) v(node1) v(node2) v(node3) v(node4) v(node5) v(node6) v(node7)
+tran 5n 101u 0 5n
+
+* pad and node in each window
 meas tran pad0 avg v(pad) from=10.5u to=11u
 meas tran pad1 avg v(pad) from=20.5u to=21u
 meas tran pad2 avg v(pad) from=30.5u to=31u
@@ -78,8 +81,8 @@ meas tran src5 avg v(node5) from=60.5u to=61u
 meas tran src6 avg v(node6) from=70.5u to=71u
 meas tran src7 avg v(node7) from=80.5u to=81u
 meas tran src_back avg v(node5) from=100.5u to=101u
-meas tran powerdown_ua avg i(vsupply) from=89u to=91u
-meas tran enabled_ua avg i(vsupply) from=78u to=80u
+
+* pad error against the node
 let errors = vector(9)
 let errors[0] = abs(pad0 - src0)
 let errors[1] = abs(pad1 - src1)
@@ -90,7 +93,20 @@ let errors[5] = abs(pad5 - src5)
 let errors[6] = abs(pad6 - src6)
 let errors[7] = abs(pad7 - src7)
 let errors[8] = abs(pad_back - src_back)
+
+* pad error of each channel and after power-down, in mV
+let channel0_error_mv = errors[0] * 1000
+let channel1_error_mv = errors[1] * 1000
+let channel2_error_mv = errors[2] * 1000
+let channel3_error_mv = errors[3] * 1000
+let channel4_error_mv = errors[4] * 1000
+let channel5_error_mv = errors[5] * 1000
+let channel6_error_mv = errors[6] * 1000
+let channel7_error_mv = errors[7] * 1000
+let return_error_mv = errors[8] * 1000
 let error_mv = vecmax(errors) * 1000
-print error_mv
+print channel0_error_mv channel1_error_mv channel2_error_mv channel3_error_mv
+print channel4_error_mv channel5_error_mv channel6_error_mv channel7_error_mv
+print return_error_mv error_mv
 .endc
 .end

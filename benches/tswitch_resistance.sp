@@ -45,6 +45,11 @@ while k < count
   destroy
   setplot const
   let resistance[k] = $r_text
+  let level_mv = floor(v * 1000 + 0.5)
+  if level_mv % 100 = 0
+    set level_text = "$&level_mv"
+    echo "r_{$level_text}mv_ohm = $r_text"
+  end
   let k = k + 1
 end
 let r_max_ohm = vecmax(resistance)

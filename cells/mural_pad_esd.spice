@@ -7,10 +7,10 @@
 * Primary diodes at the pad
 * ----------------------------------------------------------------------
 * 2 x 100 um2 with 2 x 60 um of perimeter each way carries 1.33 A at about 1.5 V of drop.
-xdp1 pad vdd sky130_fd_pr__diode_pd2nw_05v5 area=100 pj=60
-xdp2 pad vdd sky130_fd_pr__diode_pd2nw_05v5 area=100 pj=60
-xdn1 vss pad sky130_fd_pr__diode_pw2nd_05v5 area=100 pj=60
-xdn2 vss pad sky130_fd_pr__diode_pw2nd_05v5 area=100 pj=60
+xdp1 pad vdd sky130_fd_pr__diode_pd2nw_05v5 area=100 perim=60 rs_int=0
+xdp2 pad vdd sky130_fd_pr__diode_pd2nw_05v5 area=100 perim=60 rs_int=0
+xdn1 vss pad sky130_fd_pr__diode_pw2nd_05v5 area=100 perim=60 rs_int=0
+xdn2 vss pad sky130_fd_pr__diode_pw2nd_05v5 area=100 perim=60 rs_int=0
 
 * ----------------------------------------------------------------------
 * Series resistor
@@ -21,8 +21,8 @@ xrs pad core vss sky130_fd_pr__res_high_po w=4 l=2
 * ----------------------------------------------------------------------
 * Secondary diodes at the core side
 * ----------------------------------------------------------------------
-xds1 core vdd sky130_fd_pr__diode_pd2nw_05v5 area=10 pj=14
-xds2 vss core sky130_fd_pr__diode_pw2nd_05v5 area=10 pj=14
+xds1 core vdd sky130_fd_pr__diode_pd2nw_05v5 area=10 perim=14 rs_int=0
+xds2 vss core sky130_fd_pr__diode_pw2nd_05v5 area=10 perim=14 rs_int=0
 
 * estimated wire loads
 Cwire_pad pad vss 50f

@@ -218,3 +218,89 @@ def test_command_fails_on_garbled_file(tmp_path, capsys):
     path.write_text("1 2\nnot numbers\n")
     assert measure.main(["inl", str(path), "--low", "0.1", "--high", "1.7"]) == 1
     assert "inl_mv" not in capsys.readouterr().out
+
+
+# ----------------------------------------------------------------------
+# Command-line levels and case names
+# ----------------------------------------------------------------------
+
+def test_level_reads_volts_and_vdd_offsets():
+    assert measure.level("0.1", None) == pytest.approx(0.1)
+    assert measure.level("vdd-0.1", 1.62) == pytest.approx(1.52)
+    assert measure.level("VDD - 0.25", 1.98) == pytest.approx(1.73)
+
+
+@pytest.mark.parametrize("text, vdd", [("vdd-0.1", None), ("vdd-0.1", 0.0), ("vdd+0.1", 1.8), ("vdd-", 1.8), ("0.1v", 1.8), ("", 1.8), ("nan", 1.8), ("vdd-inf", 1.8)])
+def test_level_refuses_garbled(text, vdd):
+    with pytest.raises(MeasureError):
+        measure.level(text, vdd)
+
+
+def test_inl_command_takes_top_from_vdd(tmp_path, capsys):
+    x = numpy.arange(0.1, 1.52 + 1e-9, 0.005)
+    y = 0.999 * x + 0.002 + bump(x, 0.5, 1.5e-3)
+    path = write_columns(tmp_path / "l.dat", x, x, y)
+    assert measure.main(["inl", str(path), "--low", "0.1", "--high", "vdd-0.1", "--vdd", "1.62"]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
+    assert float(lines["inl_mv"]) == pytest.approx(1.5 * 0.999, rel=0.01)
+    assert float(lines["inl_at_v"]) == pytest.approx(0.5, abs=0.006)
+
+
+def test_inl_command_refuses_sweep_short_of_vdd(tmp_path, capsys):
+    x = numpy.arange(0.1, 1.52 + 1e-9, 0.005)
+    path = write_columns(tmp_path / "l.dat", x, x, x)
+    assert measure.main(["inl", str(path), "--low", "0.1", "--high", "vdd-0.1", "--vdd", "1.98"]) == 1
+    assert measure.main(["inl", str(path), "--low", "0.1", "--high", "vdd-0.1"]) == 1
+    assert "inl_mv" not in capsys.readouterr().out
+
+
+def tian_runs(loop, output=100.0, input=1e6):
+    """Probe voltage and current of both runs on an amplifier of output and input impedance whose return ratio is loop."""
+    gain = numpy.asarray(loop, complex) * (input + output) / input
+    runs = []
+    for voltage, current in ((1, 0), (0, 1)):
+        inner = (current - voltage / output) / ((1 + gain) / output + 1 / input)
+        runs += [inner + voltage, inner / input]
+    return runs
+
+
+def tian_file(path, frequency, loop):
+    columns = []
+    for vector in tian_runs(loop):
+        columns += [vector.real, vector.imag]
+    return write_columns(path, frequency, *columns)
+
+
+def test_tian_return_ratio_of_loaded_amplifier():
+    f = numpy.logspace(1, 8, 71)
+    loop = two_pole(f)
+    assert numpy.allclose(measure.tian_return_ratio(*tian_runs(loop)), loop, rtol=1e-9)
+    assert not numpy.allclose(measure.tian_return_ratio(*tian_runs(loop)[2:], *tian_runs(loop)[:2]), loop, rtol=0.1)
+
+
+def test_pm_command_names_cases_and_picks_least_in_both_orders(tmp_path, capsys):
+    f = numpy.logspace(-2, 9, 441)
+    wide = tian_file(tmp_path / "r10k_low.dat", f, two_pole(f, second=10e6))
+    narrow = tian_file(tmp_path / "r100k_high.dat", f, two_pole(f, second=1e6))
+    expected_narrow = measure.phase_margin(f, two_pole(f, second=1e6))[0]
+    for files, worst_case in (((wide, narrow), 2), ((narrow, wide), 1)):
+        assert measure.main(["pm", *map(str, files)]) == 0
+        lines = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
+        assert float(lines["phase_margin_deg"]) == pytest.approx(expected_narrow, abs=1e-3)
+        assert float(lines["r100k_high_pm_deg"]) == pytest.approx(expected_narrow, abs=1e-3)
+        assert float(lines["r10k_low_pm_deg"]) > expected_narrow + 20
+        assert int(lines["worst_case"]) == worst_case
+
+
+def test_pm_command_fails_on_missing_or_swapped_case(tmp_path, capsys):
+    f = numpy.logspace(-2, 9, 441)
+    good = tian_file(tmp_path / "good.dat", f, two_pole(f))
+    swapped = tian_file(tmp_path / "swapped.dat", f, -two_pole(f))
+    assert measure.main(["pm", str(good), str(tmp_path / "absent.dat")]) == 1
+    assert measure.main(["pm", str(good), str(swapped)]) == 1
+    assert "phase_margin_deg" not in capsys.readouterr().out
+
+
+def test_case_label_falls_back_to_number():
+    assert measure.case_label("/run/r10k_handover.dat", 3) == "r10k_handover"
+    assert measure.case_label("/run/10k-handover.dat", 3) == "case_3"

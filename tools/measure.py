@@ -221,14 +221,38 @@ def worst(values, larger_is_worse=True):
 # Command line for post scripts
 # ----------------------------------------------------------------------
 
+def level(text, vdd):
+    """A level in volts, given as a number or as vdd-NUMBER."""
+    word = text.replace(" ", "").lower()
+    try:
+        if word.startswith("vdd-"):
+            if vdd is None or not math.isfinite(vdd) or vdd <= 0:
+                raise MeasureError(f"the level {text!r} needs a positive --vdd")
+            value = vdd - float(word[4:])
+        else:
+            value = float(word)
+    except ValueError:
+        raise MeasureError(f"{text!r} is neither a level in volts nor vdd-VOLTS") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"the level {text!r} is not finite")
+    return value
+
+
+def case_label(path, number):
+    """The file's stem where it makes a figure name, else case_NUMBER."""
+    stem = Path(path).stem
+    return stem if stem.isidentifier() and stem.isascii() else f"case_{number}"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="figures from ngspice wrdata files")
     sub = parser.add_subparsers(dest="what", required=True)
 
     inl = sub.add_parser("inl", help="end-point INL of columns input, output")
     inl.add_argument("file")
-    inl.add_argument("--low", type=float, required=True)
-    inl.add_argument("--high", type=float, required=True)
+    inl.add_argument("--low", required=True, help="volts, or vdd-VOLTS with --vdd")
+    inl.add_argument("--high", required=True, help="volts, or vdd-VOLTS with --vdd")
+    inl.add_argument("--vdd", type=float)
 
     thd = sub.add_parser("thd", help="coherent THD of column v against time")
     thd.add_argument("file")
@@ -248,8 +272,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         if args.what == "inl":
+            low, high = level(args.low, args.vdd), level(args.high, args.vdd)
             x, y = read_wrdata(args.file, 2)[1:]
-            value, where = endpoint_inl(x, y, args.low, args.high)
+            value, where = endpoint_inl(x, y, low, high)
             print(f"inl_mv = {value * 1e3:.6g}")
             print(f"inl_at_v = {where:.6g}")
         elif args.what == "thd":
@@ -277,16 +302,18 @@ def main(argv=None):
             print(f"settle_us = {value * 1e6:.6g}")
         elif args.what == "pm":
             margins = []
-            for name in args.files:
+            for number, name in enumerate(args.files, 1):
                 columns = read_wrdata(name, 8)
                 f = columns[0]
                 v1, i1, v2, i2 = (columns[1 + 2 * k] + 1j * columns[2 + 2 * k] for k in range(4))
                 value, crossover = phase_margin(f, tian_return_ratio(v1, i1, v2, i2))
                 margins.append(value)
-                print(f"case_{len(margins)}_pm_deg = {value:.6g}")
-                print(f"case_{len(margins)}_ugb_hz = {crossover:.6g}")
+                label = case_label(name, number)
+                print(f"{label}_pm_deg = {value:.6g}")
+                print(f"{label}_ugb_hz = {crossover:.6g}")
             value, index = worst(margins, larger_is_worse=False)
             print(f"phase_margin_deg = {value:.6g}")
+            print(f"worst_case = {index + 1}")
     except MeasureError as error:
         print(f"measure error: {error}", file=sys.stderr)
         return 1

@@ -18,3 +18,9 @@ ss, so the output resistance of the summing sources is involved as well.
 The fix is not yet in the cell. The candidate is a current switch on the NMOS
 tail (a device pair with its gate at a fixed level, drains on both top fold
 nodes), which keeps the class-AB branch current constant across the range.
+
+Record R3 was run again after the pad diodes were given their perimeters and
+rs_int=0, with mural_pad_esd as the load and mural_bias as the reference.
+At ss the least gain is 80.8 dB at 0.425 V, so the dip there now meets
+80 dB. At ff it is 58.3 dB at 0.35 V, and the gain stays below 80 dB from
+0.1 V to 0.525 V and from 1.62 V to 1.88 V, so the dip at ff remains.

@@ -1,0 +1,53 @@
+MURAL rail clamp, 1.33 A 150 ns pulse into the unpowered macro
+* ----------------------------------------------------------------------
+* clamp.sp   rail clamp under a 1.33 A, 150 ns pulse
+* ----------------------------------------------------------------------
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/mural_analog.spice
+.param vdd=1.8
+
+* ----------------------------------------------------------------------
+* Pulse into VDD, supply open
+* ----------------------------------------------------------------------
+* 10 ns edges and 150 ns between the half-current points
+izap 0 vdd pwl(0 0 10n 0 20n 1.33 160n 1.33 170n 0)
+cboard vdd 0 2p
+
+* ----------------------------------------------------------------------
+* Pins of the unpowered macro
+* ----------------------------------------------------------------------
+vlow low 0 0
+rnode0 low node0 100k
+rnode1 low node1 100k
+rnode2 low node2 100k
+rnode3 low node3 100k
+rnode4 low node4 100k
+rnode5 low node5 100k
+rnode6 low node6 100k
+rnode7 low node7 100k
+rsel0  low sel0  50
+rsel1  low sel1  50
+rsel2  low sel2  50
+rsel3  low sel3  50
+rsel4  low sel4  50
+rsel5  low sel5  50
+rsel6  low sel6  50
+rsel7  low sel7  50
+ren    low en    50
+xmacro node0 node1 node2 node3 node4 node5 node6 node7
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 en pad vdd 0 mural_analog
+
+* ----------------------------------------------------------------------
+* Run
+* ----------------------------------------------------------------------
+.control
+set num_threads=1
+save vdd xmacro.xclamp.gate
+tran 0.5n 400n 0 1n
+meas tran vdd_peak_v max v(vdd) from=0 to=400n
+meas tran vdd_plateau_v avg v(vdd) from=100n to=150n
+meas tran gate_peak_v max v(xmacro.xclamp.gate) from=0 to=400n
+meas tran vdd_end_v find v(vdd) at=400n
+print vdd_peak_v vdd_plateau_v gate_peak_v vdd_end_v
+.endc
+.end
