@@ -3,12 +3,7 @@ MURAL buffered-path end-point linearity, slow ramp from 100 kohm
 * linearity.sp   end-point INL of the buffered path
 * ----------------------------------------------------------------------
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../cells/mural_tswitch.spice
-.include ../cells/mural_mux.spice
-.include ../cells/mural_buffer.spice
-.include ../cells/mural_bias.spice
-.include ../cells/mural_pad_esd.spice
-.include ../cells/mural_rail_clamp.spice
+.include ../cells/mural_analog.spice
 .param vdd=1.8
 
 * ----------------------------------------------------------------------
@@ -51,17 +46,10 @@ rnode6     source6    node6      100k
 rnode7     source7    node7      100k
 
 * ----------------------------------------------------------------------
-* Macro level, wired as in mural_analog
+* Macro and tester input
 * ----------------------------------------------------------------------
-xmux       node0 node1 node2 node3 node4 node5 node6 node7
-+          sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 mux vdd 0 mural_mux
-xbuffer    mux        core       core       ibias      en         vdd        0          mural_buffer
-xpad       core       pad        vdd        0          mural_pad_esd
-xbias      ibias      en         vdd        0          mural_bias
-xclamp     vdd        0          mural_rail_clamp
-cwire_core  core      0          20f
-cwire_ibias ibias     0          10f
-cwire_en    en        0          15f
+xmacro     node0 node1 node2 node3 node4 node5 node6 node7
++          sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 en pad vdd 0 mural_analog
 
 ctester    pad        0          10p
 

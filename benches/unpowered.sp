@@ -11,9 +11,8 @@ MURAL whole circuit with vdd held at 0 V and node0 live
 * ----------------------------------------------------------------------
 * Supply, held at 0 V on purpose
 * ----------------------------------------------------------------------
-* The rail is off while the harvester charges node0. supply_on = 1 would give the rail its {vdd}.
-.param supply_on = 0
-vsupply supply 0 {supply_on * vdd}
+* The rail is off while the harvester charges node0
+vsupply supply 0 0
 rsupply supply vdd 1k
 csupply vdd 0 1n
 
