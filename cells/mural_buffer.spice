@@ -12,22 +12,33 @@ xbias_diode    ibias      ibias      vss        vss        sky130_fd_pr__nfet_01
 xbias_pref_n   pbias      ibias      vss        vss        sky130_fd_pr__nfet_01v8      w=10    l=2    nf=1  ad=2.9    as=2.9    pd=20.58  ps=20.58  $ unit, 2 uA into the PMOS reference
 xbias_pref     pbias      pbias      vdd        vdd        sky130_fd_pr__pfet_01v8      w=20    l=2    nf=2  ad=5.8    as=5.8    pd=41.16  ps=41.16  $ unit, gm/ID 14 to 17 /V
 xbias_pcasc_n  pcasc      ibias      vss        vss        sky130_fd_pr__nfet_01v8      w=10    l=2    nf=1  ad=2.9    as=2.9    pd=20.58  ps=20.58  $ unit
-xbias_pcasc    pcasc      pcasc      vdd        vdd        sky130_fd_pr__pfet_01v8      w=2     l=4    nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ Vsg 0.3 V above the cascodes
+xbias_pcasc    pcasc      pcasc      vdd        vdd        sky130_fd_pr__pfet_01v8      w=3     l=2    nf=1  ad=0.87   as=0.87   pd=6.58   ps=6.58   $ leaves 0.14 V to 0.2 V on the summing sources, so the cascodes keep 0.21 V at ff
 xbias_ncasc_p  ncasc      pbias      vdd        vdd        sky130_fd_pr__pfet_01v8      w=20    l=2    nf=2  ad=5.8    as=5.8    pd=41.16  ps=41.16  $ unit
 xbias_ncasc    ncasc      ncasc      vss        vss        sky130_fd_pr__nfet_01v8      w=1     l=4    nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ Vgs 0.22 V above the cascodes
+xref_top       vdd        handover   vss        sky130_fd_pr__res_high_po  w=0.35 l=500 $ 500 kohm, handover level at VDD/2
+xref_bottom    handover   ref_tail   vss        sky130_fd_pr__res_high_po  w=0.35 l=500 $ as xref_top
+xref_enable    ref_tail   en         vss        vss        sky130_fd_pr__nfet_01v8      w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ opens the divider in power-down
 
 * ----------------------------------------------------------------------
 * Input pairs
 * ----------------------------------------------------------------------
 
 * Bodies are tied to the common source, so the NMOS pair needs its own
-* deep n-well in layout.
+* deep n-well in layout. Each tail is steered between its pair and a switch
+* pair whose gates sit at VDD/2, so exactly one pair conducts away from the
+* handover, the total gm stays flat, each fold node always carries half of
+* each tail, and the tail of the idle pair stays in saturation. The input
+* capacitance then changes once across the swing instead of twice.
 xtail_n        ntail      ibias      vss        vss        sky130_fd_pr__nfet_01v8      w=40    l=2    nf=4  ad=11.6   as=11.6   pd=82.32  ps=82.32  $ 4 units, 8 uA, Vdsat 0.06 V to 0.08 V
 xin_n_plus     fold_pr    inp        ntail      ntail      sky130_fd_pr__nfet_01v8_lvt  w=40    l=3.2  nf=4  ad=11.6   as=11.6   pd=82.32  ps=82.32  $ 128 um2 for 0.48 mV sigma, gm/ID 19 to 23 /V
 xin_n_minus    fold_pl    inn        ntail      ntail      sky130_fd_pr__nfet_01v8_lvt  w=40    l=3.2  nf=4  ad=11.6   as=11.6   pd=82.32  ps=82.32  $ as xin_n_plus
+xswitch_n_l    fold_pl    handover   ntail      ntail      sky130_fd_pr__nfet_01v8_lvt  w=20    l=3.2  nf=2  ad=5.8    as=5.8    pd=41.16  ps=41.16  $ takes the NMOS tail below the handover, half to each fold
+xswitch_n_r    fold_pr    handover   ntail      ntail      sky130_fd_pr__nfet_01v8_lvt  w=20    l=3.2  nf=2  ad=5.8    as=5.8    pd=41.16  ps=41.16  $ as xswitch_n_l
 xtail_p        ptail      pbias      vdd        vdd        sky130_fd_pr__pfet_01v8      w=80    l=2    nf=8  ad=23.2   as=23.2   pd=164.6  ps=164.6  $ 4 units, 8 uA, Vdsat 0.08 V to 0.09 V
 xin_p_plus     fold_nr    inp        ptail      ptail      sky130_fd_pr__pfet_01v8_lvt  w=120   l=2.1  nf=12 ad=34.8   as=34.8   pd=247    ps=247    $ 252 um2 for 0.69 mV sigma, gm/ID 15 to 18 /V
 xin_p_minus    fold_nl    inn        ptail      ptail      sky130_fd_pr__pfet_01v8_lvt  w=120   l=2.1  nf=12 ad=34.8   as=34.8   pd=247    ps=247    $ as xin_p_plus
+xswitch_p_l    fold_nl    handover   ptail      ptail      sky130_fd_pr__pfet_01v8_lvt  w=60    l=2.1  nf=6  ad=17.4   as=17.4   pd=123.5  ps=123.5  $ takes the PMOS tail above the handover, half to each fold
+xswitch_p_r    fold_nr    handover   ptail      ptail      sky130_fd_pr__pfet_01v8_lvt  w=60    l=2.1  nf=6  ad=17.4   as=17.4   pd=123.5  ps=123.5  $ as xswitch_p_l
 
 * ----------------------------------------------------------------------
 * Folded summing stage
@@ -64,6 +75,7 @@ xstack_p_top   stack_p    stack_p    vdd        vdd        sky130_fd_pr__pfet_01
 xout_p         out        gate_p     vdd        vdd        sky130_fd_pr__pfet_01v8_lvt  w=200   l=1    nf=20 ad=58     as=58     pd=411.6  ps=411.6  $ 40 uA at gm/ID 13 to 16 /V
 xout_n         out        gate_n     vss        vss        sky130_fd_pr__nfet_01v8      w=80    l=1    nf=8  ad=23.2   as=23.2   pd=164.6  ps=164.6  $ 40 uA at gm/ID 17 to 21 /V
 
+xmux_cap       inp        vss        sky130_fd_pr__cap_mim_m3_1  w=16 l=16 $ 0.5 pF on the mux node, 59 deg at ff, 85 C from 10 kohm against 52 deg without
 xcomp_p        comp_p     out        sky130_fd_pr__cap_mim_m3_1  w=27 l=27 $ 1.47 pF, half of the Miller capacitance
 xcomp_n        comp_n     out        sky130_fd_pr__cap_mim_m3_1  w=27 l=27 $ as xcomp_p
 xnull_p        gate_p     comp_p     vss        sky130_fd_pr__res_high_po  w=1 l=40 $ 13 kohm, 74 deg at the tt handover against 48 deg at 2 kohm
@@ -95,5 +107,6 @@ Cwire_gate_p   gate_p     vss        5f  $ estimated wire load
 Cwire_gate_n   gate_n     vss        5f  $ estimated wire load
 Cwire_inp      inp        vss        5f  $ estimated wire load
 Cwire_inn      inn        vss        5f  $ estimated wire load
+Cwire_handover handover   vss        5f  $ estimated wire load
 
 .ends mural_buffer

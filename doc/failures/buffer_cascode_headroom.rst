@@ -9,5 +9,27 @@ summing source.
 
 A wider diode (w=3 l=2) put both devices in saturation (0.13 V and 0.22 V)
 but deepened the gain dip at the NMOS pair turn-on, and it was taken back.
-The bias has to track the output PMOS, for example a diode stack made of a
-replica of the output PMOS and a replica of the cascode.
+
+Rerun with the pad diode fix
+----------------------------
+
+The first cut was run again at ff, 85 C, 1.98 V in a closed-loop DC sweep
+with mural_pad_esd (perim= and rs_int=0) and mural_bias. The right PMOS
+cascode still had 0.082 V to 0.095 V across it against a saturation voltage
+of 0.145 V from the model, and the summing source 0.24 V, so the case
+remained.
+
+Fix
+---
+
+The drain of the right cascode sits one output-PMOS gate drive below vdd,
+so the source and the cascode share that gate drive (0.36 V at ff, 0.62 V at
+ss). The diode is now w=3 l=2, which leaves the source 0.14 V at ff and
+0.20 V at ss and gives the cascode the rest. Both devices stay in saturation
+at every corner (cascode 0.21 V against 0.11 V at ff). The gain dip that
+this diode once deepened came from the input pairs' handover, which is now
+a steered tail (buffer_gain_dip.rst), and it no longer depends on the
+diode. A replica stack of the output PMOS and the cascode was not needed,
+because the split only has to leave the source above its own saturation
+voltage, which a diode sets by the ratio of current densities at every
+corner.

@@ -55,3 +55,42 @@ pad) at reltol=1e-4 in ngbehavior=hsa. It ran to the end with no time step
 too small. Between 0.6 V and 1.2 V the pad slewed at 4.7 V/us rising and
 4.1 V/us falling, and it undershot by 12 mV after the falling step. The
 earlier stop was not reproduced.
+
+Operating point without stepping
+--------------------------------
+
+The bench
+benches/buffer_operating_point.sp forbids gmin and source stepping
+(gminsteps=0, srcsteps=0) and deselects the transient operating point,
+which ngspice otherwise runs after both fail (optran 1 0 0 0 1u 0). A level
+whose operating point needs any of them then ends the run with an error,
+and signoff voids a run on any ngspice error.
+
+From the default start, Newton failed at every level for the first cut and
+for the present cell, at every corner and in both simulator modes, because
+the first iterations drive the output of the high-gain loop to tens of volts.
+The bench therefore
+gives a starting guess (.nodeset) for every node of the buffer, fitted to
+the operating points at tt, ss and ff with the supply as the only corner
+term. The guesses are released after the first iterations, so the answer
+is Newton's own.
+
+The table below gives the schematic results of the row buffer_operating_point
+(signoff sim signoff/mural.toml buffer_operating_point --corner tt,ss,ff,
+ngbehavior=hsa).
+
+======  ==================  ===============
+Corner  Levels converged    Gmin stepping
+======  ==================  ===============
+tt      41 of 41            none
+ss      41 of 41            none
+ff      41 of 41            none
+======  ==================  ===============
+
+The same deck without the starting guess is kept as
+tests/cases/buffer_op_unguided.sp, and make record-op requires that it fails
+(doc/records/op_unguided.txt).
+With the options line and the optran command taken out, the same unguided
+deck converged at all 41 levels at tt after 82 rounds of dynamic gmin
+stepping (one for each operating point and each AC run) and gave the same
+figures, so the failure comes from the forbidden stepping alone.

@@ -16,3 +16,7 @@ mural_pad_esd and mural_bias around the buffer, gives 67.8 deg at the tt
 handover (1.04 V, 8.1 MHz), 72.4 deg at ss and 60.0 deg at ff, 85 C,
 1.98 V. The 74 deg above was not reproduced, and ff misses the 65 deg
 budget of the buffer alone.
+
+Record R5 was run again on the steered buffer with its 0.5 pF on inp (make
+record-r5, doc/records/r5_buffer_alone_pm.txt). The figures are in
+buffer_phase_margin_ff.rst and in that record.

@@ -31,6 +31,38 @@ A 10 mV step at the tt handover from 10 kohm overshoots by 8.6 % at the
 core node, which a second-order loop gives at about 61 deg. This agrees with
 the 58.8 deg that the probe gives for the same case at 27 C.
 
-Not fixed. The candidates are the linear MIM capacitor on the mux node that
-the architecture names for this case, or more Miller capacitance with the
-nulling resistor moved to match.
+Rerun with the pad diode fix
+----------------------------
+
+The first cut gave 49.95 deg at ff, 85 C and 52.5 deg at ff, 0 C, both from
+10 kohm at the handover (signoff sim signoff/mural.toml stability
+--corner ff), so the case remained.
+
+Fix
+---
+
+Two changes were made. The input tails are now steered at VDD/2
+(buffer_gain_dip.rst), so the pairs no longer both conduct over a wide
+range and the input gm no longer doubles at the handover. A MIM capacitor of
+0.5 pF (cap_mim_m3_1, w=16 l=16) sits on inp inside mural_buffer, which keeps
+the source, the channel and the input pairs' differential capacitance from
+taking the margin at crossover. Without the capacitor the steered buffer gave
+50.1 deg at ff, 0 C from 100 kohm at VDD - 0.3 V. A capacitor of 12 um by
+12 um gave 56.2 deg at ff, 85 C with the first steering trial, and 16 um by 16 um
+was kept for 4 deg of margin. The selection charge grows by about 0.5 pC
+for a 1 V step.
+
+The schematic results of the phase_margin row (signoff sim
+signoff/mural.toml stability --corner tt,ss,ff) are given below. Every worst
+case is the 100 kohm source at VDD - 0.3 V.
+
+======  ======  ==========
+Corner  Temp    Margin
+======  ======  ==========
+tt      0 C     68.9 deg
+tt      85 C    71.1 deg
+ss      0 C     72.4 deg
+ss      85 C    75.0 deg
+ff      0 C     64.8 deg
+ff      85 C    66.4 deg
+======  ======  ==========
