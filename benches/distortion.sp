@@ -5,6 +5,8 @@ MURAL buffered-path distortion, 10 kHz sine from 100 kohm
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/mural_analog.spice
 .param vdd=1.8
+* record R6 sets rsource to 1 ohm to leave out the current through the source
+.param rsource=100k
 
 * ----------------------------------------------------------------------
 * Supply, enable and select
@@ -36,7 +38,7 @@ vnode4     source4    0          0.4
 vnode5     source5    0          {vdd-0.65}
 vnode6     source6    0          0.5
 vnode7     source7    0          {vdd-0.2}
-rnode0     source0    node0      100k
+rnode0     source0    node0      {rsource}
 rnode1     source1    node1      100k
 rnode2     source2    node2      100k
 rnode3     source3    node3      100k
