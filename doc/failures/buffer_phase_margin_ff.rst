@@ -48,7 +48,7 @@ range and the input gm no longer doubles at the handover. A MIM capacitor of
 the source, the channel and the input pairs' differential capacitance from
 taking the margin at crossover. Without the capacitor the steered buffer gave
 50.1 deg at ff, 0 C from 100 kohm at VDD - 0.3 V. A capacitor of 12 um by
-12 um gave 56.2 deg at ff, 85 C with the first steering trial, and 16 um by 16 um
+12 um gave 56.2 deg at ff, 85 C with a switch on the NMOS tail alone, and 16 um by 16 um
 was kept for 4 deg of margin. The selection charge grows by about 0.5 pC
 for a 1 V step.
 
