@@ -1,0 +1,634 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------
+# mural_core.py   mux and buffer core layout
+# ----------------------------------------------------------------------
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# ----------------------------------------------------------------------
+# Layers
+# ----------------------------------------------------------------------
+LAYER = {
+    "nwell":   (64, 20),
+    "dnwell":  (64, 18),
+    "diff":    (65, 20),
+    "tap":     (65, 44),
+    "poly":    (66, 20),
+    "polyres": (66, 13),
+    "licon":   (66, 44),
+    "li":      (67, 20),
+    "mcon":    (67, 44),
+    "met1":    (68, 20),
+    "via1":    (68, 44),
+    "met2":    (69, 20),
+    "via2":    (69, 44),
+    "met3":    (70, 20),
+    "via3":    (70, 44),
+    "met4":    (71, 20),
+    "capm":    (89, 44),
+    "rpm":     (86, 20),
+    "nsdm":    (93, 44),
+    "psdm":    (94, 20),
+    "npc":     (95, 20),
+    "lvtn":    (125, 44),
+}
+LABEL = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+PIN = {"met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
+
+# ----------------------------------------------------------------------
+# Drawing rules, um
+# ----------------------------------------------------------------------
+GRID      = 0.005
+CONTACT   = 0.17     # licon and mcon
+CUT_PITCH = 0.36     # licon and mcon along a strip
+SD        = 0.36     # diffusion between gates at a contact column
+ENDCAP    = 0.13
+STRAP     = 0.32     # met1 and met2 strap height
+STRAP_GAP = 0.60     # strap pitch
+VIA1      = 0.15
+VIA1_PITCH = 0.32
+VIA2      = 0.20
+VIA2_PITCH = 0.40
+RISER     = 0.34     # met3 riser width
+SLOT      = 0.70     # riser pitch, lower row on even slots and upper row on odd ones
+TRACK     = 0.40     # met2 track width
+TRACK_PITCH = 0.70
+IMPLANT   = 0.125
+WELL      = 0.30     # n-well margin around a PMOS
+GATE_HEAD = 0.32     # diffusion edge to gate contact bar
+
+# Deep n-well pocket
+POCKET_MARGIN = 0.50   # devices to the n-well hole
+RING_INSIDE   = 1.03   # n-well over deep n-well, inside its edge
+RING_OUTSIDE  = 0.40   # n-well beyond deep n-well edge
+DNWELL_CLEAR  = 4.60   # deep n-well to an unrelated n-well
+DEVICE_GAP    = 0.60
+WELL_GAP      = 1.40
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+# ----------------------------------------------------------------------
+# Schematic reader
+# ----------------------------------------------------------------------
+class Device:
+    def __init__(self, name, nets, model, params, comment=""):
+        self.name = name
+        self.nets = nets
+        self.model = model
+        self.params = params
+        self.comment = comment
+
+    @property
+    def kind(self):
+        if "fet" in self.model:
+            return "nmos" if "nfet" in self.model else "pmos"
+        if "cap_mim" in self.model:
+            return "mim"
+        if "res_" in self.model:
+            return "res"
+        return "other"
+
+    def line(self):
+        order = ["w", "l", "nf", "ad", "as", "pd", "ps"]
+        keys = [key for key in order if key in self.params] + \
+               [key for key in self.params if key not in order]
+        values = " ".join(f"{key}={self.params[key]}" for key in keys)
+        return f"{self.name} {' '.join(self.nets)} {self.model} {values}"
+
+
+def read_subckt(path, name):
+    """Device lines of one subcircuit: MOSFETs, MIM capacitors and poly resistors."""
+    lines = []
+    for raw in Path(path).read_text().splitlines():
+        text = raw.split("$")[0].rstrip()
+        if text.startswith("+") and lines:
+            lines[-1] += " " + text[1:]
+        elif text and not text.lstrip().startswith("*"):
+            lines.append(text.strip())
+    ports, devices, inside = None, [], False
+    for text in lines:
+        words = text.split()
+        head = words[0].lower()
+        if head == ".subckt" and words[1] == name:
+            ports, inside = words[2:], True
+        elif head == ".ends":
+            inside = False
+        elif inside and head.startswith("x"):
+            model_at = next(i for i, word in enumerate(words) if "sky130_fd_pr__" in word)
+            model = words[model_at].replace("sky130_fd_pr__", "")
+            params = dict(word.split("=", 1) for word in words[model_at + 1:] if "=" in word)
+            device = Device(words[0], words[1:model_at], "sky130_fd_pr__" + model, params)
+            if device.kind in ("nmos", "pmos", "mim", "res"):
+                devices.append(device)
+    if ports is None:
+        sys.exit(f"subcircuit {name} not found in {path}")
+    return ports, devices
+
+
+def number(text):
+    scale = {"u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "m": 1e-3, "k": 1e3}
+    match = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", text)
+    value = float(match.group(1))
+    suffix = match.group(2).lower()
+    return value * scale[suffix[0]] if suffix and suffix[0] in scale else value
+
+
+# ----------------------------------------------------------------------
+# Shapes
+# ----------------------------------------------------------------------
+class Shapes:
+    """Rectangles and labels of one cell, in um, with a y mirror for upper rows."""
+
+    def __init__(self, cell):
+        self.cell = cell
+
+    def rect(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        if x1 - x0 < GRID / 2 or y1 - y0 < GRID / 2:
+            return
+        lay, dtype = LAYER[layer]
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=lay, datatype=dtype))
+
+    def label(self, layer, text, x, y):
+        lay, dtype = LABEL[layer]
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=lay, texttype=dtype))
+
+
+class Frame:
+    """Placement of a device drawing: shift and optional mirror in y."""
+
+    def __init__(self, shapes, dx=0.0, dy=0.0, mirror=False):
+        self.shapes, self.dx, self.dy, self.mirror = shapes, dx, dy, mirror
+
+    def y(self, value):
+        return self.dy - value if self.mirror else self.dy + value
+
+    def rect(self, layer, x0, y0, x1, y1):
+        self.shapes.rect(layer, self.dx + x0, self.y(y0), self.dx + x1, self.y(y1))
+
+
+def cut_row(start, stop, size, pitch):
+    """Centres of as many cuts as fit between start and stop."""
+    count = max(1, int((stop - start - size) / pitch + 1e-6) + 1)
+    span = (count - 1) * pitch
+    middle = (start + stop) / 2
+    return [snap(middle - span / 2 + i * pitch) for i in range(count)]
+
+
+def draw_cuts_x(frame, layer, x0, x1, yc, size, pitch):
+    for xc in cut_row(x0, x1, size, pitch):
+        frame.rect(layer, xc - size / 2, yc - size / 2, xc + size / 2, yc + size / 2)
+
+
+def draw_cuts_y(frame, layer, xc, y0, y1, size, pitch):
+    for yc in cut_row(y0, y1, size, pitch):
+        frame.rect(layer, xc - size / 2, yc - size / 2, xc + size / 2, yc + size / 2)
+
+
+def horizontal_strap(frame, x0, x1, yc, base, top="met2"):
+    """Contact stack along x from base (poly, tap or met1) up to a met2 strap."""
+    half = STRAP / 2
+    if base in ("poly", "tap"):
+        draw_cuts_x(frame, "licon", x0 + 0.12, x1 - 0.12, yc, CONTACT, 0.34)
+        licons = cut_row(x0 + 0.12, x1 - 0.12, CONTACT, 0.34)
+        frame.rect("li", licons[0] - CONTACT / 2 - 0.08, yc - CONTACT / 2,
+                   licons[-1] + CONTACT / 2 + 0.08, yc + CONTACT / 2)
+        draw_cuts_x(frame, "mcon", licons[0] - CONTACT / 2, licons[-1] + CONTACT / 2,
+                    yc, CONTACT, CUT_PITCH)
+        mcons = cut_row(licons[0] - CONTACT / 2, licons[-1] + CONTACT / 2, CONTACT, CUT_PITCH)
+        frame.rect("met1", min(x0, mcons[0] - 0.15), yc - half, max(x1, mcons[-1] + 0.15), yc + half)
+    else:
+        frame.rect("met1", x0, yc - half, x1, yc + half)
+    draw_cuts_x(frame, "via1", x0 + 0.06, x1 - 0.06, yc, VIA1, VIA1_PITCH)
+
+
+# ----------------------------------------------------------------------
+# MOSFET
+# ----------------------------------------------------------------------
+class Strap:
+    """A met2 strap of one net that a riser joins to its track."""
+
+    def __init__(self, net, x0, x1, y):
+        self.net, self.x0, self.x1, self.y = net, x0, x1, y
+        self.slot = None
+
+
+class Mosfet:
+    """Multi-finger MOSFET drawn with its gates towards +y and its straps towards -y.
+
+    columns holds the net of each contact column (nf + 1), gates the net of each finger.
+    """
+
+    def __init__(self, name, kind, width, length, columns, gates, body, lvt=False, slots=0):
+        self.name, self.kind, self.lvt = name, kind, lvt
+        self.width, self.length = width, length
+        self.columns, self.gates, self.body = columns, gates, body
+        self.nf = len(gates)
+        self.pitch = SD + length
+        self.diff_x1 = snap(self.nf * length + (self.nf + 1) * SD)
+
+        gate_nets = list(dict.fromkeys(gates))
+        column_nets = list(dict.fromkeys(columns))
+        self.gate_nets, self.column_nets = gate_nets, column_nets
+        risers = len(set(gate_nets) | set(column_nets) | {body})
+        self.x0 = 0.0
+        self.x1 = max(self.diff_x1, snap(max(risers, slots) * 2 * SLOT))
+
+        # strap heights, local frame
+        w = width
+        self.gate_y = [snap(w + GATE_HEAD + STRAP / 2 + i * STRAP_GAP) for i in range(len(gate_nets))]
+        first = -0.55
+        self.column_y = [snap(first - i * STRAP_GAP) for i in range(len(column_nets))]
+        self.tap_y = snap(first - len(column_nets) * STRAP_GAP - 0.05)
+        self.top = snap(self.gate_y[-1] + STRAP / 2 + (0.35 if len(gate_nets) == 1 else 0.35))
+        self.bottom = snap(self.tap_y - 0.205 - IMPLANT)
+        if kind == "pmos":
+            self.top = snap(self.top + WELL)
+            self.bottom = snap(self.bottom - WELL + IMPLANT)
+
+    def nets(self):
+        return set(self.columns) | set(self.gates) | {self.body}
+
+    def draw(self, frame):
+        """Draws the device and returns its straps in the frame's coordinates."""
+        w, length, pitch = self.width, self.length, self.pitch
+        n_type = self.kind == "nmos"
+        frame.rect("diff", 0, 0, self.diff_x1, w)
+        frame.rect("nsdm" if n_type else "psdm", -IMPLANT, -IMPLANT, self.diff_x1 + IMPLANT, w + IMPLANT)
+        if self.lvt:
+            frame.rect("lvtn", -0.18, -0.18, self.diff_x1 + 0.18, w + 0.18)
+
+        # contact columns
+        licons = cut_row(0.06, w - 0.06, CONTACT, 0.34) if w >= 0.29 else [w / 2]
+        li_y0 = licons[0] - CONTACT / 2 - 0.085
+        li_y1 = licons[-1] + CONTACT / 2 + 0.085
+        mcons = cut_row(li_y0, li_y1, CONTACT, CUT_PITCH)
+        met_top = max(li_y1, mcons[-1] + CONTACT / 2 + 0.06)
+        straps = []
+        for index, net in enumerate(self.columns):
+            xc = index * pitch + SD / 2
+            for yc in licons:
+                frame.rect("licon", xc - CONTACT / 2, yc - CONTACT / 2, xc + CONTACT / 2, yc + CONTACT / 2)
+            frame.rect("li", xc - CONTACT / 2, li_y0, xc + CONTACT / 2, li_y1)
+            for yc in mcons:
+                frame.rect("mcon", xc - CONTACT / 2, yc - CONTACT / 2, xc + CONTACT / 2, yc + CONTACT / 2)
+            strap_y = self.column_y[self.column_nets.index(net)]
+            frame.rect("met1", xc - 0.13, strap_y - STRAP / 2, xc + 0.13, met_top)
+            for yc in cut_row(strap_y - 0.03, strap_y + 0.03, VIA1, VIA1_PITCH):
+                frame.rect("via1", xc - VIA1 / 2, yc - VIA1 / 2, xc + VIA1 / 2, yc + VIA1 / 2)
+        for net, y in zip(self.column_nets, self.column_y):
+            frame.rect("met2", self.x0, y - STRAP / 2, self.x1, y + STRAP / 2)
+            straps.append(Strap(net, frame.dx + self.x0, frame.dx + self.x1, frame.y(y)))
+
+        # gates
+        bar_y = self.gate_y[0]
+        if len(self.gate_nets) == 1:
+            for index in range(self.nf):
+                gx = index * pitch + SD
+                frame.rect("poly", gx, -ENDCAP, gx + length, bar_y + STRAP / 2 + 0.015)
+            bar_x0, bar_x1 = 0.08, self.diff_x1 - 0.08
+            frame.rect("poly", bar_x0, bar_y - 0.175, bar_x1, bar_y + 0.175)
+            frame.rect("npc", bar_x0 - 0.02, bar_y - 0.185, bar_x1 + 0.02, bar_y + 0.185)
+            horizontal_strap(frame, bar_x0, bar_x1, bar_y, "poly")
+        else:
+            for index, net in enumerate(self.gates):
+                gx = index * pitch + SD
+                head_x0 = gx + length / 2 - max(length, 0.37) / 2
+                head_x1 = head_x0 + max(length, 0.37)
+                frame.rect("poly", gx, -ENDCAP, gx + length, bar_y)
+                frame.rect("poly", head_x0, bar_y - 0.175, head_x1, bar_y + 0.175)
+                frame.rect("npc", head_x0 - 0.02, bar_y - 0.185, head_x1 + 0.02, bar_y + 0.185)
+                strap_y = self.gate_y[self.gate_nets.index(net)]
+                licons = cut_row(head_x0 + 0.1, head_x1 - 0.1, CONTACT, 0.34)
+                for xc in licons:
+                    frame.rect("licon", xc - CONTACT / 2, bar_y - CONTACT / 2, xc + CONTACT / 2, bar_y + CONTACT / 2)
+                frame.rect("li", licons[0] - 0.165, bar_y - CONTACT / 2 - 0.08, licons[-1] + 0.165, bar_y + CONTACT / 2 + 0.08)
+                mcons = cut_row(licons[0] - 0.085, licons[-1] + 0.085, CONTACT, CUT_PITCH)
+                for xc in mcons:
+                    frame.rect("mcon", xc - CONTACT / 2, bar_y - CONTACT / 2, xc + CONTACT / 2, bar_y + CONTACT / 2)
+                mx = gx + length / 2
+                frame.rect("met1", min(mx - 0.13, mcons[0] - 0.115), bar_y - STRAP / 2,
+                           max(mx + 0.13, mcons[-1] + 0.115), bar_y + STRAP / 2)
+                frame.rect("met1", mx - 0.13, bar_y - STRAP / 2, mx + 0.13, strap_y + STRAP / 2)
+                for yc in cut_row(strap_y - 0.03, strap_y + 0.03, VIA1, VIA1_PITCH):
+                    frame.rect("via1", mx - VIA1 / 2, yc - VIA1 / 2, mx + VIA1 / 2, yc + VIA1 / 2)
+        for net, y in zip(self.gate_nets, self.gate_y):
+            frame.rect("met2", self.x0, y - STRAP / 2, self.x1, y + STRAP / 2)
+            straps.append(Strap(net, frame.dx + self.x0, frame.dx + self.x1, frame.y(y)))
+
+        # body tap
+        ty = self.tap_y
+        frame.rect("tap", self.x0 + 0.1, ty - 0.205, self.x1 - 0.1, ty + 0.205)
+        frame.rect("psdm" if n_type else "nsdm", self.x0 + 0.1 - IMPLANT, ty - 0.33,
+                   self.x1 - 0.1 + IMPLANT, ty + 0.33)
+        horizontal_strap(frame, self.x0 + 0.1, self.x1 - 0.1, ty, "tap")
+        frame.rect("met2", self.x0, ty - STRAP / 2, self.x1, ty + STRAP / 2)
+        straps.append(Strap(self.body, frame.dx + self.x0, frame.dx + self.x1, frame.y(ty)))
+
+        if not n_type:
+            frame.rect("nwell", self.x0 - WELL, self.bottom, self.x1 + WELL, self.top)
+        return straps
+
+
+# ----------------------------------------------------------------------
+# Deep n-well pocket
+# ----------------------------------------------------------------------
+class Pocket:
+    """NMOS devices in their own p-well inside deep n-well, ringed by n-well on the well net."""
+
+    RING = RING_INSIDE + RING_OUTSIDE
+
+    def __init__(self, members, well):
+        self.members, self.well, self.kind = members, well, "pocket"
+        self.name = "+".join(member.name for member in members)
+        edge = POCKET_MARGIN + self.RING
+        self.offsets = []
+        x = edge
+        for member in members:
+            x = snap(math.ceil(x / SLOT) * SLOT)
+            self.offsets.append(x)
+            x += member.x1 + DEVICE_GAP
+        inner_x1 = x - DEVICE_GAP + 0.2
+        hole_x0 = edge - POCKET_MARGIN
+        hole_x1 = inner_x1 + POCKET_MARGIN
+        top = max(member.top for member in members)
+        bottom = min(member.bottom - member.top for member in members) + top
+        hole_y1 = top + POCKET_MARGIN - 0.35
+        hole_y0 = bottom - POCKET_MARGIN
+        self.hole = (hole_x0, snap(hole_y0), snap(hole_x1), snap(hole_y1))
+        self.ring_y = snap(hole_y0 - self.RING / 2)
+        self.x0 = 0.0
+        self.x1 = snap(math.ceil((hole_x1 + self.RING) / SLOT) * SLOT)
+        self.top = snap(hole_y1 + self.RING)
+        self.bottom = snap(hole_y0 - self.RING)
+        self.member_top = top
+
+    def nets(self):
+        nets = {self.well}
+        for member in self.members:
+            nets |= member.nets()
+        return nets
+
+    def draw(self, frame):
+        straps = []
+        for member, offset in zip(self.members, self.offsets):
+            sub = Frame(frame.shapes, frame.dx + offset, frame.y(self.member_top - member.top), frame.mirror)
+            straps += member.draw(sub)
+        x0, y0, x1, y1 = self.hole
+        ring = self.RING
+        frame.rect("dnwell", x0 - RING_INSIDE, y0 - RING_INSIDE, x1 + RING_INSIDE, y1 + RING_INSIDE)
+        frame.rect("nwell", x0 - ring, y0 - ring, x1 + ring, y0)
+        frame.rect("nwell", x0 - ring, y1, x1 + ring, y1 + ring)
+        frame.rect("nwell", x0 - ring, y0, x0, y1)
+        frame.rect("nwell", x1, y0, x1 + ring, y1)
+        ty = self.ring_y
+        frame.rect("tap", x0, ty - 0.205, x1, ty + 0.205)
+        frame.rect("nsdm", x0 - IMPLANT, ty - 0.33, x1 + IMPLANT, ty + 0.33)
+        horizontal_strap(frame, x0, x1, ty, "tap")
+        frame.rect("met2", x0 - 0.1, ty - STRAP / 2, x1 + 0.1, ty + STRAP / 2)
+        straps.append(Strap(self.well, frame.dx + x0 - 0.1, frame.dx + x1 + 0.1, frame.y(ty)))
+        return straps
+
+
+# ----------------------------------------------------------------------
+# Rows and routing channel
+# ----------------------------------------------------------------------
+class Block:
+    """Two device rows around one routing channel of met2 tracks, joined by met3 risers.
+
+    The lower row holds NMOS and pockets with their gates up, the upper row PMOS with their
+    gates down. Every strap gets its own riser to the first track of its net. A net named
+    twice in the track order gets a shield track that a tie at the west end joins.
+    """
+
+    def __init__(self, name, lower, upper, order=(), ports=None, channel_min=0.0):
+        self.name = name
+        self.cell = gdstk.Cell(name)
+        self.shapes = Shapes(self.cell)
+        self.lower, self.upper = lower, upper
+        self.order = list(order)
+        self.ports = ports or {}
+        self.channel_min = channel_min
+
+    @staticmethod
+    def gap(left, right):
+        if left is None:
+            return 0.0
+        if left.kind == "pmos" and right.kind == "pmos":
+            return DEVICE_GAP if left.body == right.body else WELL_GAP + 2 * WELL
+        if "pocket" in (left.kind, right.kind):
+            return 1.0
+        return DEVICE_GAP
+
+    def place(self, items, start):
+        x, previous, places, joins = start, None, [], []
+        for item in items:
+            x = snap(math.ceil((x + self.gap(previous, item)) / SLOT) * SLOT)
+            if previous is not None and previous.kind == "pmos" and item.kind == "pmos" \
+                    and previous.body == item.body:
+                joins.append((places[-1] + previous.x1, x, previous, item))
+            places.append(x)
+            x += item.x1
+            previous = item
+        return places, x, joins
+
+    def track_order(self, nets):
+        count = {net: 0 for net in nets}
+        for item in self.lower:
+            for net in item.nets():
+                count[net] -= 1
+        for item in self.upper:
+            for net in item.nets():
+                count[net] += 1
+        named = [net for net in self.order if net != "*"]
+        rest = sorted((net for net in nets if net not in named), key=lambda net: (count[net], net))
+        if "*" in self.order:
+            split = self.order.index("*")
+            return self.order[:split] + rest + self.order[split + 1:]
+        return self.order + rest
+
+    def build(self):
+        start = 1.2
+        lower_x, lower_end, _ = self.place(self.lower, start)
+        upper_x, upper_end, joins = self.place(self.upper, start)
+        nets = set()
+        for item in self.lower + self.upper:
+            nets |= item.nets()
+        self.tracks = self.track_order(nets)
+        self.net_track = {}
+        for index, net in enumerate(self.tracks):
+            self.net_track.setdefault(net, index)
+
+        lower_top = max(item.top for item in self.lower) if self.lower else 0.0
+        channel = max(self.channel_min, (len(self.tracks) - 1) * TRACK_PITCH + 1.0)
+        self.track_y = [snap(lower_top + 0.5 + i * TRACK_PITCH) for i in range(len(self.tracks))]
+        channel_top = snap(lower_top + channel)
+
+        straps_lower, straps_upper = [], []
+        for item, x in zip(self.lower, lower_x):
+            straps_lower.append(item.draw(Frame(self.shapes, x, lower_top - item.top, False)))
+        for item, x in zip(self.upper, upper_x):
+            straps_upper.append(item.draw(Frame(self.shapes, x, channel_top + item.top, True)))
+        for x0, x1, left, right in joins:
+            height = min(left.top - left.bottom, right.top - right.bottom)
+            self.shapes.rect("nwell", x0, channel_top, x1, channel_top + height)
+
+        self.y0 = snap(lower_top - max((item.top - item.bottom for item in self.lower), default=0))
+        self.y1 = snap(channel_top + max((item.top - item.bottom for item in self.upper), default=0))
+        self.x0 = 0.0
+        self.x1 = snap(max(lower_end, upper_end) + 1.2)
+
+        # risers, one for each net of a device, lower row on even slots
+        risers, used = [], {}
+        for parity, groups in ((0, straps_lower), (1, straps_upper)):
+            for straps in groups:
+                joined = {}
+                for strap in straps:
+                    joined.setdefault((strap.net, strap.x0, strap.x1), []).append(strap)
+                for (net, x0, x1), members in joined.items():
+                    level = self.net_track[net]
+                    slot = self.free_slot(net, x0, x1, parity, used)
+                    used[slot] = level
+                    ys = [strap.y for strap in members]
+                    for y in ys + [self.track_y[level]]:
+                        self.via2(slot, y)
+                    risers.append((slot, min(ys + [self.track_y[level]]), max(ys + [self.track_y[level]]), net))
+
+        # ties of shield tracks
+        for net in set(self.tracks):
+            levels = [i for i, name in enumerate(self.tracks) if name == net]
+            if len(levels) > 1:
+                xc = self.x0 + 0.6
+                risers.append((xc, self.track_y[levels[0]], self.track_y[levels[-1]], net))
+                for level in levels:
+                    self.via2(xc, self.track_y[level])
+
+        span = {}
+        for xc, y0, y1, net in risers:
+            y0, y1 = sorted((y0, y1))
+            grow = max(0.0, (0.75 - (y1 - y0 + RISER)) / 2)
+            self.shapes.rect("met3", xc - RISER / 2, y0 - RISER / 2 - grow, xc + RISER / 2, y1 + RISER / 2 + grow)
+            low, high = span.get(net, (xc, xc))
+            span[net] = (min(low, xc), max(high, xc))
+
+        # tracks
+        self.track_span = []
+        for net, yc in zip(self.tracks, self.track_y):
+            low, high = span[net]
+            sides = self.ports.get(net, "")
+            x0 = self.x0 if "w" in sides else low - 0.35
+            x1 = self.x1 if "e" in sides else high + 0.35
+            self.shapes.rect("met2", x0, yc - TRACK / 2, x1, yc + TRACK / 2)
+            self.track_span.append((x0, x1))
+        return self
+
+    def via2(self, xc, yc):
+        self.shapes.rect("via2", xc - VIA2 / 2, yc - VIA2 / 2, xc + VIA2 / 2, yc + VIA2 / 2)
+
+    def free_slot(self, net, x0, x1, parity, used):
+        first = math.ceil((x0 + 0.25 - SLOT / 2) / SLOT - 1e-9)
+        last = math.floor((x1 - 0.25 - SLOT / 2) / SLOT + 1e-9)
+        for k in range(first, last + 1):
+            xs = snap(k * SLOT + SLOT / 2)
+            if k % 2 == parity and xs not in used:
+                return xs
+        sys.exit(f"{self.name}: no riser slot for {net} between {x0:.2f} and {x1:.2f}")
+
+    def label_ports(self, names):
+        for net in names:
+            level = self.net_track[net]
+            x0, x1 = self.track_span[level]
+            side = self.ports.get(net, "w")
+            self.shapes.label("met2", net, x0 + 0.2 if "w" in side else x1 - 0.2, self.track_y[level])
+
+
+# ----------------------------------------------------------------------
+# Devices from the schematic
+# ----------------------------------------------------------------------
+def mosfet(device, slots=0):
+    drain, gate, source, body = device.nets
+    nf = int(number(device.params.get("nf", "1")))
+    width = snap(number(device.params["w"]) / nf)
+    length = snap(number(device.params["l"]))
+    columns = [source if i % 2 == 0 else drain for i in range(nf + 1)]
+    return Mosfet(device.name, device.kind, width, length, columns, [gate] * nf, body,
+                  lvt="lvt" in device.model, slots=slots)
+
+
+# ----------------------------------------------------------------------
+# T-switch channel
+# ----------------------------------------------------------------------
+# Placement hints: the series gates sit west (in) and east (out) of the channel, the
+# gate NMOS share one pocket on middle, and in and out tracks are kept apart by vss.
+CHANNEL_LOWER = [("xgate1_n", "xgate2_n"), "xshunt", "xinv_n", "xsense_n"]
+CHANNEL_UPPER = ["xgate1_p", "xsupply_node", "xsupply_vdd", "xsense_p", "xinv_p", "xgate2_p"]
+CHANNEL_TRACKS = ["in", "vss", "*", "vss", "out"]
+CHANNEL_PORTS = {"in": "w", "sel": "w", "out": "e", "vdd": "we", "vss": "we"}
+TSWITCH = ("cells/mural_tswitch.spice", "mural_tswitch")
+
+
+def build_rows(devices, lower_hint, upper_hint, well):
+    by_name = {device.name: device for device in devices}
+    placed = set()
+
+    def items(hint):
+        result = []
+        for entry in hint:
+            if isinstance(entry, tuple):
+                members = [mosfet(by_name[name]) for name in entry if name in by_name]
+                placed.update(entry)
+                result.append(Pocket(members, well))
+            elif entry in by_name:
+                placed.add(entry)
+                result.append(mosfet(by_name[entry]))
+        return result
+
+    lower, upper = items(lower_hint), items(upper_hint)
+    for device in devices:
+        if device.name in placed or device.kind not in ("nmos", "pmos"):
+            continue
+        (lower if device.kind == "nmos" else upper).append(mosfet(device))
+    return lower, upper
+
+
+def channel_cell():
+    ports, devices = read_subckt(ROOT / TSWITCH[0], TSWITCH[1])
+    lower, upper = build_rows(devices, CHANNEL_LOWER, CHANNEL_UPPER, "vdd")
+    block = Block("mural_channel", lower, upper, CHANNEL_TRACKS, CHANNEL_PORTS,
+                  channel_min=DNWELL_CLEAR + RING_OUTSIDE + 0.4).build()
+    return block, ports, devices
+
+
+# ----------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--top", default="mural_core")
+    parser.add_argument("-o", "--output", default="build/layout/mural_core.gds")
+    args = parser.parse_args()
+
+    library = gdstk.Library("mural", unit=1e-6, precision=5e-9)
+    channel, channel_ports, _ = channel_cell()
+    if args.top == "mural_channel":
+        channel.label_ports(channel_ports)
+        library.add(channel.cell)
+    output = ROOT / args.output
+    output.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(output)
+    print(f"{args.top}: {channel.x1 - channel.x0:.2f} x {channel.y1 - channel.y0:.2f} um -> {args.output}")
+
+
+if __name__ == "__main__":
+    main()
