@@ -554,6 +554,51 @@ class Block:
 
 
 # ----------------------------------------------------------------------
+# High-resistance poly resistor
+# ----------------------------------------------------------------------
+RES_HEAD = 2.20    # contact head beyond the body, more than the 2.16 that the contact needs
+
+
+class Resistor:
+    """res_high_po drawn straight along y, first terminal at the head towards the channel."""
+
+    def __init__(self, name, width, length, ends, body):
+        self.name, self.kind = name, "res"
+        self.width, self.length, self.ends, self.body = width, length, ends, body
+        self.x0 = 0.0
+        self.x1 = snap(max(2, len(set(ends))) * 2 * SLOT)
+        self.left = snap((self.x1 - width) / 2)
+        self.top = 0.9
+        self.bottom = snap(-(2 * RES_HEAD + length) - 0.9)
+
+    def nets(self):
+        return set(self.ends)
+
+    def draw(self, frame):
+        x0, x1 = self.left, self.left + self.width
+        y_top, y_body1 = 0.0, -RES_HEAD
+        y_body0, y_end = -RES_HEAD - self.length, -2 * RES_HEAD - self.length
+        frame.rect("poly", x0, y_end, x1, y_top)
+        frame.rect("polyres", x0, y_body0, x1, y_body1)
+        frame.rect("psdm", x0 - 0.775, y_end - 0.775, x1 + 0.775, y_top + 0.775)
+        frame.rect("npc", x0 - 0.095, y_end - 0.095, x1 + 0.095, y_top + 0.095)
+        frame.rect("rpm", x0 - 0.29, y_end - 0.2, x1 + 0.29, y_top + 0.2)
+        straps = []
+        for net, head0 in zip(self.ends, (y_body1, y_end)):
+            xc = (x0 + x1) / 2
+            frame.rect("licon", xc - 0.095, head0 + 0.1, xc + 0.095, head0 + 2.1)
+            frame.rect("li", x0 + 0.1, head0 + 0.02, x1 - 0.1, head0 + 2.18)
+            for yc in cut_row(head0 + 0.2, head0 + 2.0, CONTACT, CUT_PITCH):
+                frame.rect("mcon", xc - CONTACT / 2, yc - CONTACT / 2, xc + CONTACT / 2, yc + CONTACT / 2)
+            frame.rect("met1", x0 + 0.1, head0 + 0.05, x1 - 0.1, head0 + 2.15)
+            yc = snap(head0 + RES_HEAD / 2)
+            frame.rect("via1", xc - VIA1 / 2, yc - VIA1 / 2, xc + VIA1 / 2, yc + VIA1 / 2)
+            frame.rect("met2", self.x0, yc - STRAP / 2, self.x1, yc + STRAP / 2)
+            straps.append(Strap(net, frame.dx + self.x0, frame.dx + self.x1, frame.y(yc)))
+        return straps
+
+
+# ----------------------------------------------------------------------
 # Devices from the schematic
 # ----------------------------------------------------------------------
 def mosfet(device, slots=0):
@@ -611,6 +656,161 @@ def channel_cell():
 
 
 # ----------------------------------------------------------------------
+# Common-centroid input pair
+# ----------------------------------------------------------------------
+def centroid_pattern(units):
+    """AB BA AB ... for an even number of units of each device."""
+    if units % 2:
+        sys.exit("a common-centroid pair needs an even number of two-finger units")
+    return "".join("AB" if i % 2 == 0 else "BA" for i in range(units))
+
+
+def pair(first, second):
+    """Both devices in one diffusion, in two-finger units that share a drain, with a shorted
+    dummy finger at each end."""
+    drain_a, gate_a, source, body = first.nets
+    drain_b, gate_b, source_b, body_b = second.nets
+    assert (source, body, first.params["w"], first.params["l"], first.params["nf"]) == \
+        (source_b, body_b, second.params["w"], second.params["l"], second.params["nf"])
+    nf = int(number(first.params["nf"]))
+    if nf % 2:
+        sys.exit(f"{first.name}: an odd finger count does not fit the two-finger units")
+    width = snap(number(first.params["w"]) / nf)
+    columns, gates = [source], [source]
+    for unit in centroid_pattern(nf // 2):
+        drain, gate = (drain_a, gate_a) if unit == "A" else (drain_b, gate_b)
+        columns += [source, drain]
+        gates += [gate, gate]
+    columns += [source, source]
+    gates += [source]
+    return Mosfet(first.name + "+" + second.name, first.kind, width, snap(number(first.params["l"])),
+                  columns, gates, body, lvt="lvt" in first.model)
+
+
+# ----------------------------------------------------------------------
+# MIM capacitors
+# ----------------------------------------------------------------------
+def mim_column(shapes, devices, x, y_top, landing):
+    """Capacitors stacked downwards from y_top at x. Bottom plates share one met3 bar on the
+    west, top plates come back on met4 to a via stack on their track. landing gives
+    (x, y) of that stack for each top-plate net, bar gives the met3 bar's x range."""
+    y = y_top
+    bottoms = {device.nets[1] for device in devices}
+    assert len(bottoms) == 1, "capacitors in one column must share their bottom plate"
+    bar_x0, bar_x1 = x - 1.5, x - 0.5
+    low, high = y_top, y_top
+    for index, device in enumerate(devices):
+        width = snap(number(device.params["w"]))
+        length = snap(number(device.params["l"]))
+        x0, y1 = x, y
+        x1, y0 = x + width, y - length
+        shapes.rect("capm", x0, y0, x1, y1)
+        shapes.rect("met3", x0 - 0.5, y0 - 0.5, x1 + 0.5, y1 + 0.5)
+        if index:
+            shapes.rect("met3", x0 - 0.5, y1, x1 + 0.5, y1 + 2.0)
+        shapes.rect("met4", x0, y0, x1, y1)
+        for xc in cut_row(x0 + 0.5, x1 - 0.5, 0.2, 1.0):
+            for yc in cut_row(y0 + 0.5, y1 - 0.5, 0.2, 1.0):
+                shapes.rect("via3", xc - 0.1, yc - 0.1, xc + 0.1, yc + 0.1)
+        lx, ly = landing[device.nets[0]]
+        lane = snap(bar_x0 - 2.0 - 1.5 * index)
+        ym = snap((y0 + y1) / 2)
+        shapes.rect("met4", lane - 0.5, ym - 0.5, x0 + 0.5, ym + 0.5)
+        shapes.rect("met4", lane - 0.5, min(ym, ly) - 0.5, lane + 0.5, max(ym, ly) + 0.5)
+        shapes.rect("met4", min(lane, lx) - 0.5, ly - 0.5, max(lane, lx) + 0.5, ly + 0.5)
+        shapes.rect("via3", lx - 0.1, ly - 0.1, lx + 0.1, ly + 0.1)
+        shapes.rect("met3", lx - 0.3, ly - 0.3, lx + 0.3, ly + 0.3)
+        shapes.rect("via2", lx - 0.1, ly - 0.1, lx + 0.1, ly + 0.1)
+        low = min(low, y0 - 0.5)
+        y = y0 - 2.0
+    return bar_x0, bar_x1, low, high
+
+
+# ----------------------------------------------------------------------
+# Buffer
+# ----------------------------------------------------------------------
+# Placement hints. Each tuple of the lower row is a pocket, each pair is drawn
+# common-centroid, and devices not named here go to the end of their row.
+BUFFER = ("cells/mural_buffer.spice", "mural_buffer")
+BUFFER_PAIRS = [("xin_n_plus", "xin_n_minus"), ("xin_p_plus", "xin_p_minus")]
+BUFFER_LOWER = ["xbias_diode", "xbias_pref_n", "xbias_pcasc_n", "xbias_ncasc", "xtail_n",
+                ("xin_n_plus+xin_n_minus",), "xmirror_l", "xcasc_nl", "xcasc_nr", "xmirror_r",
+                "xstack_p_snk", "xab_n", "xstack_n_top", "xstack_n_bot", "xout_n",
+                "xnull_p", "xnull_n"]
+BUFFER_UPPER = ["xbias_pref", "xbias_pcasc", "xbias_ncasc_p", "xtail_p", "xin_p_plus+xin_p_minus",
+                "xsrc_l", "xcasc_pl", "xcasc_pr", "xsrc_r", "xstack_n_src", "xab_p", "xstack_p_bot",
+                "xstack_p_top", "xout_p"]
+BUFFER_TRACKS = ["vss", "inp", "*", "comp_n", "gate_n", "out", "gate_p", "comp_p", "vdd"]
+BUFFER_PORTS = {"inp": "w", "inn": "e", "out": "e", "ibias": "e", "en": "e", "vdd": "we", "vss": "we"}
+
+
+def buffer_cell():
+    ports, devices = read_subckt(ROOT / BUFFER[0], BUFFER[1])
+    by_name = {device.name: device for device in devices}
+    items = {}
+    for first, second in BUFFER_PAIRS:
+        if first in by_name and second in by_name:
+            items[first + "+" + second] = pair(by_name.pop(first), by_name.pop(second))
+    for device in by_name.values():
+        if device.kind in ("nmos", "pmos"):
+            items[device.name] = mosfet(device)
+        elif device.kind == "res":
+            items[device.name] = Resistor(device.name, snap(number(device.params["w"])),
+                                          snap(number(device.params["l"])), device.nets[:2], device.nets[2])
+    capacitors = [device for device in by_name.values() if device.kind == "mim"]
+
+    def row(hint, kinds):
+        result = []
+        for entry in hint:
+            if isinstance(entry, tuple):
+                members = [items.pop(name) for name in entry if name in items]
+                if members:
+                    result.append(Pocket(members, "vdd"))
+            elif entry in items:
+                result.append(items.pop(entry))
+        result += [item for name, item in list(items.items()) if item.kind in kinds]
+        for item in result:
+            items.pop(item.name, None)
+        return result
+
+    lower = row(BUFFER_LOWER, ("nmos", "res"))
+    upper = row(BUFFER_UPPER, ("pmos",))
+    block = Block("mural_buffer_core", lower, upper, BUFFER_TRACKS, BUFFER_PORTS,
+                  channel_min=DNWELL_CLEAR + RING_OUTSIDE + 0.4)
+    for device in capacitors:
+        block.ports.setdefault(device.nets[0], "e")
+        block.ports.setdefault(device.nets[1], "e")
+    block.build()
+
+    # capacitors east of the block, bottom plates on their shared track
+    if capacitors:
+        top_nets = [device.nets[0] for device in capacitors]
+        landing = {}
+        for index, net in enumerate(top_nets):
+            level = block.net_track[net]
+            landing[net] = (snap(block.x1 + 1.0 + 1.6 * index), block.track_y[level])
+        cap_x = snap(block.x1 + 1.0 + 1.6 * len(top_nets) + 2.0 + 1.5 * len(top_nets) + 3.0)
+        height = sum(snap(number(d.params["l"])) + 2.0 for d in capacitors)
+        mid = (block.y0 + block.y1) / 2
+        bar_x0, bar_x1, low, high = mim_column(block.shapes, capacitors, cap_x, snap(mid + height / 2), landing)
+        bottom = capacitors[0].nets[1]
+        level = block.net_track[bottom]
+        y_track = block.track_y[level]
+        block.shapes.rect("met3", bar_x0, min(low, y_track - 0.3), bar_x1 + 1.0, max(high, y_track + 0.3))
+        x0, x1 = block.track_span[level]
+        block.shapes.rect("met2", x1 - 0.5, y_track - TRACK / 2, bar_x0 + 0.5, y_track + TRACK / 2)
+        block.via2(bar_x0 + 0.25, y_track)
+        for net in top_nets:
+            level = block.net_track[net]
+            x0, x1 = block.track_span[level]
+            lx, ly = landing[net]
+            block.shapes.rect("met2", x1 - 0.5, ly - TRACK / 2, lx + 0.3, ly + TRACK / 2)
+        block.x1 = snap(cap_x + max(snap(number(d.params["w"])) for d in capacitors) + 1.0)
+        block.y0, block.y1 = min(block.y0, low), max(block.y1, high)
+    return block, ports, devices
+
+
+# ----------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------
 def main():
@@ -624,6 +824,11 @@ def main():
     if args.top == "mural_channel":
         channel.label_ports(channel_ports)
         library.add(channel.cell)
+    buffer, buffer_ports, _ = buffer_cell()
+    if args.top == "mural_buffer_core":
+        buffer.label_ports(buffer_ports)
+        library.add(buffer.cell)
+        print(f"buffer {buffer.x1 - buffer.x0:.2f} x {buffer.y1 - buffer.y0:.2f}")
     output = ROOT / args.output
     output.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(output)
