@@ -476,13 +476,23 @@ class Block:
         channel_top = snap(lower_top + channel)
 
         straps_lower, straps_upper = [], []
+        self.wells = []
         for item, x in zip(self.lower, lower_x):
             straps_lower.append(item.draw(Frame(self.shapes, x, lower_top - item.top, False)))
+            if item.kind == "pocket":
+                x0, y0, x1, y1 = item.hole
+                dy = lower_top - item.top
+                self.wells.append((item.well, x + x0 - Pocket.RING, dy + y0 - Pocket.RING,
+                                   x + x1 + Pocket.RING, dy + y1 + Pocket.RING))
         for item, x in zip(self.upper, upper_x):
             straps_upper.append(item.draw(Frame(self.shapes, x, channel_top + item.top, True)))
+            if item.kind == "pmos":
+                self.wells.append((item.body, x + item.x0 - WELL, channel_top,
+                                   x + item.x1 + WELL, channel_top + item.top - item.bottom))
         for x0, x1, left, right in joins:
             height = min(left.top - left.bottom, right.top - right.bottom)
             self.shapes.rect("nwell", x0, channel_top, x1, channel_top + height)
+            self.wells.append((left.body, x0, channel_top, x1, channel_top + height))
 
         self.y0 = snap(lower_top - max((item.top - item.bottom for item in self.lower), default=0))
         self.y1 = snap(channel_top + max((item.top - item.bottom for item in self.upper), default=0))
@@ -811,24 +821,218 @@ def buffer_cell():
 
 
 # ----------------------------------------------------------------------
+# Core: mux columns over the buffer
+# ----------------------------------------------------------------------
+# Channels 0 to 3 face west and 4 to 7 face east around one vertical mux bus on met3 with
+# a vss shield on each side. Node and select wires leave outwards, so none runs beside
+# the bus, and only vss and vdd lines cross it.
+MUX_ROWS      = 4
+BUS_SHIELD    = 1.40    # bus to each shield
+BUS_CLEAR     = 2.40    # bus to the channel cells
+RAIL_VDD      = 1.20    # cell edge to the vdd rail
+RAIL_VSS      = 2.60    # cell edge to the vss rail
+PORT_END      = 4.00    # cell edge to the node and select port ends
+CHANNEL_GAP   = 5.00    # pocket to the next channel's n-wells, with a vss line between
+BUFFER_GAP    = 6.00
+METAL3        = 0.40
+
+
+class Core:
+    def __init__(self, channel, buffer):
+        self.cell = gdstk.Cell("mural_core")
+        self.shapes = Shapes(self.cell)
+        self.channel, self.buffer = channel, buffer
+        self.labels = []
+
+    def via2(self, xc, yc):
+        self.shapes.rect("via2", xc - VIA2 / 2, yc - VIA2 / 2, xc + VIA2 / 2, yc + VIA2 / 2)
+
+    def vertical(self, xc, y0, y1, width=METAL3):
+        self.shapes.rect("met3", xc - width / 2, min(y0, y1) - 0.25, xc + width / 2, max(y0, y1) + 0.25)
+
+    def horizontal(self, yc, x0, x1, width=TRACK):
+        self.shapes.rect("met2", min(x0, x1) - 0.3, yc - width / 2, max(x0, x1) + 0.3, yc + width / 2)
+
+    def label(self, layer, name, x, y):
+        self.shapes.label(layer, name, x, y)
+        self.labels.append(name)
+
+    def build(self):
+        channel, buffer, shapes = self.channel, self.buffer, self.shapes
+        self.cell.add(gdstk.Reference(buffer.cell, (0, 0)))
+        width = channel.x1 - channel.x0
+        height = channel.y1 - channel.y0
+        bus = -1.0
+        west = snap(bus - BUS_CLEAR - width)
+        east = snap(bus + BUS_CLEAR + width)
+        rows = [snap(buffer.y1 + BUFFER_GAP - channel.y0 + k * (height + CHANNEL_GAP)) for k in range(MUX_ROWS)]
+        mux_top = rows[-1] + channel.y1
+        level = channel.net_track
+        vss_west, vdd_west = west - RAIL_VSS, west - RAIL_VDD
+        vss_east, vdd_east = east + RAIL_VSS, east + RAIL_VDD
+        shield_west, shield_east = bus - BUS_SHIELD, bus + BUS_SHIELD
+
+        # channels
+        bus_points = []
+        for side in (0, 1):
+            for k, y in enumerate(rows):
+                index = side * MUX_ROWS + k
+                if side == 0:
+                    self.cell.add(gdstk.Reference(channel.cell, (west, y)))
+                    outer, inner, sign = west, west + width, -1
+                else:
+                    self.cell.add(gdstk.Reference(channel.cell, (east, y), rotation=math.pi, x_reflection=True))
+                    outer, inner, sign = east, east - width, 1
+                vss_rail = vss_west if side == 0 else vss_east
+                vdd_rail = vdd_west if side == 0 else vdd_east
+                shield = shield_west if side == 0 else shield_east
+                for name, yt in zip(channel.tracks, channel.track_y):
+                    yt = snap(y + yt)
+                    if name == "vss":
+                        self.horizontal(yt, outer, vss_rail)
+                        self.horizontal(yt, inner, shield)
+                        self.via2(vss_rail, yt)
+                        self.via2(shield, yt)
+                    elif name == "vdd":
+                        self.horizontal(yt, outer, vdd_rail)
+                        self.via2(vdd_rail, yt)
+                yt = snap(y + channel.track_y[level["out"]])
+                self.horizontal(yt, inner, bus)
+                self.via2(bus, yt)
+                bus_points.append(yt)
+                end = outer + sign * PORT_END
+                for name, port in (("in", f"node{index}"), ("sel", f"sel{index}")):
+                    yt = snap(y + channel.track_y[level[name]])
+                    self.horizontal(yt, outer, end)
+                    self.label("met2", port, end - sign * 0.3, yt)
+
+        # vss lines between channels, one vdd line over the top
+        lines = [snap(rows[0] + channel.y0 - CHANNEL_GAP / 2)] + \
+                [snap(y + channel.y1 + CHANNEL_GAP / 2) for y in rows]
+        for yc in lines:
+            self.horizontal(yc, vss_west, vss_east)
+            for xc in (vss_west, vss_east, shield_west, shield_east):
+                self.via2(xc, yc)
+        vdd_line = snap(mux_top + CHANNEL_GAP / 2 + 1.2)
+        self.horizontal(vdd_line, vdd_west, vdd_east)
+        self.via2(vdd_west, vdd_line)
+        self.via2(vdd_east, vdd_line)
+        top = vdd_line
+        for xc in (vdd_east, vss_east):
+            self.vertical(xc, rows[0] + channel.y0 - CHANNEL_GAP / 2, top)
+
+        # buffer: bus onto inp, shields and rails onto its vss and vdd tracks
+        blevel = buffer.net_track
+        y_inp = buffer.track_y[blevel["inp"]]
+        y_vss = buffer.track_y[blevel["vss"]]
+        y_vdd = buffer.track_y[blevel["vdd"]]
+        self.horizontal(y_inp, buffer.x0, bus - 0.3)
+        self.via2(bus, y_inp)
+        self.vertical(bus, y_inp, max(bus_points))
+        self.label("met3", "mux", bus, (y_inp + min(bus_points)) / 2)
+        self.horizontal(y_vss, buffer.x0, vss_west)
+        self.horizontal(y_vdd, buffer.x0, vdd_west)
+        for xc in (shield_west, shield_east, vss_west):
+            self.via2(xc, y_vss)
+        self.via2(vdd_west, y_vdd)
+        for xc in (shield_west, shield_east):
+            self.vertical(xc, y_vss, lines[-1])
+        self.vertical(vss_west, y_vss, lines[-1], 0.6)
+        self.vertical(vdd_west, y_vdd, top, 0.6)
+        self.label("met3", "vdd", vdd_west, top - 1.0)
+        self.label("met3", "vss", vss_west, lines[-1] - 1.0)
+        for name in ("inn", "out", "ibias", "en"):
+            yt = buffer.track_y[blevel[name]]
+            x1 = buffer.track_span[blevel[name]][1]
+            self.horizontal(yt, x1 - 1.0, x1)
+            self.label("met2", name, x1 - 0.3, yt)
+        self.x0 = vss_west - PORT_END
+        self.x1 = max(buffer.x1, east + PORT_END)
+        self.y0, self.y1 = buffer.y0, top + 1.0
+        self.bus_length = max(bus_points) - y_inp
+        return self
+
+
+# ----------------------------------------------------------------------
+# Schematic for LVS and well junctions
+# ----------------------------------------------------------------------
+def well_junctions(block):
+    """Area (um2) and perimeter (um) of the merged n-well of each net."""
+    result = {}
+    for net in sorted({well[0] for well in block.wells}):
+        rects = [gdstk.rectangle((x0, y0), (x1, y1)) for name, x0, y0, x1, y1 in block.wells if name == net]
+        merged = gdstk.boolean(rects, [], "or")
+        area = sum(polygon.area() for polygon in merged)
+        perimeter = sum(polygon.perimeter() for polygon in merged)
+        result[net] = (area, perimeter)
+    return result
+
+
+def write_schematic(path, channel, channel_ports, channel_devices, buffer_ports, buffer_devices):
+    rule = "* " + "-" * 70
+    nodes = " ".join(f"node{i}" for i in range(2 * MUX_ROWS))
+    sels = " ".join(f"sel{i}" for i in range(2 * MUX_ROWS))
+    lines = [rule, "* mural_core.spice   mux and buffer core, devices only", rule,
+             f"* Generated by layout/mural_core.py from {TSWITCH[0]} and {BUFFER[0]}; do not edit.",
+             "* Devices and sizes are copied unchanged, without the estimated wire loads and well",
+             "* diodes: the extracted layout carries its own wiring, and mural_core_wells holds the",
+             "* drawn n-well junctions that extraction leaves out.", ""]
+    for name, ports, devices in (("mural_channel", channel_ports, channel_devices),
+                                 ("mural_buffer_core", buffer_ports, buffer_devices)):
+        lines.append(f".subckt {name} {' '.join(ports)}")
+        lines += [device.line() for device in devices]
+        lines += [f".ends {name}", ""]
+    lines.append(f".subckt mural_core {nodes}")
+    lines.append(f"+ {sels} mux inn out ibias en vdd vss")
+    for i in range(2 * MUX_ROWS):
+        nets = {"in": f"node{i}", "out": "mux", "sel": f"sel{i}", "vdd": "vdd", "vss": "vss"}
+        lines.append(f"xchannel{i} {' '.join(nets[port] for port in channel_ports)} mural_channel")
+    nets = {"inp": "mux", "inn": "inn", "out": "out", "ibias": "ibias", "en": "en", "vdd": "vdd", "vss": "vss"}
+    lines.append(f"xbuffer {' '.join(nets[port] for port in buffer_ports)} mural_buffer_core")
+    lines += [".ends mural_core", ""]
+
+    # n-well junctions of the drawn channel, which Magic does not extract
+    wells = well_junctions(channel)
+    lines += [rule, "* n-well junctions to substrate, areas in um2 and perimeters in um as drawn", rule,
+              "* The kit has no n-well to substrate model, so the deep n-well diode stands in. The",
+              "* n-well on each channel's local supply is internal to the core and is left out.",
+              f".subckt mural_core_wells {nodes} mux vdd vss"]
+    for i in range(2 * MUX_ROWS):
+        for net, node in (("in", f"node{i}"), ("out", "mux"), ("vdd", "vdd")):
+            if net in wells:
+                area, perimeter = wells[net]
+                lines.append(f"xwell_{net}{i} vss {node} sky130_fd_pr__model__parasitic__diode_ps2dn "
+                             f"area={area:.1f} perim={perimeter:.1f}")
+    lines += [".ends mural_core_wells", ""]
+    Path(path).write_text("\n".join(lines))
+
+
+# ----------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--top", default="mural_core")
     parser.add_argument("-o", "--output", default="build/layout/mural_core.gds")
+    parser.add_argument("--schematic", default="cells/mural_core.spice")
     args = parser.parse_args()
 
     library = gdstk.Library("mural", unit=1e-6, precision=5e-9)
-    channel, channel_ports, _ = channel_cell()
+    channel, channel_ports, channel_devices = channel_cell()
     if args.top == "mural_channel":
         channel.label_ports(channel_ports)
         library.add(channel.cell)
-    buffer, buffer_ports, _ = buffer_cell()
+    buffer, buffer_ports, buffer_devices = buffer_cell()
     if args.top == "mural_buffer_core":
         buffer.label_ports(buffer_ports)
         library.add(buffer.cell)
         print(f"buffer {buffer.x1 - buffer.x0:.2f} x {buffer.y1 - buffer.y0:.2f}")
+    if args.top == "mural_core":
+        core = Core(channel, buffer).build()
+        library.add(core.cell, channel.cell, buffer.cell)
+        print(f"mural_core {core.x1 - core.x0:.2f} x {core.y1 - core.y0:.2f} um, mux bus {core.bus_length:.1f} um")
+        write_schematic(ROOT / args.schematic, channel, channel_ports, channel_devices,
+                        buffer_ports, buffer_devices)
     output = ROOT / args.output
     output.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(output)
