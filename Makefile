@@ -5,9 +5,9 @@ PYTHON   ?= python3
 REGISTER_CELLS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 REGISTER_PORTS = sclk rst_n cs_n sdi sdo sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 en
 
-.PHONY: all register tables stimulus test register-bench sequence signoff clean record-r1 record-r3 record-r5 record-r8
+.PHONY: all register layout layout-png tables stimulus test register-bench sequence signoff clean record-r1 record-r3 record-r5 record-r8
 
-all: register
+all: register layout
 
 # ----------------------------------------------------------------------
 # Test register
@@ -32,6 +32,18 @@ build/register/mural_test_register_gates.json: rtl/mural_test_register.sv script
 build/register/mural_register_gates.spice: build/register/mural_test_register_gates.json tools/gates_to_spice.py
 	$(PYTHON) tools/gates_to_spice.py $< --cells $(REGISTER_CELLS) --top mural_test_register \
 	    --subckt mural_register_gates --ports "$(REGISTER_PORTS)" -o $@
+
+# ----------------------------------------------------------------------
+# Core layout
+# ----------------------------------------------------------------------
+# The script reads the channel and buffer schematics and also writes cells/mural_core.spice.
+layout: build/layout/mural_core.gds
+
+build/layout/mural_core.gds: layout/mural_core.py cells/mural_tswitch.spice cells/mural_buffer.spice
+	$(PYTHON) layout/mural_core.py -o $@
+
+layout-png: build/layout/mural_core.gds
+	$(PYTHON_EXE) layout/plot_core.py $< -o doc/layout.png
 
 # ----------------------------------------------------------------------
 # Sizing tables and stimulus

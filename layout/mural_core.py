@@ -743,12 +743,12 @@ def mim_column(shapes, devices, x, y_top, landing):
 # common-centroid, and devices not named here go to the end of their row.
 BUFFER = ("cells/mural_buffer.spice", "mural_buffer")
 BUFFER_PAIRS = [("xin_n_plus", "xin_n_minus"), ("xin_p_plus", "xin_p_minus")]
-BUFFER_LOWER = ["xbias_diode", "xbias_pref_n", "xbias_pcasc_n", "xbias_ncasc", "xtail_n",
-                ("xin_n_plus+xin_n_minus",), "xmirror_l", "xcasc_nl", "xcasc_nr", "xmirror_r",
+BUFFER_LOWER = [("xin_n_plus+xin_n_minus",), "xtail_n", "xmirror_l", "xcasc_nl", "xcasc_nr",
+                "xmirror_r", "xbias_diode", "xbias_pref_n", "xbias_pcasc_n", "xbias_ncasc",
                 "xstack_p_snk", "xab_n", "xstack_n_top", "xstack_n_bot", "xout_n",
                 "xnull_p", "xnull_n"]
-BUFFER_UPPER = ["xbias_pref", "xbias_pcasc", "xbias_ncasc_p", "xtail_p", "xin_p_plus+xin_p_minus",
-                "xsrc_l", "xcasc_pl", "xcasc_pr", "xsrc_r", "xstack_n_src", "xab_p", "xstack_p_bot",
+BUFFER_UPPER = ["xin_p_plus+xin_p_minus", "xtail_p", "xsrc_l", "xcasc_pl", "xcasc_pr", "xsrc_r",
+                "xbias_pref", "xbias_pcasc", "xbias_ncasc_p", "xstack_n_src", "xab_p", "xstack_p_bot",
                 "xstack_p_top", "xout_p"]
 BUFFER_TRACKS = ["vss", "inp", "*", "comp_n", "gate_n", "out", "gate_p", "comp_p", "vdd"]
 BUFFER_PORTS = {"inp": "w", "inn": "e", "out": "e", "ibias": "e", "en": "e", "vdd": "we", "vss": "we"}
