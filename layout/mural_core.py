@@ -40,7 +40,6 @@ LAYER = {
     "lvtn":    (125, 44),
 }
 LABEL = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
-PIN = {"met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
 
 # ----------------------------------------------------------------------
 # Drawing rules, um
@@ -81,12 +80,11 @@ def snap(value):
 # Schematic reader
 # ----------------------------------------------------------------------
 class Device:
-    def __init__(self, name, nets, model, params, comment=""):
+    def __init__(self, name, nets, model, params):
         self.name = name
         self.nets = nets
         self.model = model
         self.params = params
-        self.comment = comment
 
     @property
     def kind(self):
@@ -191,12 +189,7 @@ def draw_cuts_x(frame, layer, x0, x1, yc, size, pitch):
         frame.rect(layer, xc - size / 2, yc - size / 2, xc + size / 2, yc + size / 2)
 
 
-def draw_cuts_y(frame, layer, xc, y0, y1, size, pitch):
-    for yc in cut_row(y0, y1, size, pitch):
-        frame.rect(layer, xc - size / 2, yc - size / 2, xc + size / 2, yc + size / 2)
-
-
-def horizontal_strap(frame, x0, x1, yc, base, top="met2"):
+def horizontal_strap(frame, x0, x1, yc, base):
     """Contact stack along x from base (poly, tap or met1) up to a met2 strap."""
     half = STRAP / 2
     if base in ("poly", "tap"):
@@ -251,11 +244,17 @@ class Mosfet:
         first = -0.55
         self.column_y = [snap(first - i * STRAP_GAP) for i in range(len(column_nets))]
         self.tap_y = snap(first - len(column_nets) * STRAP_GAP - 0.05)
-        self.top = snap(self.gate_y[-1] + STRAP / 2 + (0.35 if len(gate_nets) == 1 else 0.35))
+        self.top = snap(self.gate_y[-1] + STRAP / 2 + 0.35)
         self.bottom = snap(self.tap_y - 0.205 - IMPLANT)
         if kind == "pmos":
             self.top = snap(self.top + WELL)
             self.bottom = snap(self.bottom - WELL + IMPLANT)
+            # The n-well covers only the diffusion and a tap as wide as it, because a well on a
+            # signal net (in, out) leaks to the substrate in proportion to its area.
+            self.tap_x0, self.tap_x1 = 0.0, max(self.diff_x1, 0.6)
+            self.well = (-WELL, snap(self.tap_y - 0.205 - WELL), snap(self.tap_x1 + WELL), snap(width + WELL))
+        else:
+            self.tap_x0, self.tap_x1 = self.x0 + 0.1, self.x1 - 0.1
 
     def nets(self):
         return set(self.columns) | set(self.gates) | {self.body}
@@ -329,15 +328,14 @@ class Mosfet:
 
         # body tap
         ty = self.tap_y
-        frame.rect("tap", self.x0 + 0.1, ty - 0.205, self.x1 - 0.1, ty + 0.205)
-        frame.rect("psdm" if n_type else "nsdm", self.x0 + 0.1 - IMPLANT, ty - 0.33,
-                   self.x1 - 0.1 + IMPLANT, ty + 0.33)
-        horizontal_strap(frame, self.x0 + 0.1, self.x1 - 0.1, ty, "tap")
+        frame.rect("tap", self.tap_x0, ty - 0.205, self.tap_x1, ty + 0.205)
+        frame.rect("psdm" if n_type else "nsdm", self.tap_x0 - IMPLANT, ty - 0.33, self.tap_x1 + IMPLANT, ty + 0.33)
+        horizontal_strap(frame, self.tap_x0, self.tap_x1, ty, "tap")
         frame.rect("met2", self.x0, ty - STRAP / 2, self.x1, ty + STRAP / 2)
         straps.append(Strap(self.body, frame.dx + self.x0, frame.dx + self.x1, frame.y(ty)))
 
         if not n_type:
-            frame.rect("nwell", self.x0 - WELL, self.bottom, self.x1 + WELL, self.top)
+            frame.rect("nwell", *self.well)
         return straps
 
 
@@ -487,12 +485,16 @@ class Block:
         for item, x in zip(self.upper, upper_x):
             straps_upper.append(item.draw(Frame(self.shapes, x, channel_top + item.top, True)))
             if item.kind == "pmos":
-                self.wells.append((item.body, x + item.x0 - WELL, channel_top,
-                                   x + item.x1 + WELL, channel_top + item.top - item.bottom))
-        for x0, x1, left, right in joins:
-            height = min(left.top - left.bottom, right.top - right.bottom)
-            self.shapes.rect("nwell", x0, channel_top, x1, channel_top + height)
-            self.wells.append((left.body, x0, channel_top, x1, channel_top + height))
+                x0, y0, x1, y1 = item.well
+                self.wells.append((item.body, x + x0, channel_top + item.top - y1,
+                                   x + x1, channel_top + item.top - y0))
+        for x_left, x_right, left, right in joins:
+            low = channel_top + min(left.top - left.well[3], right.top - right.well[3])
+            high = channel_top + max(left.top - left.well[1], right.top - right.well[1])
+            x0 = x_left - left.x1 + left.well[2]
+            x1 = x_right + right.well[0]
+            self.shapes.rect("nwell", x0, low, x1, high)
+            self.wells.append((left.body, x0, low, x1, high))
 
         self.y0 = snap(lower_top - max((item.top - item.bottom for item in self.lower), default=0))
         self.y1 = snap(channel_top + max((item.top - item.bottom for item in self.upper), default=0))
@@ -750,7 +752,7 @@ BUFFER_LOWER = [("xin_n_plus+xin_n_minus",), "xtail_n", "xmirror_l", "xcasc_nl",
 BUFFER_UPPER = ["xin_p_plus+xin_p_minus", "xtail_p", "xsrc_l", "xcasc_pl", "xcasc_pr", "xsrc_r",
                 "xbias_pref", "xbias_pcasc", "xbias_ncasc_p", "xstack_n_src", "xab_p", "xstack_p_bot",
                 "xstack_p_top", "xout_p"]
-BUFFER_TRACKS = ["vss", "inp", "*", "comp_n", "gate_n", "out", "gate_p", "comp_p", "vdd"]
+BUFFER_TRACKS = ["vss", "*", "comp_n", "gate_n", "out", "gate_p", "comp_p", "vss", "inp", "vdd"]
 BUFFER_PORTS = {"inp": "w", "inn": "e", "out": "e", "ibias": "e", "en": "e", "vdd": "we", "vss": "we"}
 
 
@@ -862,7 +864,7 @@ class Core:
         self.cell.add(gdstk.Reference(buffer.cell, (0, 0)))
         width = channel.x1 - channel.x0
         height = channel.y1 - channel.y0
-        bus = -1.0
+        bus = -2.0
         west = snap(bus - BUS_CLEAR - width)
         east = snap(bus + BUS_CLEAR + width)
         rows = [snap(buffer.y1 + BUFFER_GAP - channel.y0 + k * (height + CHANNEL_GAP)) for k in range(MUX_ROWS)]
@@ -930,13 +932,15 @@ class Core:
         self.via2(bus, y_inp)
         self.vertical(bus, y_inp, max(bus_points))
         self.label("met3", "mux", bus, (y_inp + min(bus_points)) / 2)
+        y_shield = buffer.track_y[len(buffer.tracks) - 1 - buffer.tracks[::-1].index("vss")]
         self.horizontal(y_vss, buffer.x0, vss_west)
+        self.horizontal(y_shield, buffer.x0, shield_west)
         self.horizontal(y_vdd, buffer.x0, vdd_west)
-        for xc in (shield_west, shield_east, vss_west):
-            self.via2(xc, y_vss)
+        self.via2(vss_west, y_vss)
         self.via2(vdd_west, y_vdd)
         for xc in (shield_west, shield_east):
-            self.vertical(xc, y_vss, lines[-1])
+            self.via2(xc, y_shield)
+            self.vertical(xc, y_shield, lines[-1])
         self.vertical(vss_west, y_vss, lines[-1], 0.6)
         self.vertical(vdd_west, y_vdd, top, 0.6)
         self.label("met3", "vdd", vdd_west, top - 1.0)
@@ -1011,7 +1015,7 @@ def write_schematic(path, channel, channel_ports, channel_devices, buffer_ports,
 # Main
 # ----------------------------------------------------------------------
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Draw the MURAL mux and buffer core.")
     parser.add_argument("--top", default="mural_core")
     parser.add_argument("-o", "--output", default="build/layout/mural_core.gds")
     parser.add_argument("--schematic", default="cells/mural_core.spice")
