@@ -44,24 +44,23 @@ LABEL = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 # ----------------------------------------------------------------------
 # Drawing rules, um
 # ----------------------------------------------------------------------
-GRID      = 0.005
-CONTACT   = 0.17     # licon and mcon
-CUT_PITCH = 0.36     # licon and mcon along a strip
-SD        = 0.36     # diffusion between gates at a contact column
-ENDCAP    = 0.13
-STRAP     = 0.32     # met1 and met2 strap height
-STRAP_GAP = 0.60     # strap pitch
-VIA1      = 0.15
-VIA1_PITCH = 0.32
-VIA2      = 0.20
-VIA2_PITCH = 0.40
-RISER     = 0.34     # met3 riser width
-SLOT      = 0.70     # riser pitch, lower row on even slots and upper row on odd ones
-TRACK     = 0.40     # met2 track width
+GRID        = 0.005
+CONTACT     = 0.17     # licon and mcon
+CUT_PITCH   = 0.36     # licon and mcon along a strip
+SD          = 0.36     # diffusion between gates at a contact column
+ENDCAP      = 0.13
+STRAP       = 0.32     # met1 and met2 strap height
+STRAP_GAP   = 0.60     # strap pitch
+VIA1        = 0.15
+VIA1_PITCH  = 0.32
+VIA2        = 0.20
+RISER       = 0.34     # met3 riser width
+SLOT        = 0.70     # riser pitch, lower row on even slots and upper row on odd ones
+TRACK       = 0.40     # met2 track width
 TRACK_PITCH = 0.70
-IMPLANT   = 0.125
-WELL      = 0.30     # n-well margin around a PMOS
-GATE_HEAD = 0.32     # diffusion edge to gate contact bar
+IMPLANT     = 0.125
+WELL        = 0.30     # n-well margin around a PMOS
+GATE_HEAD   = 0.32     # diffusion edge to gate contact bar
 
 # Deep n-well pocket
 POCKET_MARGIN = 0.50   # devices to the n-well hole
@@ -134,11 +133,11 @@ def read_subckt(path, name):
 
 
 def number(text):
-    scale = {"u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "m": 1e-3, "k": 1e3}
-    match = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", text)
-    value = float(match.group(1))
-    suffix = match.group(2).lower()
-    return value * scale[suffix[0]] if suffix and suffix[0] in scale else value
+    """A size in um, as the kit's devices take it (a trailing u is allowed)."""
+    match = re.fullmatch(r"([-+0-9.eE]+)(u?)", text.strip().lower())
+    if not match:
+        sys.exit(f"unexpected size {text}: give device sizes in um")
+    return float(match.group(1))
 
 
 # ----------------------------------------------------------------------
@@ -794,31 +793,34 @@ def buffer_cell():
         block.ports.setdefault(device.nets[1], "e")
     block.build()
 
-    # capacitors east of the block, bottom plates on their shared track
-    if capacitors:
-        top_nets = [device.nets[0] for device in capacitors]
+    # capacitors east of the block, one column for each bottom-plate net
+    columns = {}
+    for device in capacitors:
+        columns.setdefault(device.nets[1], []).append(device)
+    x = block.x1
+    mid = (block.y0 + block.y1) / 2
+    for bottom, column in columns.items():
+        column.sort(key=lambda device: -block.track_y[block.net_track[device.nets[0]]])
+        top_nets = list(dict.fromkeys(device.nets[0] for device in column))
         landing = {}
         for index, net in enumerate(top_nets):
-            level = block.net_track[net]
-            landing[net] = (snap(block.x1 + 1.0 + 1.6 * index), block.track_y[level])
-        cap_x = snap(block.x1 + 1.0 + 1.6 * len(top_nets) + 2.0 + 1.5 * len(top_nets) + 3.0)
-        height = sum(snap(number(d.params["l"])) + 2.0 for d in capacitors)
-        mid = (block.y0 + block.y1) / 2
-        bar_x0, bar_x1, low, high = mim_column(block.shapes, capacitors, cap_x, snap(mid + height / 2), landing)
-        bottom = capacitors[0].nets[1]
+            landing[net] = (snap(x + 1.0 + 1.6 * index), block.track_y[block.net_track[net]])
+        cap_x = snap(x + 1.0 + 1.6 * len(top_nets) + 2.0 + 1.5 * len(column) + 3.0)
+        height = sum(snap(number(device.params["l"])) + 2.0 for device in column)
+        bar_x0, bar_x1, low, high = mim_column(block.shapes, column, cap_x, snap(mid + height / 2), landing)
         level = block.net_track[bottom]
         y_track = block.track_y[level]
         block.shapes.rect("met3", bar_x0, min(low, y_track - 0.3), bar_x1 + 1.0, max(high, y_track + 0.3))
-        x0, x1 = block.track_span[level]
-        block.shapes.rect("met2", x1 - 0.5, y_track - TRACK / 2, bar_x0 + 0.5, y_track + TRACK / 2)
+        track_end = block.track_span[level][1]
+        block.shapes.rect("met2", track_end - 0.5, y_track - TRACK / 2, bar_x0 + 0.5, y_track + TRACK / 2)
         block.via2(bar_x0 + 0.25, y_track)
         for net in top_nets:
-            level = block.net_track[net]
-            x0, x1 = block.track_span[level]
+            track_end = block.track_span[block.net_track[net]][1]
             lx, ly = landing[net]
-            block.shapes.rect("met2", x1 - 0.5, ly - TRACK / 2, lx + 0.3, ly + TRACK / 2)
-        block.x1 = snap(cap_x + max(snap(number(d.params["w"])) for d in capacitors) + 1.0)
+            block.shapes.rect("met2", track_end - 0.5, ly - TRACK / 2, lx + 0.3, ly + TRACK / 2)
+        x = snap(cap_x + max(snap(number(device.params["w"])) for device in column) + 3.0)
         block.y0, block.y1 = min(block.y0, low), max(block.y1, high)
+    block.x1 = snap(x - 2.0)
     return block, ports, devices
 
 
