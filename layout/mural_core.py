@@ -1018,31 +1018,34 @@ def write_schematic(path, channel, channel_ports, channel_devices, buffer_ports,
 # ----------------------------------------------------------------------
 def main():
     parser = argparse.ArgumentParser(description="Draw the MURAL mux and buffer core.")
-    parser.add_argument("--top", default="mural_core")
+    parser.add_argument("--top", default="mural_core", choices=["mural_core", "mural_channel", "mural_buffer_core"],
+                        help="cell to write as the top, the others for checking a block alone")
     parser.add_argument("-o", "--output", default="build/layout/mural_core.gds")
     parser.add_argument("--schematic", default="cells/mural_core.spice")
     args = parser.parse_args()
 
-    library = gdstk.Library("mural", unit=1e-6, precision=5e-9)
     channel, channel_ports, channel_devices = channel_cell()
+    buffer, buffer_ports, buffer_devices = buffer_cell()
+    library = gdstk.Library("mural", unit=1e-6, precision=5e-9)
     if args.top == "mural_channel":
         channel.label_ports(channel_ports)
         library.add(channel.cell)
-    buffer, buffer_ports, buffer_devices = buffer_cell()
-    if args.top == "mural_buffer_core":
+        size = (channel.x1 - channel.x0, channel.y1 - channel.y0)
+    elif args.top == "mural_buffer_core":
         buffer.label_ports(buffer_ports)
         library.add(buffer.cell)
-        print(f"buffer {buffer.x1 - buffer.x0:.2f} x {buffer.y1 - buffer.y0:.2f}")
-    if args.top == "mural_core":
+        size = (buffer.x1 - buffer.x0, buffer.y1 - buffer.y0)
+    else:
         core = Core(channel, buffer).build()
         library.add(core.cell, channel.cell, buffer.cell)
-        print(f"mural_core {core.x1 - core.x0:.2f} x {core.y1 - core.y0:.2f} um, mux bus {core.bus_length:.1f} um")
+        size = (core.x1 - core.x0, core.y1 - core.y0)
+        print(f"mux bus {core.bus_length:.1f} um from the buffer input track to the farthest channel")
         write_schematic(ROOT / args.schematic, channel, channel_ports, channel_devices,
                         buffer_ports, buffer_devices)
     output = ROOT / args.output
     output.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(output)
-    print(f"{args.top}: {channel.x1 - channel.x0:.2f} x {channel.y1 - channel.y0:.2f} um -> {args.output}")
+    print(f"{args.top}: {size[0]:.1f} um x {size[1]:.1f} um, written to {args.output}")
 
 
 if __name__ == "__main__":
