@@ -655,7 +655,12 @@ def build_rows(devices, lower_hint, upper_hint, well):
         if device.name in placed or device.kind not in ("nmos", "pmos"):
             continue
         (lower if device.kind == "nmos" else upper).append(mosfet(device))
-    return lower, upper
+    return isolated(lower, well), upper
+
+
+def isolated(items, well):
+    """Puts every NMOS whose body is not vss into a pocket of its own."""
+    return [Pocket([item], well) if item.kind == "nmos" and item.body != "vss" else item for item in items]
 
 
 def channel_cell():
@@ -784,7 +789,7 @@ def buffer_cell():
             items.pop(item.name, None)
         return result
 
-    lower = row(BUFFER_LOWER, ("nmos", "res"))
+    lower = isolated(row(BUFFER_LOWER, ("nmos", "res")), "vdd")
     upper = row(BUFFER_UPPER, ("pmos",))
     block = Block("mural_buffer_core", lower, upper, BUFFER_TRACKS, BUFFER_PORTS,
                   channel_min=DNWELL_CLEAR + RING_OUTSIDE + 0.4)
