@@ -2,6 +2,7 @@
 # Makefile   MURAL build, tests and sign-off
 # ----------------------------------------------------------------------
 PYTHON   ?= python3
+PYTHON_EXE ?= python3
 REGISTER_CELLS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 REGISTER_PORTS = sclk rst_n cs_n sdi sdo sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 en
 
