@@ -1,0 +1,1057 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------
+# mural_core.py   mux and buffer core layout
+# ----------------------------------------------------------------------
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# ----------------------------------------------------------------------
+# Layers
+# ----------------------------------------------------------------------
+LAYER = {
+    "nwell":   (64, 20),
+    "dnwell":  (64, 18),
+    "diff":    (65, 20),
+    "tap":     (65, 44),
+    "poly":    (66, 20),
+    "polyres": (66, 13),
+    "licon":   (66, 44),
+    "li":      (67, 20),
+    "mcon":    (67, 44),
+    "met1":    (68, 20),
+    "via1":    (68, 44),
+    "met2":    (69, 20),
+    "via2":    (69, 44),
+    "met3":    (70, 20),
+    "via3":    (70, 44),
+    "met4":    (71, 20),
+    "capm":    (89, 44),
+    "rpm":     (86, 20),
+    "nsdm":    (93, 44),
+    "psdm":    (94, 20),
+    "npc":     (95, 20),
+    "lvtn":    (125, 44),
+}
+LABEL = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+
+# ----------------------------------------------------------------------
+# Drawing rules, um
+# ----------------------------------------------------------------------
+GRID        = 0.005
+CONTACT     = 0.17     # licon and mcon
+CUT_PITCH   = 0.36     # licon and mcon along a strip
+SD          = 0.36     # diffusion between gates at a contact column
+ENDCAP      = 0.13
+STRAP       = 0.32     # met1 and met2 strap height
+STRAP_GAP   = 0.60     # strap pitch
+VIA1        = 0.15
+VIA1_PITCH  = 0.32
+VIA2        = 0.20
+RISER       = 0.34     # met3 riser width
+SLOT        = 0.70     # riser pitch, lower row on even slots and upper row on odd ones
+TRACK       = 0.40     # met2 track width
+TRACK_PITCH = 0.70
+IMPLANT     = 0.125
+WELL        = 0.30     # n-well margin around a PMOS
+GATE_HEAD   = 0.32     # diffusion edge to gate contact bar
+
+# Deep n-well pocket
+POCKET_MARGIN = 0.50   # devices to the n-well hole
+RING_INSIDE   = 1.03   # n-well over deep n-well, inside its edge
+RING_OUTSIDE  = 0.40   # n-well beyond deep n-well edge
+DNWELL_CLEAR  = 4.60   # deep n-well to an unrelated n-well
+DEVICE_GAP    = 0.60
+WELL_GAP      = 1.40
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+# ----------------------------------------------------------------------
+# Schematic reader
+# ----------------------------------------------------------------------
+class Device:
+    def __init__(self, name, nets, model, params):
+        self.name = name
+        self.nets = nets
+        self.model = model
+        self.params = params
+
+    @property
+    def kind(self):
+        if "fet" in self.model:
+            return "nmos" if "nfet" in self.model else "pmos"
+        if "cap_mim" in self.model:
+            return "mim"
+        if "res_" in self.model:
+            return "res"
+        return "other"
+
+    def line(self):
+        order = ["w", "l", "nf", "ad", "as", "pd", "ps"]
+        keys = [key for key in order if key in self.params] + \
+               [key for key in self.params if key not in order]
+        values = " ".join(f"{key}={self.params[key]}" for key in keys)
+        return f"{self.name} {' '.join(self.nets)} {self.model} {values}"
+
+
+def read_subckt(path, name):
+    """Device lines of one subcircuit: MOSFETs, MIM capacitors and poly resistors."""
+    lines = []
+    for raw in Path(path).read_text().splitlines():
+        text = raw.split("$")[0].rstrip()
+        if text.startswith("+") and lines:
+            lines[-1] += " " + text[1:]
+        elif text and not text.lstrip().startswith("*"):
+            lines.append(text.strip())
+    ports, devices, inside = None, [], False
+    for text in lines:
+        words = text.split()
+        head = words[0].lower()
+        if head == ".subckt" and words[1] == name:
+            ports, inside = words[2:], True
+        elif head == ".ends":
+            inside = False
+        elif inside and head.startswith("x"):
+            model_at = next(i for i, word in enumerate(words) if "sky130_fd_pr__" in word)
+            model = words[model_at].replace("sky130_fd_pr__", "")
+            params = dict(word.split("=", 1) for word in words[model_at + 1:] if "=" in word)
+            device = Device(words[0], words[1:model_at], "sky130_fd_pr__" + model, params)
+            if device.kind in ("nmos", "pmos", "mim", "res"):
+                devices.append(device)
+    if ports is None:
+        sys.exit(f"subcircuit {name} not found in {path}")
+    return ports, devices
+
+
+def number(text):
+    """A size in um, as the kit's devices take it (a trailing u is allowed)."""
+    match = re.fullmatch(r"([-+0-9.eE]+)(u?)", text.strip().lower())
+    if not match:
+        sys.exit(f"unexpected size {text}: give device sizes in um")
+    return float(match.group(1))
+
+
+# ----------------------------------------------------------------------
+# Shapes
+# ----------------------------------------------------------------------
+class Shapes:
+    """Rectangles and labels of one cell, in um, with a y mirror for upper rows."""
+
+    def __init__(self, cell):
+        self.cell = cell
+
+    def rect(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        if x1 - x0 < GRID / 2 or y1 - y0 < GRID / 2:
+            return
+        lay, dtype = LAYER[layer]
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=lay, datatype=dtype))
+
+    def label(self, layer, text, x, y):
+        lay, dtype = LABEL[layer]
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=lay, texttype=dtype))
+
+
+class Frame:
+    """Placement of a device drawing: shift and optional mirror in y."""
+
+    def __init__(self, shapes, dx=0.0, dy=0.0, mirror=False):
+        self.shapes, self.dx, self.dy, self.mirror = shapes, dx, dy, mirror
+
+    def y(self, value):
+        return self.dy - value if self.mirror else self.dy + value
+
+    def rect(self, layer, x0, y0, x1, y1):
+        self.shapes.rect(layer, self.dx + x0, self.y(y0), self.dx + x1, self.y(y1))
+
+
+def cut_row(start, stop, size, pitch):
+    """Centres of as many cuts as fit between start and stop."""
+    count = max(1, int((stop - start - size) / pitch + 1e-6) + 1)
+    span = (count - 1) * pitch
+    middle = (start + stop) / 2
+    return [snap(middle - span / 2 + i * pitch) for i in range(count)]
+
+
+def draw_cuts_x(frame, layer, x0, x1, yc, size, pitch):
+    for xc in cut_row(x0, x1, size, pitch):
+        frame.rect(layer, xc - size / 2, yc - size / 2, xc + size / 2, yc + size / 2)
+
+
+def horizontal_strap(frame, x0, x1, yc, base):
+    """Contact stack along x from base (poly, tap or met1) up to a met2 strap."""
+    half = STRAP / 2
+    if base in ("poly", "tap"):
+        draw_cuts_x(frame, "licon", x0 + 0.12, x1 - 0.12, yc, CONTACT, 0.34)
+        licons = cut_row(x0 + 0.12, x1 - 0.12, CONTACT, 0.34)
+        frame.rect("li", licons[0] - CONTACT / 2 - 0.08, yc - CONTACT / 2,
+                   licons[-1] + CONTACT / 2 + 0.08, yc + CONTACT / 2)
+        draw_cuts_x(frame, "mcon", licons[0] - CONTACT / 2, licons[-1] + CONTACT / 2,
+                    yc, CONTACT, CUT_PITCH)
+        mcons = cut_row(licons[0] - CONTACT / 2, licons[-1] + CONTACT / 2, CONTACT, CUT_PITCH)
+        frame.rect("met1", min(x0, mcons[0] - 0.15), yc - half, max(x1, mcons[-1] + 0.15), yc + half)
+    else:
+        frame.rect("met1", x0, yc - half, x1, yc + half)
+    draw_cuts_x(frame, "via1", x0 + 0.06, x1 - 0.06, yc, VIA1, VIA1_PITCH)
+
+
+# ----------------------------------------------------------------------
+# MOSFET
+# ----------------------------------------------------------------------
+class Strap:
+    """A met2 strap of one net that a riser joins to its track."""
+
+    def __init__(self, net, x0, x1, y):
+        self.net, self.x0, self.x1, self.y = net, x0, x1, y
+        self.slot = None
+
+
+class Mosfet:
+    """Multi-finger MOSFET drawn with its gates towards +y and its straps towards -y.
+
+    columns holds the net of each contact column (nf + 1), gates the net of each finger.
+    """
+
+    def __init__(self, name, kind, width, length, columns, gates, body, lvt=False, slots=0):
+        self.name, self.kind, self.lvt = name, kind, lvt
+        self.width, self.length = width, length
+        self.columns, self.gates, self.body = columns, gates, body
+        self.nf = len(gates)
+        self.pitch = SD + length
+        self.diff_x1 = snap(self.nf * length + (self.nf + 1) * SD)
+
+        gate_nets = list(dict.fromkeys(gates))
+        column_nets = list(dict.fromkeys(columns))
+        self.gate_nets, self.column_nets = gate_nets, column_nets
+        risers = len(set(gate_nets) | set(column_nets) | {body})
+        self.x0 = 0.0
+        self.x1 = max(self.diff_x1, snap(max(risers, slots) * 2 * SLOT))
+
+        # strap heights, local frame
+        w = width
+        self.gate_y = [snap(w + GATE_HEAD + STRAP / 2 + i * STRAP_GAP) for i in range(len(gate_nets))]
+        first = -0.55
+        self.column_y = [snap(first - i * STRAP_GAP) for i in range(len(column_nets))]
+        self.tap_y = snap(first - len(column_nets) * STRAP_GAP - 0.05)
+        self.top = snap(self.gate_y[-1] + STRAP / 2 + 0.35)
+        self.bottom = snap(self.tap_y - 0.205 - IMPLANT)
+        if kind == "pmos":
+            self.top = snap(self.top + WELL)
+            self.bottom = snap(self.bottom - WELL + IMPLANT)
+            # The n-well covers only the diffusion and a tap as wide as it, because a well on a
+            # signal net (in, out) leaks to the substrate in proportion to its area.
+            self.tap_x0, self.tap_x1 = 0.0, max(self.diff_x1, 0.6)
+            self.well = (-WELL, snap(self.tap_y - 0.205 - WELL), snap(self.tap_x1 + WELL), snap(width + WELL))
+        else:
+            self.tap_x0, self.tap_x1 = self.x0 + 0.1, self.x1 - 0.1
+
+    def nets(self):
+        return set(self.columns) | set(self.gates) | {self.body}
+
+    def draw(self, frame):
+        """Draws the device and returns its straps in the frame's coordinates."""
+        w, length, pitch = self.width, self.length, self.pitch
+        n_type = self.kind == "nmos"
+        frame.rect("diff", 0, 0, self.diff_x1, w)
+        frame.rect("nsdm" if n_type else "psdm", -IMPLANT, -IMPLANT, self.diff_x1 + IMPLANT, w + IMPLANT)
+        if self.lvt:
+            frame.rect("lvtn", -0.18, -0.18, self.diff_x1 + 0.18, w + 0.18)
+
+        # contact columns
+        licons = cut_row(0.06, w - 0.06, CONTACT, 0.34) if w >= 0.29 else [w / 2]
+        li_y0 = licons[0] - CONTACT / 2 - 0.085
+        li_y1 = licons[-1] + CONTACT / 2 + 0.085
+        mcons = cut_row(li_y0, li_y1, CONTACT, CUT_PITCH)
+        met_top = max(li_y1, mcons[-1] + CONTACT / 2 + 0.06)
+        straps = []
+        for index, net in enumerate(self.columns):
+            xc = index * pitch + SD / 2
+            for yc in licons:
+                frame.rect("licon", xc - CONTACT / 2, yc - CONTACT / 2, xc + CONTACT / 2, yc + CONTACT / 2)
+            frame.rect("li", xc - CONTACT / 2, li_y0, xc + CONTACT / 2, li_y1)
+            for yc in mcons:
+                frame.rect("mcon", xc - CONTACT / 2, yc - CONTACT / 2, xc + CONTACT / 2, yc + CONTACT / 2)
+            strap_y = self.column_y[self.column_nets.index(net)]
+            frame.rect("met1", xc - 0.13, strap_y - STRAP / 2, xc + 0.13, met_top)
+            for yc in cut_row(strap_y - 0.03, strap_y + 0.03, VIA1, VIA1_PITCH):
+                frame.rect("via1", xc - VIA1 / 2, yc - VIA1 / 2, xc + VIA1 / 2, yc + VIA1 / 2)
+        for net, y in zip(self.column_nets, self.column_y):
+            frame.rect("met2", self.x0, y - STRAP / 2, self.x1, y + STRAP / 2)
+            straps.append(Strap(net, frame.dx + self.x0, frame.dx + self.x1, frame.y(y)))
+
+        # gates
+        bar_y = self.gate_y[0]
+        if len(self.gate_nets) == 1:
+            for index in range(self.nf):
+                gx = index * pitch + SD
+                frame.rect("poly", gx, -ENDCAP, gx + length, bar_y + STRAP / 2 + 0.015)
+            bar_x0, bar_x1 = 0.08, self.diff_x1 - 0.08
+            frame.rect("poly", bar_x0, bar_y - 0.175, bar_x1, bar_y + 0.175)
+            frame.rect("npc", bar_x0 - 0.02, bar_y - 0.185, bar_x1 + 0.02, bar_y + 0.185)
+            horizontal_strap(frame, bar_x0, bar_x1, bar_y, "poly")
+        else:
+            for index, net in enumerate(self.gates):
+                gx = index * pitch + SD
+                head_x0 = gx + length / 2 - max(length, 0.37) / 2
+                head_x1 = head_x0 + max(length, 0.37)
+                frame.rect("poly", gx, -ENDCAP, gx + length, bar_y)
+                frame.rect("poly", head_x0, bar_y - 0.175, head_x1, bar_y + 0.175)
+                frame.rect("npc", head_x0 - 0.02, bar_y - 0.185, head_x1 + 0.02, bar_y + 0.185)
+                strap_y = self.gate_y[self.gate_nets.index(net)]
+                licons = cut_row(head_x0 + 0.1, head_x1 - 0.1, CONTACT, 0.34)
+                for xc in licons:
+                    frame.rect("licon", xc - CONTACT / 2, bar_y - CONTACT / 2, xc + CONTACT / 2, bar_y + CONTACT / 2)
+                frame.rect("li", licons[0] - 0.165, bar_y - CONTACT / 2 - 0.08, licons[-1] + 0.165, bar_y + CONTACT / 2 + 0.08)
+                mcons = cut_row(licons[0] - 0.085, licons[-1] + 0.085, CONTACT, CUT_PITCH)
+                for xc in mcons:
+                    frame.rect("mcon", xc - CONTACT / 2, bar_y - CONTACT / 2, xc + CONTACT / 2, bar_y + CONTACT / 2)
+                mx = gx + length / 2
+                frame.rect("met1", min(mx - 0.13, mcons[0] - 0.115), bar_y - STRAP / 2,
+                           max(mx + 0.13, mcons[-1] + 0.115), bar_y + STRAP / 2)
+                frame.rect("met1", mx - 0.13, bar_y - STRAP / 2, mx + 0.13, strap_y + STRAP / 2)
+                for yc in cut_row(strap_y - 0.03, strap_y + 0.03, VIA1, VIA1_PITCH):
+                    frame.rect("via1", mx - VIA1 / 2, yc - VIA1 / 2, mx + VIA1 / 2, yc + VIA1 / 2)
+        for net, y in zip(self.gate_nets, self.gate_y):
+            frame.rect("met2", self.x0, y - STRAP / 2, self.x1, y + STRAP / 2)
+            straps.append(Strap(net, frame.dx + self.x0, frame.dx + self.x1, frame.y(y)))
+
+        # body tap
+        ty = self.tap_y
+        frame.rect("tap", self.tap_x0, ty - 0.205, self.tap_x1, ty + 0.205)
+        frame.rect("psdm" if n_type else "nsdm", self.tap_x0 - IMPLANT, ty - 0.33, self.tap_x1 + IMPLANT, ty + 0.33)
+        horizontal_strap(frame, self.tap_x0, self.tap_x1, ty, "tap")
+        frame.rect("met2", self.x0, ty - STRAP / 2, self.x1, ty + STRAP / 2)
+        straps.append(Strap(self.body, frame.dx + self.x0, frame.dx + self.x1, frame.y(ty)))
+
+        if not n_type:
+            frame.rect("nwell", *self.well)
+        return straps
+
+
+# ----------------------------------------------------------------------
+# Deep n-well pocket
+# ----------------------------------------------------------------------
+class Pocket:
+    """NMOS devices in their own p-well inside deep n-well, ringed by n-well on the well net."""
+
+    RING = RING_INSIDE + RING_OUTSIDE
+
+    def __init__(self, members, well):
+        self.members, self.well, self.kind = members, well, "pocket"
+        self.name = "+".join(member.name for member in members)
+        edge = POCKET_MARGIN + self.RING
+        self.offsets = []
+        x = edge
+        for member in members:
+            x = snap(math.ceil(x / SLOT) * SLOT)
+            self.offsets.append(x)
+            x += member.x1 + DEVICE_GAP
+        inner_x1 = x - DEVICE_GAP + 0.2
+        hole_x0 = edge - POCKET_MARGIN
+        hole_x1 = inner_x1 + POCKET_MARGIN
+        top = max(member.top for member in members)
+        bottom = min(member.bottom - member.top for member in members) + top
+        hole_y1 = top + POCKET_MARGIN - 0.35
+        hole_y0 = bottom - POCKET_MARGIN
+        self.hole = (hole_x0, snap(hole_y0), snap(hole_x1), snap(hole_y1))
+        self.ring_y = snap(hole_y0 - self.RING / 2)
+        self.x0 = 0.0
+        self.x1 = snap(math.ceil((hole_x1 + self.RING) / SLOT) * SLOT)
+        self.top = snap(hole_y1 + self.RING)
+        self.bottom = snap(hole_y0 - self.RING)
+        self.member_top = top
+
+    def nets(self):
+        nets = {self.well}
+        for member in self.members:
+            nets |= member.nets()
+        return nets
+
+    def draw(self, frame):
+        straps = []
+        for member, offset in zip(self.members, self.offsets):
+            sub = Frame(frame.shapes, frame.dx + offset, frame.y(self.member_top - member.top), frame.mirror)
+            straps += member.draw(sub)
+        x0, y0, x1, y1 = self.hole
+        ring = self.RING
+        frame.rect("dnwell", x0 - RING_INSIDE, y0 - RING_INSIDE, x1 + RING_INSIDE, y1 + RING_INSIDE)
+        frame.rect("nwell", x0 - ring, y0 - ring, x1 + ring, y0)
+        frame.rect("nwell", x0 - ring, y1, x1 + ring, y1 + ring)
+        frame.rect("nwell", x0 - ring, y0, x0, y1)
+        frame.rect("nwell", x1, y0, x1 + ring, y1)
+        ty = self.ring_y
+        frame.rect("tap", x0, ty - 0.205, x1, ty + 0.205)
+        frame.rect("nsdm", x0 - IMPLANT, ty - 0.33, x1 + IMPLANT, ty + 0.33)
+        horizontal_strap(frame, x0, x1, ty, "tap")
+        frame.rect("met2", x0 - 0.1, ty - STRAP / 2, x1 + 0.1, ty + STRAP / 2)
+        straps.append(Strap(self.well, frame.dx + x0 - 0.1, frame.dx + x1 + 0.1, frame.y(ty)))
+        return straps
+
+
+# ----------------------------------------------------------------------
+# Rows and routing channel
+# ----------------------------------------------------------------------
+class Block:
+    """Two device rows around one routing channel of met2 tracks, joined by met3 risers.
+
+    The lower row holds NMOS and pockets with their gates up, the upper row PMOS with their
+    gates down. Every strap gets its own riser to the first track of its net. A net named
+    twice in the track order gets a shield track that a tie at the west end joins.
+    """
+
+    def __init__(self, name, lower, upper, order=(), ports=None, channel_min=0.0):
+        self.name = name
+        self.cell = gdstk.Cell(name)
+        self.shapes = Shapes(self.cell)
+        self.lower, self.upper = lower, upper
+        self.order = list(order)
+        self.ports = ports or {}
+        self.channel_min = channel_min
+
+    @staticmethod
+    def gap(left, right):
+        if left is None:
+            return 0.0
+        if left.kind == "pmos" and right.kind == "pmos":
+            return DEVICE_GAP if left.body == right.body else WELL_GAP + 2 * WELL
+        if "pocket" in (left.kind, right.kind):
+            return 1.0
+        return DEVICE_GAP
+
+    def place(self, items, start):
+        x, previous, places, joins = start, None, [], []
+        for item in items:
+            x = snap(math.ceil((x + self.gap(previous, item)) / SLOT) * SLOT)
+            if previous is not None and previous.kind == "pmos" and item.kind == "pmos" \
+                    and previous.body == item.body:
+                joins.append((places[-1] + previous.x1, x, previous, item))
+            places.append(x)
+            x += item.x1
+            previous = item
+        return places, x, joins
+
+    def track_order(self, nets):
+        count = {net: 0 for net in nets}
+        for item in self.lower:
+            for net in item.nets():
+                count[net] -= 1
+        for item in self.upper:
+            for net in item.nets():
+                count[net] += 1
+        named = [net for net in self.order if net != "*"]
+        rest = sorted((net for net in nets if net not in named), key=lambda net: (count[net], net))
+        if "*" in self.order:
+            split = self.order.index("*")
+            return self.order[:split] + rest + self.order[split + 1:]
+        return self.order + rest
+
+    def build(self):
+        start = 1.2
+        lower_x, lower_end, _ = self.place(self.lower, start)
+        upper_x, upper_end, joins = self.place(self.upper, start)
+        nets = set()
+        for item in self.lower + self.upper:
+            nets |= item.nets()
+        self.tracks = self.track_order(nets)
+        self.net_track = {}
+        for index, net in enumerate(self.tracks):
+            self.net_track.setdefault(net, index)
+
+        lower_top = max(item.top for item in self.lower) if self.lower else 0.0
+        channel = max(self.channel_min, (len(self.tracks) - 1) * TRACK_PITCH + 1.0)
+        self.track_y = [snap(lower_top + 0.5 + i * TRACK_PITCH) for i in range(len(self.tracks))]
+        channel_top = snap(lower_top + channel)
+
+        straps_lower, straps_upper = [], []
+        self.wells = []
+        for item, x in zip(self.lower, lower_x):
+            straps_lower.append(item.draw(Frame(self.shapes, x, lower_top - item.top, False)))
+            if item.kind == "pocket":
+                x0, y0, x1, y1 = item.hole
+                dy = lower_top - item.top
+                self.wells.append((item.well, x + x0 - Pocket.RING, dy + y0 - Pocket.RING,
+                                   x + x1 + Pocket.RING, dy + y1 + Pocket.RING))
+        for item, x in zip(self.upper, upper_x):
+            straps_upper.append(item.draw(Frame(self.shapes, x, channel_top + item.top, True)))
+            if item.kind == "pmos":
+                x0, y0, x1, y1 = item.well
+                self.wells.append((item.body, x + x0, channel_top + item.top - y1,
+                                   x + x1, channel_top + item.top - y0))
+        for x_left, x_right, left, right in joins:
+            low = channel_top + min(left.top - left.well[3], right.top - right.well[3])
+            high = channel_top + max(left.top - left.well[1], right.top - right.well[1])
+            x0 = x_left - left.x1 + left.well[2]
+            x1 = x_right + right.well[0]
+            self.shapes.rect("nwell", x0, low, x1, high)
+            self.wells.append((left.body, x0, low, x1, high))
+
+        self.y0 = snap(lower_top - max((item.top - item.bottom for item in self.lower), default=0))
+        self.y1 = snap(channel_top + max((item.top - item.bottom for item in self.upper), default=0))
+        self.x0 = 0.0
+        self.x1 = snap(max(lower_end, upper_end) + 1.2)
+
+        # risers, one for each net of a device, lower row on even slots
+        risers, used = [], {}
+        for parity, groups in ((0, straps_lower), (1, straps_upper)):
+            for straps in groups:
+                joined = {}
+                for strap in straps:
+                    joined.setdefault((strap.net, strap.x0, strap.x1), []).append(strap)
+                for (net, x0, x1), members in joined.items():
+                    level = self.net_track[net]
+                    slot = self.free_slot(net, x0, x1, parity, used)
+                    used[slot] = level
+                    ys = [strap.y for strap in members]
+                    for y in ys + [self.track_y[level]]:
+                        self.via2(slot, y)
+                    risers.append((slot, min(ys + [self.track_y[level]]), max(ys + [self.track_y[level]]), net))
+
+        # ties of shield tracks
+        for net in set(self.tracks):
+            levels = [i for i, name in enumerate(self.tracks) if name == net]
+            if len(levels) > 1:
+                xc = self.x0 + 0.6
+                risers.append((xc, self.track_y[levels[0]], self.track_y[levels[-1]], net))
+                for level in levels:
+                    self.via2(xc, self.track_y[level])
+
+        span = {}
+        for xc, y0, y1, net in risers:
+            y0, y1 = sorted((y0, y1))
+            grow = max(0.0, (0.75 - (y1 - y0 + RISER)) / 2)
+            self.shapes.rect("met3", xc - RISER / 2, y0 - RISER / 2 - grow, xc + RISER / 2, y1 + RISER / 2 + grow)
+            low, high = span.get(net, (xc, xc))
+            span[net] = (min(low, xc), max(high, xc))
+
+        # tracks
+        self.track_span = []
+        for net, yc in zip(self.tracks, self.track_y):
+            low, high = span[net]
+            sides = self.ports.get(net, "")
+            x0 = self.x0 if "w" in sides else low - 0.35
+            x1 = self.x1 if "e" in sides else high + 0.35
+            self.shapes.rect("met2", x0, yc - TRACK / 2, x1, yc + TRACK / 2)
+            self.track_span.append((x0, x1))
+        return self
+
+    def via2(self, xc, yc):
+        self.shapes.rect("via2", xc - VIA2 / 2, yc - VIA2 / 2, xc + VIA2 / 2, yc + VIA2 / 2)
+
+    def free_slot(self, net, x0, x1, parity, used):
+        first = math.ceil((x0 + 0.25 - SLOT / 2) / SLOT - 1e-9)
+        last = math.floor((x1 - 0.25 - SLOT / 2) / SLOT + 1e-9)
+        for k in range(first, last + 1):
+            xs = snap(k * SLOT + SLOT / 2)
+            if k % 2 == parity and xs not in used:
+                return xs
+        sys.exit(f"{self.name}: no riser slot for {net} between {x0:.2f} and {x1:.2f}")
+
+    def label_ports(self, names):
+        for net in names:
+            level = self.net_track[net]
+            x0, x1 = self.track_span[level]
+            side = self.ports.get(net, "w")
+            self.shapes.label("met2", net, x0 + 0.2 if "w" in side else x1 - 0.2, self.track_y[level])
+
+
+# ----------------------------------------------------------------------
+# High-resistance poly resistor
+# ----------------------------------------------------------------------
+RES_HEAD = 2.20    # contact head beyond the body, more than the 2.16 that the contact needs
+
+
+class Resistor:
+    """res_high_po drawn straight along y, first terminal at the head towards the channel."""
+
+    def __init__(self, name, width, length, ends, body):
+        self.name, self.kind = name, "res"
+        self.width, self.length, self.ends, self.body = width, length, ends, body
+        self.x0 = 0.0
+        self.x1 = snap(max(2, len(set(ends))) * 2 * SLOT)
+        self.left = snap((self.x1 - width) / 2)
+        self.top = 0.9
+        self.bottom = snap(-(2 * RES_HEAD + length) - 0.9)
+
+    def nets(self):
+        return set(self.ends)
+
+    def draw(self, frame):
+        x0, x1 = self.left, self.left + self.width
+        y_top, y_body1 = 0.0, -RES_HEAD
+        y_body0, y_end = -RES_HEAD - self.length, -2 * RES_HEAD - self.length
+        frame.rect("poly", x0, y_end, x1, y_top)
+        frame.rect("polyres", x0, y_body0, x1, y_body1)
+        frame.rect("psdm", x0 - 0.775, y_end - 0.775, x1 + 0.775, y_top + 0.775)
+        frame.rect("npc", x0 - 0.095, y_end - 0.095, x1 + 0.095, y_top + 0.095)
+        frame.rect("rpm", x0 - 0.29, y_end - 0.2, x1 + 0.29, y_top + 0.2)
+        straps = []
+        for net, head0 in zip(self.ends, (y_body1, y_end)):
+            xc = (x0 + x1) / 2
+            frame.rect("licon", xc - 0.095, head0 + 0.1, xc + 0.095, head0 + 2.1)
+            frame.rect("li", x0 + 0.1, head0 + 0.02, x1 - 0.1, head0 + 2.18)
+            for yc in cut_row(head0 + 0.2, head0 + 2.0, CONTACT, CUT_PITCH):
+                frame.rect("mcon", xc - CONTACT / 2, yc - CONTACT / 2, xc + CONTACT / 2, yc + CONTACT / 2)
+            frame.rect("met1", x0 + 0.1, head0 + 0.05, x1 - 0.1, head0 + 2.15)
+            yc = snap(head0 + RES_HEAD / 2)
+            frame.rect("via1", xc - VIA1 / 2, yc - VIA1 / 2, xc + VIA1 / 2, yc + VIA1 / 2)
+            frame.rect("met2", self.x0, yc - STRAP / 2, self.x1, yc + STRAP / 2)
+            straps.append(Strap(net, frame.dx + self.x0, frame.dx + self.x1, frame.y(yc)))
+        return straps
+
+
+# ----------------------------------------------------------------------
+# Devices from the schematic
+# ----------------------------------------------------------------------
+def mosfet(device, slots=0):
+    drain, gate, source, body = device.nets
+    nf = int(number(device.params.get("nf", "1")))
+    width = snap(number(device.params["w"]) / nf)
+    length = snap(number(device.params["l"]))
+    columns = [source if i % 2 == 0 else drain for i in range(nf + 1)]
+    return Mosfet(device.name, device.kind, width, length, columns, [gate] * nf, body,
+                  lvt="lvt" in device.model, slots=slots)
+
+
+# ----------------------------------------------------------------------
+# T-switch channel
+# ----------------------------------------------------------------------
+# Placement hints: the series gates sit west (in) and east (out) of the channel, the
+# gate NMOS share one pocket on middle, and in and out tracks are kept apart by vss.
+CHANNEL_LOWER = [("xgate1_n", "xgate2_n"), "xshunt", "xinv_n", "xsense_n"]
+CHANNEL_UPPER = ["xgate1_p", "xsupply_node", "xsupply_vdd", "xsense_p", "xinv_p", "xgate2_p"]
+CHANNEL_TRACKS = ["in", "vss", "*", "vss", "out"]
+CHANNEL_PORTS = {"in": "w", "sel": "w", "out": "e", "vdd": "we", "vss": "we"}
+TSWITCH = ("cells/mural_tswitch.spice", "mural_tswitch")
+
+
+def build_rows(devices, lower_hint, upper_hint, well):
+    by_name = {device.name: device for device in devices}
+    placed = set()
+
+    def items(hint):
+        result = []
+        for entry in hint:
+            if isinstance(entry, tuple):
+                members = [mosfet(by_name[name]) for name in entry if name in by_name]
+                placed.update(entry)
+                result.append(Pocket(members, well))
+            elif entry in by_name:
+                placed.add(entry)
+                result.append(mosfet(by_name[entry]))
+        return result
+
+    lower, upper = items(lower_hint), items(upper_hint)
+    for device in devices:
+        if device.name in placed or device.kind not in ("nmos", "pmos"):
+            continue
+        (lower if device.kind == "nmos" else upper).append(mosfet(device))
+    return isolated(lower, well), upper
+
+
+def isolated(items, well):
+    """Puts every NMOS whose body is not vss into a pocket of its own."""
+    return [Pocket([item], well) if item.kind == "nmos" and item.body != "vss" else item for item in items]
+
+
+def channel_cell():
+    ports, devices = read_subckt(ROOT / TSWITCH[0], TSWITCH[1])
+    lower, upper = build_rows(devices, CHANNEL_LOWER, CHANNEL_UPPER, "vdd")
+    block = Block("mural_channel", lower, upper, CHANNEL_TRACKS, CHANNEL_PORTS,
+                  channel_min=DNWELL_CLEAR + RING_OUTSIDE + 0.4).build()
+    return block, ports, devices
+
+
+# ----------------------------------------------------------------------
+# Common-centroid input pair
+# ----------------------------------------------------------------------
+def centroid_pattern(units):
+    """AB BA AB ... for an even number of units of each device."""
+    if units % 2:
+        sys.exit("a common-centroid pair needs an even number of two-finger units")
+    return "".join("AB" if i % 2 == 0 else "BA" for i in range(units))
+
+
+def pair(first, second):
+    """Both devices in one diffusion, in two-finger units that share a drain, with a shorted
+    dummy finger at each end."""
+    drain_a, gate_a, source, body = first.nets
+    drain_b, gate_b, source_b, body_b = second.nets
+    assert (source, body, first.params["w"], first.params["l"], first.params["nf"]) == \
+        (source_b, body_b, second.params["w"], second.params["l"], second.params["nf"])
+    nf = int(number(first.params["nf"]))
+    if nf % 2:
+        sys.exit(f"{first.name}: an odd finger count does not fit the two-finger units")
+    width = snap(number(first.params["w"]) / nf)
+    columns, gates = [source], [source]
+    for unit in centroid_pattern(nf // 2):
+        drain, gate = (drain_a, gate_a) if unit == "A" else (drain_b, gate_b)
+        columns += [source, drain]
+        gates += [gate, gate]
+    columns += [source, source]
+    gates += [source]
+    return Mosfet(first.name + "+" + second.name, first.kind, width, snap(number(first.params["l"])),
+                  columns, gates, body, lvt="lvt" in first.model)
+
+
+# ----------------------------------------------------------------------
+# MIM capacitors
+# ----------------------------------------------------------------------
+def mim_column(shapes, devices, x, y_top, landing):
+    """Capacitors stacked downwards from y_top at x. Bottom plates share one met3 bar on the
+    west, top plates come back on met4 to a via stack on their track. landing gives
+    (x, y) of that stack for each top-plate net, bar gives the met3 bar's x range."""
+    y = y_top
+    bottoms = {device.nets[1] for device in devices}
+    assert len(bottoms) == 1, "capacitors in one column must share their bottom plate"
+    bar_x0, bar_x1 = x - 1.5, x - 0.5
+    low, high = y_top, y_top
+    for index, device in enumerate(devices):
+        width = snap(number(device.params["w"]))
+        length = snap(number(device.params["l"]))
+        x0, y1 = x, y
+        x1, y0 = x + width, y - length
+        shapes.rect("capm", x0, y0, x1, y1)
+        shapes.rect("met3", x0 - 0.5, y0 - 0.5, x1 + 0.5, y1 + 0.5)
+        if index:
+            shapes.rect("met3", x0 - 0.5, y1, x1 + 0.5, y1 + 2.0)
+        shapes.rect("met4", x0, y0, x1, y1)
+        for xc in cut_row(x0 + 0.5, x1 - 0.5, 0.2, 1.0):
+            for yc in cut_row(y0 + 0.5, y1 - 0.5, 0.2, 1.0):
+                shapes.rect("via3", xc - 0.1, yc - 0.1, xc + 0.1, yc + 0.1)
+        lx, ly = landing[device.nets[0]]
+        lane = snap(bar_x0 - 2.0 - 1.5 * index)
+        ym = snap((y0 + y1) / 2)
+        shapes.rect("met4", lane - 0.5, ym - 0.5, x0 + 0.5, ym + 0.5)
+        shapes.rect("met4", lane - 0.5, min(ym, ly) - 0.5, lane + 0.5, max(ym, ly) + 0.5)
+        shapes.rect("met4", min(lane, lx) - 0.5, ly - 0.5, max(lane, lx) + 0.5, ly + 0.5)
+        shapes.rect("via3", lx - 0.1, ly - 0.1, lx + 0.1, ly + 0.1)
+        shapes.rect("met3", lx - 0.3, ly - 0.3, lx + 0.3, ly + 0.3)
+        shapes.rect("via2", lx - 0.1, ly - 0.1, lx + 0.1, ly + 0.1)
+        low = min(low, y0 - 0.5)
+        y = y0 - 2.0
+    return bar_x0, bar_x1, low, high
+
+
+# ----------------------------------------------------------------------
+# Buffer
+# ----------------------------------------------------------------------
+# Placement hints. Each tuple of the lower row is a pocket, each pair is drawn
+# common-centroid, and devices not named here go to the end of their row.
+BUFFER = ("cells/mural_buffer.spice", "mural_buffer")
+BUFFER_PAIRS = [("xin_n_plus", "xin_n_minus"), ("xin_p_plus", "xin_p_minus")]
+BUFFER_LOWER = [("xin_n_plus+xin_n_minus",), "xtail_n", "xmirror_l", "xcasc_nl", "xcasc_nr",
+                "xmirror_r", "xbias_diode", "xbias_pref_n", "xbias_pcasc_n", "xbias_ncasc",
+                "xstack_p_snk", "xab_n", "xstack_n_top", "xstack_n_bot", "xout_n",
+                "xnull_p", "xnull_n"]
+BUFFER_UPPER = ["xin_p_plus+xin_p_minus", "xtail_p", "xsrc_l", "xcasc_pl", "xcasc_pr", "xsrc_r",
+                "xbias_pref", "xbias_pcasc", "xbias_ncasc_p", "xstack_n_src", "xab_p", "xstack_p_bot",
+                "xstack_p_top", "xout_p"]
+BUFFER_TRACKS = ["vss", "*", "comp_n", "gate_n", "out", "gate_p", "comp_p", "vss", "inp", "vdd"]
+BUFFER_PORTS = {"inp": "w", "inn": "e", "out": "e", "ibias": "e", "en": "e", "vdd": "we", "vss": "we"}
+
+
+def buffer_cell():
+    ports, devices = read_subckt(ROOT / BUFFER[0], BUFFER[1])
+    by_name = {device.name: device for device in devices}
+    items = {}
+    for first, second in BUFFER_PAIRS:
+        if first in by_name and second in by_name:
+            items[first + "+" + second] = pair(by_name.pop(first), by_name.pop(second))
+    for device in by_name.values():
+        if device.kind in ("nmos", "pmos"):
+            items[device.name] = mosfet(device)
+        elif device.kind == "res":
+            items[device.name] = Resistor(device.name, snap(number(device.params["w"])),
+                                          snap(number(device.params["l"])), device.nets[:2], device.nets[2])
+    capacitors = [device for device in by_name.values() if device.kind == "mim"]
+
+    def row(hint, kinds):
+        result = []
+        for entry in hint:
+            if isinstance(entry, tuple):
+                members = [items.pop(name) for name in entry if name in items]
+                if members:
+                    result.append(Pocket(members, "vdd"))
+            elif entry in items:
+                result.append(items.pop(entry))
+        result += [item for name, item in list(items.items()) if item.kind in kinds]
+        for item in result:
+            items.pop(item.name, None)
+        return result
+
+    lower = isolated(row(BUFFER_LOWER, ("nmos", "res")), "vdd")
+    upper = row(BUFFER_UPPER, ("pmos",))
+    block = Block("mural_buffer_core", lower, upper, BUFFER_TRACKS, BUFFER_PORTS,
+                  channel_min=DNWELL_CLEAR + RING_OUTSIDE + 0.4)
+    for device in capacitors:
+        block.ports.setdefault(device.nets[0], "e")
+        block.ports.setdefault(device.nets[1], "e")
+    block.build()
+
+    # capacitors east of the block, one column for each bottom-plate net
+    columns = {}
+    for device in capacitors:
+        columns.setdefault(device.nets[1], []).append(device)
+    x = block.x1
+    mid = (block.y0 + block.y1) / 2
+    for bottom, column in columns.items():
+        column.sort(key=lambda device: -block.track_y[block.net_track[device.nets[0]]])
+        top_nets = list(dict.fromkeys(device.nets[0] for device in column))
+        landing = {}
+        for index, net in enumerate(top_nets):
+            landing[net] = (snap(x + 1.0 + 1.6 * index), block.track_y[block.net_track[net]])
+        cap_x = snap(x + 1.0 + 1.6 * len(top_nets) + 2.0 + 1.5 * len(column) + 3.0)
+        height = sum(snap(number(device.params["l"])) + 2.0 for device in column)
+        bar_x0, bar_x1, low, high = mim_column(block.shapes, column, cap_x, snap(mid + height / 2), landing)
+        level = block.net_track[bottom]
+        y_track = block.track_y[level]
+        block.shapes.rect("met3", bar_x0, min(low, y_track - 0.3), bar_x1 + 1.0, max(high, y_track + 0.3))
+        track_end = block.track_span[level][1]
+        block.shapes.rect("met2", track_end - 0.5, y_track - TRACK / 2, bar_x0 + 0.5, y_track + TRACK / 2)
+        block.via2(bar_x0 + 0.25, y_track)
+        for net in top_nets:
+            track_end = block.track_span[block.net_track[net]][1]
+            lx, ly = landing[net]
+            block.shapes.rect("met2", track_end - 0.5, ly - TRACK / 2, lx + 0.3, ly + TRACK / 2)
+        x = snap(cap_x + max(snap(number(device.params["w"])) for device in column) + 3.0)
+        block.y0, block.y1 = min(block.y0, low), max(block.y1, high)
+    block.x1 = snap(x - 2.0)
+    return block, ports, devices
+
+
+# ----------------------------------------------------------------------
+# Core: mux columns over the buffer
+# ----------------------------------------------------------------------
+# Channels 0 to 3 face west and 4 to 7 face east around one vertical mux bus on met3 with
+# a vss shield on each side. Node and select wires leave outwards, so none runs beside
+# the bus, and only vss and vdd lines cross it.
+MUX_ROWS      = 4
+BUS_SHIELD    = 1.40    # bus to each shield
+BUS_CLEAR     = 2.40    # bus to the channel cells
+RAIL_VDD      = 1.20    # cell edge to the vdd rail
+RAIL_VSS      = 2.60    # cell edge to the vss rail
+PORT_END      = 4.00    # cell edge to the node and select port ends
+CHANNEL_GAP   = 5.00    # pocket to the next channel's n-wells, with a vss line between
+BUFFER_GAP    = 6.00
+METAL3        = 0.40
+
+
+class Core:
+    def __init__(self, channel, buffer):
+        self.cell = gdstk.Cell("mural_core")
+        self.shapes = Shapes(self.cell)
+        self.channel, self.buffer = channel, buffer
+        self.labels = []
+
+    def via2(self, xc, yc):
+        self.shapes.rect("via2", xc - VIA2 / 2, yc - VIA2 / 2, xc + VIA2 / 2, yc + VIA2 / 2)
+
+    def vertical(self, xc, y0, y1, width=METAL3):
+        self.shapes.rect("met3", xc - width / 2, min(y0, y1) - 0.25, xc + width / 2, max(y0, y1) + 0.25)
+
+    def horizontal(self, yc, x0, x1, width=TRACK):
+        self.shapes.rect("met2", min(x0, x1) - 0.3, yc - width / 2, max(x0, x1) + 0.3, yc + width / 2)
+
+    def label(self, layer, name, x, y):
+        self.shapes.label(layer, name, x, y)
+        self.labels.append(name)
+
+    def build(self):
+        channel, buffer, shapes = self.channel, self.buffer, self.shapes
+        self.cell.add(gdstk.Reference(buffer.cell, (0, 0)))
+        width = channel.x1 - channel.x0
+        height = channel.y1 - channel.y0
+        bus = -2.0
+        west = snap(bus - BUS_CLEAR - width)
+        east = snap(bus + BUS_CLEAR + width)
+        rows = [snap(buffer.y1 + BUFFER_GAP - channel.y0 + k * (height + CHANNEL_GAP)) for k in range(MUX_ROWS)]
+        mux_top = rows[-1] + channel.y1
+        level = channel.net_track
+        vss_west, vdd_west = west - RAIL_VSS, west - RAIL_VDD
+        vss_east, vdd_east = east + RAIL_VSS, east + RAIL_VDD
+        shield_west, shield_east = bus - BUS_SHIELD, bus + BUS_SHIELD
+
+        # channels
+        bus_points = []
+        for side in (0, 1):
+            for k, y in enumerate(rows):
+                index = side * MUX_ROWS + k
+                if side == 0:
+                    self.cell.add(gdstk.Reference(channel.cell, (west, y)))
+                    outer, inner, sign = west, west + width, -1
+                else:
+                    self.cell.add(gdstk.Reference(channel.cell, (east, y), rotation=math.pi, x_reflection=True))
+                    outer, inner, sign = east, east - width, 1
+                vss_rail = vss_west if side == 0 else vss_east
+                vdd_rail = vdd_west if side == 0 else vdd_east
+                shield = shield_west if side == 0 else shield_east
+                for name, yt in zip(channel.tracks, channel.track_y):
+                    yt = snap(y + yt)
+                    if name == "vss":
+                        self.horizontal(yt, outer, vss_rail)
+                        self.horizontal(yt, inner, shield)
+                        self.via2(vss_rail, yt)
+                        self.via2(shield, yt)
+                    elif name == "vdd":
+                        self.horizontal(yt, outer, vdd_rail)
+                        self.via2(vdd_rail, yt)
+                yt = snap(y + channel.track_y[level["out"]])
+                self.horizontal(yt, inner, bus)
+                self.via2(bus, yt)
+                bus_points.append(yt)
+                end = outer + sign * PORT_END
+                for name, port in (("in", f"node{index}"), ("sel", f"sel{index}")):
+                    yt = snap(y + channel.track_y[level[name]])
+                    self.horizontal(yt, outer, end)
+                    self.label("met2", port, end - sign * 0.3, yt)
+
+        # vss lines between channels, one vdd line over the top
+        lines = [snap(rows[0] + channel.y0 - CHANNEL_GAP / 2)] + \
+                [snap(y + channel.y1 + CHANNEL_GAP / 2) for y in rows]
+        for yc in lines:
+            self.horizontal(yc, vss_west, vss_east)
+            for xc in (vss_west, vss_east, shield_west, shield_east):
+                self.via2(xc, yc)
+        vdd_line = snap(mux_top + CHANNEL_GAP / 2 + 1.2)
+        self.horizontal(vdd_line, vdd_west, vdd_east)
+        self.via2(vdd_west, vdd_line)
+        self.via2(vdd_east, vdd_line)
+        top = vdd_line
+        for xc in (vdd_east, vss_east):
+            self.vertical(xc, rows[0] + channel.y0 - CHANNEL_GAP / 2, top)
+
+        # buffer: bus onto inp, shields and rails onto its vss and vdd tracks
+        blevel = buffer.net_track
+        y_inp = buffer.track_y[blevel["inp"]]
+        y_vss = buffer.track_y[blevel["vss"]]
+        y_vdd = buffer.track_y[blevel["vdd"]]
+        self.horizontal(y_inp, buffer.x0, bus - 0.3)
+        self.via2(bus, y_inp)
+        self.vertical(bus, y_inp, max(bus_points))
+        self.label("met3", "mux", bus, (y_inp + min(bus_points)) / 2)
+        y_shield = buffer.track_y[len(buffer.tracks) - 1 - buffer.tracks[::-1].index("vss")]
+        self.horizontal(y_vss, buffer.x0, vss_west)
+        self.horizontal(y_shield, buffer.x0, shield_west)
+        self.horizontal(y_vdd, buffer.x0, vdd_west)
+        self.via2(vss_west, y_vss)
+        self.via2(vdd_west, y_vdd)
+        for xc in (shield_west, shield_east):
+            self.via2(xc, y_shield)
+            self.vertical(xc, y_shield, lines[-1])
+        self.vertical(vss_west, y_vss, lines[-1], 0.6)
+        self.vertical(vdd_west, y_vdd, top, 0.6)
+        self.label("met3", "vdd", vdd_west, top - 1.0)
+        self.label("met3", "vss", vss_west, lines[-1] - 1.0)
+        for name in ("inn", "out", "ibias", "en"):
+            yt = buffer.track_y[blevel[name]]
+            x1 = buffer.track_span[blevel[name]][1]
+            self.horizontal(yt, x1 - 1.0, x1)
+            self.label("met2", name, x1 - 0.3, yt)
+        self.x0 = vss_west - PORT_END
+        self.x1 = max(buffer.x1, east + PORT_END)
+        self.y0, self.y1 = buffer.y0, top + 1.0
+        self.bus_length = max(bus_points) - y_inp
+        return self
+
+
+# ----------------------------------------------------------------------
+# Schematic for LVS and well junctions
+# ----------------------------------------------------------------------
+def well_junctions(block):
+    """Area (um2) and perimeter (um) of the merged n-well of each net."""
+    result = {}
+    for net in sorted({well[0] for well in block.wells}):
+        rects = [gdstk.rectangle((x0, y0), (x1, y1)) for name, x0, y0, x1, y1 in block.wells if name == net]
+        merged = gdstk.boolean(rects, [], "or")
+        area = sum(polygon.area() for polygon in merged)
+        perimeter = sum(polygon.perimeter() for polygon in merged)
+        result[net] = (area, perimeter)
+    return result
+
+
+def write_schematic(path, channel, channel_ports, channel_devices, buffer_ports, buffer_devices):
+    rule = "* " + "-" * 70
+    nodes = " ".join(f"node{i}" for i in range(2 * MUX_ROWS))
+    sels = " ".join(f"sel{i}" for i in range(2 * MUX_ROWS))
+    lines = [rule, "* mural_core.spice   mux and buffer core, devices only", rule,
+             f"* Generated by layout/mural_core.py from {TSWITCH[0]} and {BUFFER[0]}; do not edit.",
+             "* Devices and sizes are copied unchanged, without the estimated wire loads and well",
+             "* diodes: the extracted layout carries its own wiring, and mural_core_wells holds the",
+             "* drawn n-well junctions that extraction leaves out.", ""]
+    for name, ports, devices in (("mural_channel", channel_ports, channel_devices),
+                                 ("mural_buffer_core", buffer_ports, buffer_devices)):
+        lines.append(f".subckt {name} {' '.join(ports)}")
+        lines += [device.line() for device in devices]
+        lines += [f".ends {name}", ""]
+    lines.append(f".subckt mural_core {nodes}")
+    lines.append(f"+ {sels} mux inn out ibias en vdd vss")
+    for i in range(2 * MUX_ROWS):
+        nets = {"in": f"node{i}", "out": "mux", "sel": f"sel{i}", "vdd": "vdd", "vss": "vss"}
+        lines.append(f"xchannel{i} {' '.join(nets[port] for port in channel_ports)} mural_channel")
+    nets = {"inp": "mux", "inn": "inn", "out": "out", "ibias": "ibias", "en": "en", "vdd": "vdd", "vss": "vss"}
+    lines.append(f"xbuffer {' '.join(nets[port] for port in buffer_ports)} mural_buffer_core")
+    lines += [".ends mural_core", ""]
+
+    # n-well junctions of the drawn channel, which Magic does not extract
+    wells = well_junctions(channel)
+    lines += [rule, "* n-well junctions to substrate, areas in um2 and perimeters in um as drawn", rule,
+              "* The kit has no n-well to substrate model, so the deep n-well diode stands in. The",
+              "* n-well on each channel's local supply is internal to the core and is left out.",
+              f".subckt mural_core_wells {nodes} mux vdd vss"]
+    for i in range(2 * MUX_ROWS):
+        for net, node in (("in", f"node{i}"), ("out", "mux"), ("vdd", "vdd")):
+            if net in wells:
+                area, perimeter = wells[net]
+                lines.append(f"xwell_{net}{i} vss {node} sky130_fd_pr__model__parasitic__diode_ps2dn "
+                             f"area={area:.1f} perim={perimeter:.1f}")
+    lines += [".ends mural_core_wells", ""]
+    Path(path).write_text("\n".join(lines))
+
+
+# ----------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------
+def main():
+    parser = argparse.ArgumentParser(description="Draw the MURAL mux and buffer core.")
+    parser.add_argument("--top", default="mural_core", choices=["mural_core", "mural_channel", "mural_buffer_core"],
+                        help="cell to write as the top, the others for checking a block alone")
+    parser.add_argument("-o", "--output", default="build/layout/mural_core.gds")
+    parser.add_argument("--schematic", default="cells/mural_core.spice")
+    args = parser.parse_args()
+
+    channel, channel_ports, channel_devices = channel_cell()
+    buffer, buffer_ports, buffer_devices = buffer_cell()
+    library = gdstk.Library("mural", unit=1e-6, precision=5e-9)
+    if args.top == "mural_channel":
+        channel.label_ports(channel_ports)
+        library.add(channel.cell)
+        size = (channel.x1 - channel.x0, channel.y1 - channel.y0)
+    elif args.top == "mural_buffer_core":
+        buffer.label_ports(buffer_ports)
+        library.add(buffer.cell)
+        size = (buffer.x1 - buffer.x0, buffer.y1 - buffer.y0)
+    else:
+        core = Core(channel, buffer).build()
+        library.add(core.cell, channel.cell, buffer.cell)
+        size = (core.x1 - core.x0, core.y1 - core.y0)
+        print(f"mux bus {core.bus_length:.1f} um from the buffer input track to the farthest channel")
+        write_schematic(ROOT / args.schematic, channel, channel_ports, channel_devices,
+                        buffer_ports, buffer_devices)
+    output = ROOT / args.output
+    output.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(output)
+    print(f"{args.top}: {size[0]:.1f} um x {size[1]:.1f} um, written to {args.output}")
+
+
+if __name__ == "__main__":
+    main()
