@@ -54,6 +54,11 @@ xmacro node0 node1 node2 node3 node4 node5 node6 node7
 * Tester input, 10 pF
 ctester pad 0 10p
 
+* While a frame leaves power-down every channel is open, and the waking buffer pulls the
+* floating mux node below vss, where the step can fall to 1e-21 s (ss, and tt at 0 C).
+* A 1 Tohm shunt on every node, 2 pA at 2 V, lets the run pass.
+.option rshunt=1e12
+
 * ----------------------------------------------------------------------
 * Run
 * ----------------------------------------------------------------------

@@ -59,11 +59,17 @@ xmacro node0 node1 node2 node3 node4 node5 node6 node7
 * Tester input, 10 pF
 ctester pad 0 10p
 
+* While the first frame leaves power-down every channel is open, and the waking buffer pulls
+* the floating mux node below vss. At tt, 0 C the step then falls to 1e-21 s near 2.07 us.
+* A 1 Tohm shunt on every node, 2 pA at 2 V, lets the run pass.
+.option rshunt=1e12
+
 * ----------------------------------------------------------------------
 * Run
 * ----------------------------------------------------------------------
 * Frames at 1 us (channel 1), 11 us (channel 6, step up) and 21 us (channel 1, step down).
-* The select edge is the fifth rising sclk edge of a frame, 0.45 us after its start.
+* The select edge is the fifth rising sclk edge of a frame, 0.45 us after its start. The first
+* frame leaves power-down and has 35 trailing edges, the second 5.
 .control
 save v(pad) v(sclk) v(vdd) v(sel1) v(sel6)
 tran 2n 30u 0 2n
@@ -71,8 +77,8 @@ tran 2n 30u 0 2n
 * Select edges
 meas tran supply_v find v(vdd) at=10u
 let half_v = supply_v / 2
-meas tran up_edge_s   when v(sclk)=half_v rise=14
-meas tran down_edge_s when v(sclk)=half_v rise=23
+meas tran up_edge_s   when v(sclk)=half_v rise=44
+meas tran down_edge_s when v(sclk)=half_v rise=53
 let up_edge_us = up_edge_s * 1e6
 let down_edge_us = down_edge_s * 1e6
 echo "up_edge_us = $&up_edge_us"

@@ -15,6 +15,7 @@ module mural_test_register (
 
     localparam int FRAME_BITS = 4;
     localparam int OPEN_TICKS = 2;
+    localparam int WAKE_TICKS = 32;
 
     // ------------------------------------------------------------------
     // Reset synchroniser
@@ -64,6 +65,8 @@ module mural_test_register (
 
     logic [2:0] channel;
     logic [1:0] pending;
+    logic [4:0] awake;
+    logic       warm;
     logic [3:0] readback;
     logic [2:0] channel_next;
     logic       connected_next;
@@ -72,24 +75,39 @@ module mural_test_register (
     // Decoder feeds only the D inputs of sel, to avoid glitches on a switch
     assign onehot = 8'd1 << channel;
 
+    // A channel closes no earlier than WAKE_TICKS edges after the frame that left
+    // power-down, because the bias starts in up to 1.1 us and the buffer must then
+    // slew its output down from vdd. A channel closed earlier is kicked by that slew.
+    assign warm = (awake == 5'(WAKE_TICKS - 1));
+
     assign channel_next   = select ? shift[2:0] : channel;
-    assign connected_next = !select && ((pending == 2'd1) || (sel != '0));
+    assign connected_next = !select && (((pending == 2'd1) && warm) || (sel != '0));
 
     always_ff @(posedge sclk or negedge ready)
         if (!ready) begin
             en      <= 1'b0;
             channel <= '0;
             pending <= '0;
+            awake   <= '0;
             sel     <= '0;
         end else if (select) begin
             en      <= shift[3];
             channel <= shift[2:0];
             pending <= shift[3] ? 2'(OPEN_TICKS) : 2'd0;
             sel     <= '0;
-        end else if (pending != 2'd0) begin
-            pending <= pending - 2'd1;
-            if (pending == 2'd1)
-                sel <= onehot;
+            if (!shift[3] || !en)
+                awake <= '0;
+            else if (!warm)
+                awake <= awake + 5'd1;
+        end else begin
+            if (en && !warm)
+                awake <= awake + 5'd1;
+            if (pending > 2'd1)
+                pending <= pending - 2'd1;
+            else if (pending == 2'd1 && warm) begin
+                pending <= 2'd0;
+                sel     <= onehot;
+            end
         end
 
     // ------------------------------------------------------------------

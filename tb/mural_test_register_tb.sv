@@ -5,8 +5,9 @@
 
 module mural_test_register_tb;
 
-    localparam realtime PERIOD = 100.0;
-    localparam realtime HALF   = PERIOD / 2;
+    localparam realtime PERIOD     = 100.0;
+    localparam realtime HALF       = PERIOD / 2;
+    localparam int      WAKE_TICKS = 32;
 
     logic       sclk  = 1'b0;
     logic       rst_n;
@@ -39,6 +40,7 @@ module mural_test_register_tb;
     logic       model_en;
     logic [2:0] model_channel;
     int         model_wait;
+    int         model_awake;
     logic [7:0] model_sel;
     logic [3:0] model_readback;
 
@@ -49,6 +51,7 @@ module mural_test_register_tb;
         model_en       = 1'b0;
         model_channel  = '0;
         model_wait     = 0;
+        model_awake    = 0;
         model_sel      = '0;
         model_readback = '0;
     endtask
@@ -56,19 +59,30 @@ module mural_test_register_tb;
     task automatic model_edge();
         bit frame_done;
         bit connected;
+        bit warm;
 
         frame_done = cs_n && (model_bits == 4);
 
         if (model_sync >= 2) begin
+            warm = (model_awake == WAKE_TICKS - 1);
             if (frame_done) begin
+                if (!model_word[3] || !model_en)
+                    model_awake = 0;
+                else if (!warm)
+                    model_awake++;
                 model_en      = model_word[3];
                 model_channel = model_word[2:0];
                 model_wait    = model_word[3] ? 2 : 0;
                 model_sel     = '0;
-            end else if (model_wait > 0) begin
-                model_wait--;
-                if (model_wait == 0)
-                    model_sel = 8'(1) << model_channel;
+            end else begin
+                if (model_en && !warm)
+                    model_awake++;
+                if (model_wait > 1) begin
+                    model_wait--;
+                end else if (model_wait == 1 && warm) begin
+                    model_wait = 0;
+                    model_sel  = 8'(1) << model_channel;
+                end
             end
             connected = (model_sel != 0);
             if (cs_n) model_readback = {connected, model_channel};
@@ -96,7 +110,10 @@ module mural_test_register_tb;
     int      last_select_edge = -100;
     realtime last_clear_time  = -1.0e9;
     realtime last_select_time = -1.0e9;
+    int      last_wake_edge   = -100;
+    realtime last_wake_time   = -1.0e9;
     logic    was_selected     = 1'b0;
+    logic    was_enabled      = 1'b0;
 
     task automatic fail(string message);
         failures++;
@@ -126,12 +143,18 @@ module mural_test_register_tb;
             fail($sformatf("%s: sdo, expected %b", where, model_readback[3]));
     endtask
 
-    // Break-before-make is measured on the outputs alone, in edges and in time
+    // Break-before-make and the wake interval are measured on the outputs alone, in edges and in time
     task automatic check_open_interval();
         bit selected;
 
         if ($countones(sel) > 1)
             fail("two sel bits set");
+
+        if (!was_enabled && en === 1'b1) begin
+            last_wake_edge = edge_count;
+            last_wake_time = $realtime;
+        end
+        was_enabled = (en === 1'b1);
 
         selected = (sel != 0);
         if (was_selected && !selected) begin
@@ -143,6 +166,8 @@ module mural_test_register_tb;
                 fail("channel set less than two cycles after the last clear");
             if (edge_count - last_select_edge < 2 || $realtime - last_select_time < 2 * PERIOD - 1.0)
                 fail("channel set less than two cycles after the select edge");
+            if (edge_count - last_wake_edge < WAKE_TICKS || $realtime - last_wake_time < WAKE_TICKS * PERIOD - 1.0)
+                fail("channel set less than the wake interval after leaving power-down");
         end
         was_selected = selected;
     endtask
@@ -217,9 +242,12 @@ module mural_test_register_tb;
         ticks(3);
     endtask
 
+    // The tester runs sclk until the readback says connected
     task automatic select_channel(logic enable, logic [2:0] channel);
         shift_frame(4, {4'b0, enable, channel});
         ticks(3);
+        while (enable && model_en && model_sel == 0 && model_wait > 0)
+            tick();
     endtask
 
     task automatic expect_state(string where, logic [7:0] want_sel, logic want_en);
@@ -242,6 +270,7 @@ module mural_test_register_tb;
     logic [7:0] saved_sel;
     logic       saved_en;
     logic [3:0] word;
+    int         wake_edge;
     int         seed = 20261;
 
     initial begin
@@ -276,6 +305,42 @@ module mural_test_register_tb;
             expect_state($sformatf("channel %0d", channel), 8'(1) << channel, 1'b1);
             expect_readback($sformatf("readback of channel %0d", channel), {1'b1, 3'(channel)});
         end
+
+        // Leaving power-down, every channel stays open for the wake interval
+        select_channel(1'b0, 3'd0);
+        shift_frame(4, 8'b1011);
+        wake_edge = edge_count + 1;
+        while (edge_count < wake_edge + WAKE_TICKS - 1) begin
+            tick();
+            if (sel !== 8'h00 || en !== 1'b1)
+                fail($sformatf("wake interval, edge %0d: expected sel=00000000 en=1", edge_count - wake_edge));
+        end
+        tick();
+        expect_state("end of wake interval", 8'h08, 1'b1);
+
+        // A change after the wake interval keeps two cycles
+        shift_frame(4, 8'b1100);
+        ticks(2);
+        expect_state("change after wake, one edge after select", 8'h00, 1'b1);
+        tick();
+        expect_state("change after wake, two edges after select", 8'h10, 1'b1);
+        ticks(2);
+
+        // A frame within the wake interval waits for its end
+        select_channel(1'b0, 3'd0);
+        shift_frame(4, 8'b1010);
+        wake_edge = edge_count + 1;
+        ticks(10);
+        shift_frame(4, 8'b1110);
+        ticks(3);
+        expect_state("new frame within the wake interval", 8'h00, 1'b1);
+        expect_readback("readback within the wake interval", 4'b0110);
+        while (edge_count < wake_edge + WAKE_TICKS - 1)
+            tick();
+        expect_state("last edge of the wake interval", 8'h00, 1'b1);
+        tick();
+        expect_state("end of wake interval after a new frame", 8'h40, 1'b1);
+        expect_readback("readback after the wake interval", 4'b1110);
 
         // Malformed frames
         select_channel(1'b1, 3'd6);

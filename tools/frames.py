@@ -4,13 +4,20 @@
 # ----------------------------------------------------------------------
 """Writes PWL sources for sclk, cs_n, sdi and rst_n that send 4-bit frames
 {enable, channel} at 10 MHz, MSB first, data changing on the falling edge,
-with five trailing sclk edges after each frame and sclk held low between."""
+with trailing sclk edges after each frame until the register reads back
+connected, and sclk held low between."""
 
 import argparse
 import sys
 
 PERIOD = 100e-9
 EDGE = 1e-9
+
+# Trailing sclk edges after a frame. The register closes a channel two edges
+# after the select edge, or WAKE_EDGES after it when the frame leaves
+# power-down, and three spare edges follow.
+CHANGE_EDGES = 5
+WAKE_EDGES = 32 + 3
 
 
 def waveform(points):
@@ -22,16 +29,32 @@ def waveform(points):
     return out
 
 
+def trailing_edges(schedule):
+    """Trailing edges of each frame. The register starts in power-down."""
+    counts = []
+    enabled = False
+    for _, enable, _ in schedule:
+        counts.append(WAKE_EDGES if enable and not enabled else CHANGE_EDGES)
+        enabled = bool(enable)
+    return counts
+
+
 def frames(schedule, reset_release):
     sclk, cs_n, sdi = [(0.0, 0)], [(0.0, 1)], [(0.0, 0)]
-    for start, enable, channel in schedule:
+    busy_until = reset_release
+    for (start, enable, channel), trailing in zip(schedule, trailing_edges(schedule)):
+        if enable not in (0, 1) or not 0 <= channel <= 7:
+            raise ValueError(f"frame at {start * 1e6:g} us: enable must be 0 or 1 and channel 0 to 7")
+        if start < busy_until:
+            raise ValueError(f"frame at {start * 1e6:g} us starts before the last one has finished")
+        busy_until = start + (4 + trailing) * PERIOD
         bits = [enable, (channel >> 2) & 1, (channel >> 1) & 1, channel & 1]
         cs_n.append((start, 0))
         for index, bit in enumerate(bits):
             sdi.append((start + index * PERIOD, bit))
             sclk += [(start + index * PERIOD + PERIOD / 2, 1), (start + (index + 1) * PERIOD, 0)]
         cs_n.append((start + 4 * PERIOD, 1))
-        for index in range(5):
+        for index in range(trailing):
             edge = start + (4 + index) * PERIOD + PERIOD / 2
             sclk += [(edge, 1), (edge + PERIOD / 2, 0)]
     reset = [(0.0, 0), (reset_release, 1)]
