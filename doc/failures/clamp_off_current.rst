@@ -25,6 +25,17 @@ supply of each block, put 2.85 uA in the rail clamp with its gate at
 near 100 times the figure in the cell, and it sets the power-down current
 of a hot part.
 
-Not fixed. The cell is unchanged, and the row is met at its corner. A
-longer clamp device would cut the leakage, and the clamp bench must then
-show the zap response again.
+An operating point of the cell alone at ff, 85 C (schematic) then put
+3.73 uA in the last-stage PMOS of the driver chain (80 um at L = 0.15 um,
+off whenever the rail is up), 0.39 uA in the first-stage PMOS and 22 nA in
+the clamp device, whose off-current is as the cell gives it.
+
+Fix
+---
+
+Both PMOS of the chain that are off in operation moved to L = 0.25 um
+(160 um and 4 um), where they leak a few pA/um. The clamp bench of the
+ramp record (benches/clamp_ramp.sp, make record-r12) gave 30.5 nA at
+ff, 85 C and 18.4 nA at tt, 85 C, and the supply bench gave 3.29 nA of
+power-down current at tt and 143 nA at ff. doc/records/r12_clamp_attempts.rst
+lists the attempts with their figures.

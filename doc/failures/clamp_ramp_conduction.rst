@@ -32,7 +32,17 @@ clamp gate to the rail.
 The clamp conducts with its gate at 0.7 V until the rail is high enough
 for the trigger to hold the first stage off.
 
-Not fixed. The cell is unchanged. Less skew in the first stage, or a
-shorter trigger time constant that still holds the clamp on through the
-150 ns pulse, would reduce it. Both move the zap response, which the clamp
-bench must then show again.
+Fix
+---
+
+The first stage switches near mid-rail (4 um / 0.25 um PMOS against
+3 um / 0.5 um NMOS), so the 0.18 V lag of the trigger on a 10 us ramp never
+turns it over, and the trigger time constant stays at 1 us for the pulse. A
+zap on the unpowered macro starts with the trigger at vss and fires the
+chain at any threshold. The ramp record (make record-r12) gave a clamp peak
+of 1.4 uA to 1.8 uA on the 10 us ramp at tt, ss and ff, at 0 C and 85 C,
+with the clamp gate below 0.16 V, and the startup bench gave
+clamp_peak_ua = 0.048 at tt, 85 C. A 1 us ramp still turns the clamp on
+(435 mA to 712 mA), which the 10 us ramp rule covers. The pulse peak rose
+from 2.42 V to 2.82 V at ss, because the chain turns the clamp on a little
+later, and stays under 3.3 V at every corner and crossing.
