@@ -339,28 +339,86 @@ class Mosfet:
 
 
 # ----------------------------------------------------------------------
+# Device groups
+# ----------------------------------------------------------------------
+def row_offsets(members, start):
+    """Members side by side from start, each on the riser grid."""
+    offsets, x = [], start
+    for member in members:
+        x = snap(math.ceil(x / SLOT) * SLOT)
+        offsets.append(x)
+        x += member.x1 + DEVICE_GAP
+    return offsets
+
+
+def symmetric_offsets(members, start):
+    """Offsets of side, middle, side, with the side diffusions mirrored about the middle one."""
+    left, middle, right = members
+    assert (left.width, left.length, left.nf) == (right.width, right.length, right.nf), \
+        f"{left.name} and {right.name} differ, so they cannot mirror each other"
+    first, centre = row_offsets([left, middle], start)
+    axis = centre + middle.diff_x1 / 2
+    last = snap(2 * axis - (first + left.diff_x1 / 2) - right.diff_x1 / 2)
+    assert last >= centre + middle.x1 + DEVICE_GAP - 1e-6, f"{right.name} overlaps {middle.name}"
+    return [first, centre, last]
+
+
+class Group:
+    """PMOS devices on one body, side by side in one n-well, as one row item."""
+
+    def __init__(self, members, symmetric=False):
+        self.members, self.kind = members, "pmos"
+        self.name = "+".join(member.name for member in members)
+        bodies = {member.body for member in members}
+        assert len(bodies) == 1 and all(member.kind == "pmos" for member in members), self.name
+        self.body = bodies.pop()
+        self.offsets = symmetric_offsets(members, 0.0) if symmetric else row_offsets(members, 0.0)
+        self.x0 = 0.0
+        self.x1 = snap(self.offsets[-1] + members[-1].x1)
+        self.top = max(member.top for member in members)
+        self.bottom = min(member.bottom for member in members)
+        wells = [(offset + member.well[0], member.well[1], offset + member.well[2], member.well[3])
+                 for member, offset in zip(members, self.offsets)]
+        self.well = (min(well[0] for well in wells), min(well[1] for well in wells),
+                     max(well[2] for well in wells), max(well[3] for well in wells))
+
+    def nets(self):
+        nets = set()
+        for member in self.members:
+            nets |= member.nets()
+        return nets
+
+    def draw(self, frame):
+        straps = []
+        for member, offset in zip(self.members, self.offsets):
+            straps += member.draw(Frame(frame.shapes, frame.dx + offset, frame.dy, frame.mirror))
+        frame.rect("nwell", *self.well)
+        return straps
+
+
+# ----------------------------------------------------------------------
 # Deep n-well pocket
 # ----------------------------------------------------------------------
 class Pocket:
-    """NMOS devices in their own p-well inside deep n-well, ringed by n-well on the well net."""
+    """NMOS devices in their own p-well inside deep n-well, ringed by n-well on the well net.
+
+    Members stand on one diffusion line. With symmetric set, the first and last members
+    are placed so that their diffusions mirror each other about the middle member's.
+    """
 
     RING = RING_INSIDE + RING_OUTSIDE
 
-    def __init__(self, members, well):
+    def __init__(self, members, well, symmetric=False):
         self.members, self.well, self.kind = members, well, "pocket"
         self.name = "+".join(member.name for member in members)
         edge = POCKET_MARGIN + self.RING
-        self.offsets = []
-        x = edge
-        for member in members:
-            x = snap(math.ceil(x / SLOT) * SLOT)
-            self.offsets.append(x)
-            x += member.x1 + DEVICE_GAP
-        inner_x1 = x - DEVICE_GAP + 0.2
+        self.offsets = symmetric_offsets(members, edge) if symmetric else row_offsets(members, edge)
+        last = members[-1]
+        inner_x1 = self.offsets[-1] + last.x1 + 0.2
         hole_x0 = edge - POCKET_MARGIN
         hole_x1 = inner_x1 + POCKET_MARGIN
         top = max(member.top for member in members)
-        bottom = min(member.bottom - member.top for member in members) + top
+        bottom = min(member.bottom for member in members)
         hole_y1 = top + POCKET_MARGIN - 0.35
         hole_y0 = bottom - POCKET_MARGIN
         self.hole = (hole_x0, snap(hole_y0), snap(hole_x1), snap(hole_y1))
@@ -369,7 +427,6 @@ class Pocket:
         self.x1 = snap(math.ceil((hole_x1 + self.RING) / SLOT) * SLOT)
         self.top = snap(hole_y1 + self.RING)
         self.bottom = snap(hole_y0 - self.RING)
-        self.member_top = top
 
     def nets(self):
         nets = {self.well}
@@ -380,8 +437,7 @@ class Pocket:
     def draw(self, frame):
         straps = []
         for member, offset in zip(self.members, self.offsets):
-            sub = Frame(frame.shapes, frame.dx + offset, frame.y(self.member_top - member.top), frame.mirror)
-            straps += member.draw(sub)
+            straps += member.draw(Frame(frame.shapes, frame.dx + offset, frame.dy, frame.mirror))
         x0, y0, x1, y1 = self.hole
         ring = self.RING
         frame.rect("dnwell", x0 - RING_INSIDE, y0 - RING_INSIDE, x1 + RING_INSIDE, y1 + RING_INSIDE)
@@ -567,41 +623,70 @@ class Block:
 # ----------------------------------------------------------------------
 # High-resistance poly resistor
 # ----------------------------------------------------------------------
-RES_HEAD = 2.20    # contact head beyond the body, more than the 2.16 that the contact needs
+RES_HEAD    = 2.20    # contact head beyond the body, more than the 2.16 that the contact needs
+RES_SPACE   = 0.48    # between segments, as the kit's resistor generator draws them
+RES_SEGMENT = 40.0    # longest segment, the length of the nulling resistors that set the row height
+RES_LI      = 0.175   # half width of li over a head, licon plus 0.08 on each side
+RES_MET1    = 0.16    # half width of met1 over a terminal head, for via1 with 0.085 on each side
 
 
 class Resistor:
-    """res_high_po drawn straight along y, first terminal at the head towards the channel."""
+    """res_high_po drawn as an odd number of straight segments in series along y.
+
+    Heads of neighbouring segments are joined on li, alternately at the bottom and the top,
+    so the first terminal sits at the head towards the channel and the second at the far end.
+    """
 
     def __init__(self, name, width, length, ends, body):
         self.name, self.kind = name, "res"
-        self.width, self.length, self.ends, self.body = width, length, ends, body
+        self.width, self.ends, self.body = width, ends, body
+        count = math.ceil(length / RES_SEGMENT - 1e-9)
+        self.segments = count + 1 - count % 2
+        self.length = snap(length / self.segments)
+        self.pitch = snap(width + RES_SPACE)
+        span = (self.segments - 1) * self.pitch + width
         self.x0 = 0.0
-        self.x1 = snap(max(2, len(set(ends))) * 2 * SLOT)
-        self.left = snap((self.x1 - width) / 2)
+        self.x1 = snap(max(max(2, len(set(ends))) * 2 * SLOT, span + 1.8))
+        self.left = snap((self.x1 - span) / 2)
         self.top = 0.9
-        self.bottom = snap(-(2 * RES_HEAD + length) - 0.9)
+        self.bottom = snap(-(2 * RES_HEAD + self.length) - 0.9)
 
     def nets(self):
         return set(self.ends)
 
     def draw(self, frame):
-        x0, x1 = self.left, self.left + self.width
+        width, pitch = self.width, self.pitch
         y_top, y_body1 = 0.0, -RES_HEAD
         y_body0, y_end = -RES_HEAD - self.length, -2 * RES_HEAD - self.length
-        frame.rect("poly", x0, y_end, x1, y_top)
-        frame.rect("polyres", x0, y_body0, x1, y_body1)
+        heads = (y_body1, y_end)
+        lefts = [self.left + i * pitch for i in range(self.segments)]
+        li_half = max(RES_LI, width / 2 - 0.1)
+        for x0 in lefts:
+            xc = x0 + width / 2
+            frame.rect("poly", x0, y_end, x0 + width, y_top)
+            frame.rect("polyres", x0, y_body0, x0 + width, y_body1)
+            for head0 in heads:
+                frame.rect("licon", xc - 0.095, head0 + 0.1, xc + 0.095, head0 + 2.1)
+                frame.rect("li", xc - li_half, head0 + 0.02, xc + li_half, head0 + 2.18)
+        x0, x1 = lefts[0], lefts[-1] + width
         frame.rect("psdm", x0 - 0.775, y_end - 0.775, x1 + 0.775, y_top + 0.775)
         frame.rect("npc", x0 - 0.095, y_end - 0.095, x1 + 0.095, y_top + 0.095)
         frame.rect("rpm", x0 - 0.29, y_end - 0.2, x1 + 0.29, y_top + 0.2)
+
+        # series joints, bottom after even segments and top after odd ones
+        for index in range(self.segments - 1):
+            head0 = heads[1] if index % 2 == 0 else heads[0]
+            frame.rect("li", lefts[index] + width / 2 - li_half, head0 + 0.02,
+                       lefts[index + 1] + width / 2 + li_half, head0 + 2.18)
+
+        # terminals up to met2 straps
         straps = []
-        for net, head0 in zip(self.ends, (y_body1, y_end)):
-            xc = (x0 + x1) / 2
-            frame.rect("licon", xc - 0.095, head0 + 0.1, xc + 0.095, head0 + 2.1)
-            frame.rect("li", x0 + 0.1, head0 + 0.02, x1 - 0.1, head0 + 2.18)
+        for net, x0, head0 in zip(self.ends, (lefts[0], lefts[-1]), heads):
+            xc = x0 + width / 2
             for yc in cut_row(head0 + 0.2, head0 + 2.0, CONTACT, CUT_PITCH):
                 frame.rect("mcon", xc - CONTACT / 2, yc - CONTACT / 2, xc + CONTACT / 2, yc + CONTACT / 2)
-            frame.rect("met1", x0 + 0.1, head0 + 0.05, x1 - 0.1, head0 + 2.15)
+            met1 = max(RES_MET1, width / 2 - 0.1)
+            frame.rect("met1", xc - met1, head0 + 0.05, xc + met1, head0 + 2.15)
             yc = snap(head0 + RES_HEAD / 2)
             frame.rect("via1", xc - VIA1 / 2, yc - VIA1 / 2, xc + VIA1 / 2, yc + VIA1 / 2)
             frame.rect("met2", self.x0, yc - STRAP / 2, self.x1, yc + STRAP / 2)
@@ -745,17 +830,18 @@ def mim_column(shapes, devices, x, y_top, landing):
 # ----------------------------------------------------------------------
 # Buffer
 # ----------------------------------------------------------------------
-# Placement hints. Each tuple of the lower row is a pocket, each pair is drawn
-# common-centroid, and devices not named here go to the end of their row.
+# Placement hints. Each tuple of the lower row is a pocket and each tuple of the upper row
+# one n-well, each pair is drawn common-centroid, a steering switch stands on each side of
+# its pair, and devices not named here go to the end of their row.
 BUFFER = ("cells/mural_buffer.spice", "mural_buffer")
 BUFFER_PAIRS = [("xin_n_plus", "xin_n_minus"), ("xin_p_plus", "xin_p_minus")]
-BUFFER_LOWER = [("xin_n_plus+xin_n_minus",), "xtail_n", "xmirror_l", "xcasc_nl", "xcasc_nr",
-                "xmirror_r", "xbias_diode", "xbias_pref_n", "xbias_pcasc_n", "xbias_ncasc",
-                "xstack_p_snk", "xab_n", "xstack_n_top", "xstack_n_bot", "xout_n",
-                "xnull_p", "xnull_n"]
-BUFFER_UPPER = ["xin_p_plus+xin_p_minus", "xtail_p", "xsrc_l", "xcasc_pl", "xcasc_pr", "xsrc_r",
-                "xbias_pref", "xbias_pcasc", "xbias_ncasc_p", "xstack_n_src", "xab_p", "xstack_p_bot",
-                "xstack_p_top", "xout_p"]
+BUFFER_LOWER = [("xswitch_n_l", "xin_n_plus+xin_n_minus", "xswitch_n_r"), "xtail_n", "xmirror_l",
+                "xcasc_nl", "xcasc_nr", "xmirror_r", "xbias_diode", "xbias_pref_n", "xbias_pcasc_n",
+                "xbias_ncasc", "xstack_p_snk", "xab_n", "xstack_n_top", "xstack_n_bot", "xout_n",
+                "xnull_p", "xnull_n", "xref_enable", "xref_bottom", "xref_top"]
+BUFFER_UPPER = [("xswitch_p_l", "xin_p_plus+xin_p_minus", "xswitch_p_r"), "xtail_p", "xsrc_l",
+                "xcasc_pl", "xcasc_pr", "xsrc_r", "xbias_pref", "xbias_pcasc", "xbias_ncasc_p",
+                "xstack_n_src", "xab_p", "xstack_p_bot", "xstack_p_top", "xout_p"]
 BUFFER_TRACKS = ["vss", "*", "comp_n", "gate_n", "out", "gate_p", "comp_p", "vss", "inp", "vdd"]
 BUFFER_PORTS = {"inp": "w", "inn": "e", "out": "e", "ibias": "e", "en": "e", "vdd": "we", "vss": "we"}
 
@@ -780,8 +866,11 @@ def buffer_cell():
         for entry in hint:
             if isinstance(entry, tuple):
                 members = [items.pop(name) for name in entry if name in items]
-                if members:
-                    result.append(Pocket(members, "vdd"))
+                symmetric = len(members) == 3
+                if members and members[0].kind == "nmos":
+                    result.append(Pocket(members, "vdd", symmetric))
+                elif members:
+                    result.append(Group(members, symmetric))
             elif entry in items:
                 result.append(items.pop(entry))
         result += [item for name, item in list(items.items()) if item.kind in kinds]
