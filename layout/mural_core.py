@@ -462,11 +462,13 @@ class Block:
 
     The lower row holds NMOS and pockets with their gates up, the upper row PMOS with their
     gates down. Every strap gets its own riser to the first track of its net. A net named
-    twice in the track order gets a shield track that a tie at the west end joins.
+    twice in the track order gets a shield track that a tie at the west end joins. MIM
+    capacitors sit in the band that the tall resistors leave free under the lower row.
     """
 
-    def __init__(self, name, lower, upper, order=(), ports=None, channel_min=0.0):
+    def __init__(self, name, lower, upper, order=(), ports=None, channel_min=0.0, capacitors=()):
         self.name = name
+        self.capacitors = list(capacitors)
         self.cell = gdstk.Cell(name)
         self.shapes = Shapes(self.cell)
         self.lower, self.upper = lower, upper
@@ -572,6 +574,9 @@ class Block:
                         self.via2(slot, y)
                     risers.append((slot, min(ys + [self.track_y[level]]), max(ys + [self.track_y[level]]), net))
 
+        if self.capacitors:
+            self.place_capacitors(lower_x, lower_top, used, risers)
+
         # ties of shield tracks
         for net in set(self.tracks):
             levels = [i for i, name in enumerate(self.tracks) if name == net]
@@ -602,6 +607,48 @@ class Block:
 
     def via2(self, xc, yc):
         self.shapes.rect("via2", xc - VIA2 / 2, yc - VIA2 / 2, xc + VIA2 / 2, yc + VIA2 / 2)
+
+    def place_capacitors(self, lower_x, lower_top, used, risers):
+        """MIM capacitors side by side in the band under the lower row, east of its first item.
+
+        The bottom plate rises on met3 and the top plate on met4 to the plate's track, each
+        in a riser slot that no device uses.
+        """
+        bottoms = [(x, x + item.x1, lower_top - (item.top - item.bottom)) for item, x in zip(self.lower, lower_x)]
+        x = snap(lower_x[0] + self.lower[0].x1 + CAP_GAP)
+        for device in self.capacitors:
+            top_net, bottom_net = device.nets[:2]
+            width = snap(number(device.params["w"]))
+            length = snap(number(device.params["l"]))
+            x0, x1 = x + CAP_MARGIN, x + CAP_MARGIN + width
+            above = [bottom for left, right, bottom in bottoms if left < x1 + CAP_GAP and right > x0 - CAP_GAP]
+            y1 = snap(min(above) - CAP_CLEAR - CAP_MARGIN)
+            y0 = y1 - length
+            mim(self.shapes, x0, y0, x1, y1)
+            self.y0 = min(self.y0, y0 - CAP_MARGIN)
+
+            first = math.ceil((x0 + 0.25 - SLOT / 2) / SLOT)
+            last = math.floor((x1 - 0.25 - SLOT / 2) / SLOT)
+            free = [snap(k * SLOT + SLOT / 2) for k in range(first, last + 1)]
+            free = [xs for xs in free if xs not in used]
+            if len(free) < 2:
+                sys.exit(f"{self.name}: no riser slots over {device.name}")
+            plate, lane = free[0], free[-1]
+
+            level = self.net_track[bottom_net]
+            y_track = self.track_y[level]
+            used[plate] = level
+            risers.append((plate, y1, y_track, bottom_net))
+            self.via2(plate, y_track)
+
+            level = self.net_track[top_net]
+            y_track = self.track_y[level]
+            used[lane] = level
+            self.shapes.rect("met4", lane - 0.3, y1 - 1.0, lane + 0.3, y_track + 0.3)
+            self.shapes.rect("via3", lane - 0.1, y_track - 0.1, lane + 0.1, y_track + 0.1)
+            risers.append((lane, y_track, y_track, top_net))
+            self.via2(lane, y_track)
+            x = snap(x1 + CAP_MARGIN + CAP_GAP)
 
     def free_slot(self, net, x0, x1, parity, used):
         first = math.ceil((x0 + 0.25 - SLOT / 2) / SLOT - 1e-9)
@@ -791,40 +838,19 @@ def pair(first, second):
 # ----------------------------------------------------------------------
 # MIM capacitors
 # ----------------------------------------------------------------------
-def mim_column(shapes, devices, x, y_top, landing):
-    """Capacitors stacked downwards from y_top at x. Bottom plates share one met3 bar on the
-    west, top plates come back on met4 to a via stack on their track. landing gives
-    (x, y) of that stack for each top-plate net, bar gives the met3 bar's x range."""
-    y = y_top
-    bottoms = {device.nets[1] for device in devices}
-    assert len(bottoms) == 1, "capacitors in one column must share their bottom plate"
-    bar_x0, bar_x1 = x - 1.5, x - 0.5
-    low, high = y_top, y_top
-    for index, device in enumerate(devices):
-        width = snap(number(device.params["w"]))
-        length = snap(number(device.params["l"]))
-        x0, y1 = x, y
-        x1, y0 = x + width, y - length
-        shapes.rect("capm", x0, y0, x1, y1)
-        shapes.rect("met3", x0 - 0.5, y0 - 0.5, x1 + 0.5, y1 + 0.5)
-        if index:
-            shapes.rect("met3", x0 - 0.5, y1, x1 + 0.5, y1 + 2.0)
-        shapes.rect("met4", x0, y0, x1, y1)
-        for xc in cut_row(x0 + 0.5, x1 - 0.5, 0.2, 1.0):
-            for yc in cut_row(y0 + 0.5, y1 - 0.5, 0.2, 1.0):
-                shapes.rect("via3", xc - 0.1, yc - 0.1, xc + 0.1, yc + 0.1)
-        lx, ly = landing[device.nets[0]]
-        lane = snap(bar_x0 - 2.0 - 1.5 * index)
-        ym = snap((y0 + y1) / 2)
-        shapes.rect("met4", lane - 0.5, ym - 0.5, x0 + 0.5, ym + 0.5)
-        shapes.rect("met4", lane - 0.5, min(ym, ly) - 0.5, lane + 0.5, max(ym, ly) + 0.5)
-        shapes.rect("met4", min(lane, lx) - 0.5, ly - 0.5, max(lane, lx) + 0.5, ly + 0.5)
-        shapes.rect("via3", lx - 0.1, ly - 0.1, lx + 0.1, ly + 0.1)
-        shapes.rect("met3", lx - 0.3, ly - 0.3, lx + 0.3, ly + 0.3)
-        shapes.rect("via2", lx - 0.1, ly - 0.1, lx + 0.1, ly + 0.1)
-        low = min(low, y0 - 0.5)
-        y = y0 - 2.0
-    return bar_x0, bar_x1, low, high
+CAP_MARGIN = 0.50    # met3 bottom plate beyond capm
+CAP_GAP    = 2.00    # between bottom plates, and to the items beside
+CAP_CLEAR  = 2.00    # lowest strap of the lower row to a bottom plate, beyond the 1.2 of capm.2b
+
+
+def mim(shapes, x0, y0, x1, y1):
+    """One cap_mim_m3_1: capm under a met4 top plate on a met3 bottom plate."""
+    shapes.rect("capm", x0, y0, x1, y1)
+    shapes.rect("met3", x0 - CAP_MARGIN, y0 - CAP_MARGIN, x1 + CAP_MARGIN, y1 + CAP_MARGIN)
+    shapes.rect("met4", x0, y0, x1, y1)
+    for xc in cut_row(x0 + 0.5, x1 - 0.5, 0.2, 1.0):
+        for yc in cut_row(y0 + 0.5, y1 - 0.5, 0.2, 1.0):
+            shapes.rect("via3", xc - 0.1, yc - 0.1, xc + 0.1, yc + 0.1)
 
 
 # ----------------------------------------------------------------------
@@ -881,40 +907,7 @@ def buffer_cell():
     lower = isolated(row(BUFFER_LOWER, ("nmos", "res")), "vdd")
     upper = row(BUFFER_UPPER, ("pmos",))
     block = Block("mural_buffer_core", lower, upper, BUFFER_TRACKS, BUFFER_PORTS,
-                  channel_min=DNWELL_CLEAR + RING_OUTSIDE + 0.4)
-    for device in capacitors:
-        block.ports.setdefault(device.nets[0], "e")
-        block.ports.setdefault(device.nets[1], "e")
-    block.build()
-
-    # capacitors east of the block, one column for each bottom-plate net
-    columns = {}
-    for device in capacitors:
-        columns.setdefault(device.nets[1], []).append(device)
-    x = block.x1
-    mid = (block.y0 + block.y1) / 2
-    for bottom, column in columns.items():
-        column.sort(key=lambda device: -block.track_y[block.net_track[device.nets[0]]])
-        top_nets = list(dict.fromkeys(device.nets[0] for device in column))
-        landing = {}
-        for index, net in enumerate(top_nets):
-            landing[net] = (snap(x + 1.0 + 1.6 * index), block.track_y[block.net_track[net]])
-        cap_x = snap(x + 1.0 + 1.6 * len(top_nets) + 2.0 + 1.5 * len(column) + 3.0)
-        height = sum(snap(number(device.params["l"])) + 2.0 for device in column)
-        bar_x0, bar_x1, low, high = mim_column(block.shapes, column, cap_x, snap(mid + height / 2), landing)
-        level = block.net_track[bottom]
-        y_track = block.track_y[level]
-        block.shapes.rect("met3", bar_x0, min(low, y_track - 0.3), bar_x1 + 1.0, max(high, y_track + 0.3))
-        track_end = block.track_span[level][1]
-        block.shapes.rect("met2", track_end - 0.5, y_track - TRACK / 2, bar_x0 + 0.5, y_track + TRACK / 2)
-        block.via2(bar_x0 + 0.25, y_track)
-        for net in top_nets:
-            track_end = block.track_span[block.net_track[net]][1]
-            lx, ly = landing[net]
-            block.shapes.rect("met2", track_end - 0.5, ly - TRACK / 2, lx + 0.3, ly + TRACK / 2)
-        x = snap(cap_x + max(snap(number(device.params["w"])) for device in column) + 3.0)
-        block.y0, block.y1 = min(block.y0, low), max(block.y1, high)
-    block.x1 = snap(x - 2.0)
+                  channel_min=DNWELL_CLEAR + RING_OUTSIDE + 0.4, capacitors=capacitors).build()
     return block, ports, devices
 
 
