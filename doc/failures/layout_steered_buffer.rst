@@ -26,9 +26,8 @@ Fix
 
 The NMOS switches share the pocket of the NMOS pair, one on each side, and
 the PMOS switches share the n-well of the PMOS pair in the same way. In
-both cases the switch diffusions mirror each other about the centroid of
-the pair (28.48 um and 48.26 um from the west edge of the pocket and of
-the n-well).
+both cases the two switch diffusions mirror each other exactly about the
+centroid of the pair.
 
 Each divider resistor is drawn as 13 straight segments of 38.46 um
 (499.98 um in all), 0.48 um apart, under one rpm layer, with neighbouring
