@@ -339,28 +339,86 @@ class Mosfet:
 
 
 # ----------------------------------------------------------------------
+# Device groups
+# ----------------------------------------------------------------------
+def row_offsets(members, start):
+    """Members side by side from start, each on the riser grid."""
+    offsets, x = [], start
+    for member in members:
+        x = snap(math.ceil(x / SLOT) * SLOT)
+        offsets.append(x)
+        x += member.x1 + DEVICE_GAP
+    return offsets
+
+
+def symmetric_offsets(members, start):
+    """Offsets of side, middle, side, with the side diffusions mirrored about the middle one."""
+    left, middle, right = members
+    assert (left.width, left.length, left.nf) == (right.width, right.length, right.nf), \
+        f"{left.name} and {right.name} differ, so they cannot mirror each other"
+    first, centre = row_offsets([left, middle], start)
+    axis = centre + middle.diff_x1 / 2
+    last = snap(2 * axis - (first + left.diff_x1 / 2) - right.diff_x1 / 2)
+    assert last >= centre + middle.x1 + DEVICE_GAP - 1e-6, f"{right.name} overlaps {middle.name}"
+    return [first, centre, last]
+
+
+class Group:
+    """PMOS devices on one body, side by side in one n-well, as one row item."""
+
+    def __init__(self, members, symmetric=False):
+        self.members, self.kind = members, "pmos"
+        self.name = "+".join(member.name for member in members)
+        bodies = {member.body for member in members}
+        assert len(bodies) == 1 and all(member.kind == "pmos" for member in members), self.name
+        self.body = bodies.pop()
+        self.offsets = symmetric_offsets(members, 0.0) if symmetric else row_offsets(members, 0.0)
+        self.x0 = 0.0
+        self.x1 = snap(self.offsets[-1] + members[-1].x1)
+        self.top = max(member.top for member in members)
+        self.bottom = min(member.bottom for member in members)
+        wells = [(offset + member.well[0], member.well[1], offset + member.well[2], member.well[3])
+                 for member, offset in zip(members, self.offsets)]
+        self.well = (min(well[0] for well in wells), min(well[1] for well in wells),
+                     max(well[2] for well in wells), max(well[3] for well in wells))
+
+    def nets(self):
+        nets = set()
+        for member in self.members:
+            nets |= member.nets()
+        return nets
+
+    def draw(self, frame):
+        straps = []
+        for member, offset in zip(self.members, self.offsets):
+            straps += member.draw(Frame(frame.shapes, frame.dx + offset, frame.dy, frame.mirror))
+        frame.rect("nwell", *self.well)
+        return straps
+
+
+# ----------------------------------------------------------------------
 # Deep n-well pocket
 # ----------------------------------------------------------------------
 class Pocket:
-    """NMOS devices in their own p-well inside deep n-well, ringed by n-well on the well net."""
+    """NMOS devices in their own p-well inside deep n-well, ringed by n-well on the well net.
+
+    Members stand on one diffusion line. With symmetric set, the first and last members
+    are placed so that their diffusions mirror each other about the middle member's.
+    """
 
     RING = RING_INSIDE + RING_OUTSIDE
 
-    def __init__(self, members, well):
+    def __init__(self, members, well, symmetric=False):
         self.members, self.well, self.kind = members, well, "pocket"
         self.name = "+".join(member.name for member in members)
         edge = POCKET_MARGIN + self.RING
-        self.offsets = []
-        x = edge
-        for member in members:
-            x = snap(math.ceil(x / SLOT) * SLOT)
-            self.offsets.append(x)
-            x += member.x1 + DEVICE_GAP
-        inner_x1 = x - DEVICE_GAP + 0.2
+        self.offsets = symmetric_offsets(members, edge) if symmetric else row_offsets(members, edge)
+        last = members[-1]
+        inner_x1 = self.offsets[-1] + last.x1 + 0.2
         hole_x0 = edge - POCKET_MARGIN
         hole_x1 = inner_x1 + POCKET_MARGIN
         top = max(member.top for member in members)
-        bottom = min(member.bottom - member.top for member in members) + top
+        bottom = min(member.bottom for member in members)
         hole_y1 = top + POCKET_MARGIN - 0.35
         hole_y0 = bottom - POCKET_MARGIN
         self.hole = (hole_x0, snap(hole_y0), snap(hole_x1), snap(hole_y1))
@@ -369,7 +427,6 @@ class Pocket:
         self.x1 = snap(math.ceil((hole_x1 + self.RING) / SLOT) * SLOT)
         self.top = snap(hole_y1 + self.RING)
         self.bottom = snap(hole_y0 - self.RING)
-        self.member_top = top
 
     def nets(self):
         nets = {self.well}
@@ -380,8 +437,7 @@ class Pocket:
     def draw(self, frame):
         straps = []
         for member, offset in zip(self.members, self.offsets):
-            sub = Frame(frame.shapes, frame.dx + offset, frame.y(self.member_top - member.top), frame.mirror)
-            straps += member.draw(sub)
+            straps += member.draw(Frame(frame.shapes, frame.dx + offset, frame.dy, frame.mirror))
         x0, y0, x1, y1 = self.hole
         ring = self.RING
         frame.rect("dnwell", x0 - RING_INSIDE, y0 - RING_INSIDE, x1 + RING_INSIDE, y1 + RING_INSIDE)
@@ -406,11 +462,13 @@ class Block:
 
     The lower row holds NMOS and pockets with their gates up, the upper row PMOS with their
     gates down. Every strap gets its own riser to the first track of its net. A net named
-    twice in the track order gets a shield track that a tie at the west end joins.
+    twice in the track order gets a shield track that a tie at the west end joins. MIM
+    capacitors sit in the band that the tall resistors leave free under the lower row.
     """
 
-    def __init__(self, name, lower, upper, order=(), ports=None, channel_min=0.0):
+    def __init__(self, name, lower, upper, order=(), ports=None, channel_min=0.0, capacitors=()):
         self.name = name
+        self.capacitors = list(capacitors)
         self.cell = gdstk.Cell(name)
         self.shapes = Shapes(self.cell)
         self.lower, self.upper = lower, upper
@@ -516,6 +574,9 @@ class Block:
                         self.via2(slot, y)
                     risers.append((slot, min(ys + [self.track_y[level]]), max(ys + [self.track_y[level]]), net))
 
+        if self.capacitors:
+            self.place_capacitors(lower_x, lower_top, used, risers)
+
         # ties of shield tracks
         for net in set(self.tracks):
             levels = [i for i, name in enumerate(self.tracks) if name == net]
@@ -547,6 +608,48 @@ class Block:
     def via2(self, xc, yc):
         self.shapes.rect("via2", xc - VIA2 / 2, yc - VIA2 / 2, xc + VIA2 / 2, yc + VIA2 / 2)
 
+    def place_capacitors(self, lower_x, lower_top, used, risers):
+        """MIM capacitors side by side in the band under the lower row, east of its first item.
+
+        The bottom plate rises on met3 and the top plate on met4 to the plate's track, each
+        in a riser slot that no device uses.
+        """
+        bottoms = [(x, x + item.x1, lower_top - (item.top - item.bottom)) for item, x in zip(self.lower, lower_x)]
+        x = snap(lower_x[0] + self.lower[0].x1 + CAP_GAP)
+        for device in self.capacitors:
+            top_net, bottom_net = device.nets[:2]
+            width = snap(number(device.params["w"]))
+            length = snap(number(device.params["l"]))
+            x0, x1 = x + CAP_MARGIN, x + CAP_MARGIN + width
+            above = [bottom for left, right, bottom in bottoms if left < x1 + CAP_GAP and right > x0 - CAP_GAP]
+            y1 = snap(min(above) - CAP_CLEAR - CAP_MARGIN)
+            y0 = y1 - length
+            mim(self.shapes, x0, y0, x1, y1)
+            self.y0 = min(self.y0, y0 - CAP_MARGIN)
+
+            first = math.ceil((x0 + 0.25 - SLOT / 2) / SLOT)
+            last = math.floor((x1 - 0.25 - SLOT / 2) / SLOT)
+            free = [snap(k * SLOT + SLOT / 2) for k in range(first, last + 1)]
+            free = [xs for xs in free if xs not in used]
+            if len(free) < 2:
+                sys.exit(f"{self.name}: no riser slots over {device.name}")
+            plate, lane = free[0], free[-1]
+
+            level = self.net_track[bottom_net]
+            y_track = self.track_y[level]
+            used[plate] = level
+            risers.append((plate, y1, y_track, bottom_net))
+            self.via2(plate, y_track)
+
+            level = self.net_track[top_net]
+            y_track = self.track_y[level]
+            used[lane] = level
+            self.shapes.rect("met4", lane - 0.3, y1 - 1.0, lane + 0.3, y_track + 0.3)
+            self.shapes.rect("via3", lane - 0.1, y_track - 0.1, lane + 0.1, y_track + 0.1)
+            risers.append((lane, y_track, y_track, top_net))
+            self.via2(lane, y_track)
+            x = snap(x1 + CAP_MARGIN + CAP_GAP)
+
     def free_slot(self, net, x0, x1, parity, used):
         first = math.ceil((x0 + 0.25 - SLOT / 2) / SLOT - 1e-9)
         last = math.floor((x1 - 0.25 - SLOT / 2) / SLOT + 1e-9)
@@ -567,41 +670,70 @@ class Block:
 # ----------------------------------------------------------------------
 # High-resistance poly resistor
 # ----------------------------------------------------------------------
-RES_HEAD = 2.20    # contact head beyond the body, more than the 2.16 that the contact needs
+RES_HEAD    = 2.20    # contact head beyond the body, more than the 2.16 that the contact needs
+RES_SPACE   = 0.48    # between segments, as the kit's resistor generator draws them
+RES_SEGMENT = 40.0    # longest segment, the length of the nulling resistors that set the row height
+RES_LI      = 0.175   # half width of li over a head, licon plus 0.08 on each side
+RES_MET1    = 0.16    # half width of met1 over a terminal head, for via1 with 0.085 on each side
 
 
 class Resistor:
-    """res_high_po drawn straight along y, first terminal at the head towards the channel."""
+    """res_high_po drawn as an odd number of straight segments in series along y.
+
+    Heads of neighbouring segments are joined on li, alternately at the bottom and the top,
+    so the first terminal sits at the head towards the channel and the second at the far end.
+    """
 
     def __init__(self, name, width, length, ends, body):
         self.name, self.kind = name, "res"
-        self.width, self.length, self.ends, self.body = width, length, ends, body
+        self.width, self.ends, self.body = width, ends, body
+        count = math.ceil(length / RES_SEGMENT - 1e-9)
+        self.segments = count + 1 - count % 2
+        self.length = snap(length / self.segments)
+        self.pitch = snap(width + RES_SPACE)
+        span = (self.segments - 1) * self.pitch + width
         self.x0 = 0.0
-        self.x1 = snap(max(2, len(set(ends))) * 2 * SLOT)
-        self.left = snap((self.x1 - width) / 2)
+        self.x1 = snap(max(max(2, len(set(ends))) * 2 * SLOT, span + 1.8))
+        self.left = snap((self.x1 - span) / 2)
         self.top = 0.9
-        self.bottom = snap(-(2 * RES_HEAD + length) - 0.9)
+        self.bottom = snap(-(2 * RES_HEAD + self.length) - 0.9)
 
     def nets(self):
         return set(self.ends)
 
     def draw(self, frame):
-        x0, x1 = self.left, self.left + self.width
+        width, pitch = self.width, self.pitch
         y_top, y_body1 = 0.0, -RES_HEAD
         y_body0, y_end = -RES_HEAD - self.length, -2 * RES_HEAD - self.length
-        frame.rect("poly", x0, y_end, x1, y_top)
-        frame.rect("polyres", x0, y_body0, x1, y_body1)
+        heads = (y_body1, y_end)
+        lefts = [self.left + i * pitch for i in range(self.segments)]
+        li_half = max(RES_LI, width / 2 - 0.1)
+        for x0 in lefts:
+            xc = x0 + width / 2
+            frame.rect("poly", x0, y_end, x0 + width, y_top)
+            frame.rect("polyres", x0, y_body0, x0 + width, y_body1)
+            for head0 in heads:
+                frame.rect("licon", xc - 0.095, head0 + 0.1, xc + 0.095, head0 + 2.1)
+                frame.rect("li", xc - li_half, head0 + 0.02, xc + li_half, head0 + 2.18)
+        x0, x1 = lefts[0], lefts[-1] + width
         frame.rect("psdm", x0 - 0.775, y_end - 0.775, x1 + 0.775, y_top + 0.775)
         frame.rect("npc", x0 - 0.095, y_end - 0.095, x1 + 0.095, y_top + 0.095)
         frame.rect("rpm", x0 - 0.29, y_end - 0.2, x1 + 0.29, y_top + 0.2)
+
+        # series joints, bottom after even segments and top after odd ones
+        for index in range(self.segments - 1):
+            head0 = heads[1] if index % 2 == 0 else heads[0]
+            frame.rect("li", lefts[index] + width / 2 - li_half, head0 + 0.02,
+                       lefts[index + 1] + width / 2 + li_half, head0 + 2.18)
+
+        # terminals up to met2 straps
         straps = []
-        for net, head0 in zip(self.ends, (y_body1, y_end)):
-            xc = (x0 + x1) / 2
-            frame.rect("licon", xc - 0.095, head0 + 0.1, xc + 0.095, head0 + 2.1)
-            frame.rect("li", x0 + 0.1, head0 + 0.02, x1 - 0.1, head0 + 2.18)
+        for net, x0, head0 in zip(self.ends, (lefts[0], lefts[-1]), heads):
+            xc = x0 + width / 2
             for yc in cut_row(head0 + 0.2, head0 + 2.0, CONTACT, CUT_PITCH):
                 frame.rect("mcon", xc - CONTACT / 2, yc - CONTACT / 2, xc + CONTACT / 2, yc + CONTACT / 2)
-            frame.rect("met1", x0 + 0.1, head0 + 0.05, x1 - 0.1, head0 + 2.15)
+            met1 = max(RES_MET1, width / 2 - 0.1)
+            frame.rect("met1", xc - met1, head0 + 0.05, xc + met1, head0 + 2.15)
             yc = snap(head0 + RES_HEAD / 2)
             frame.rect("via1", xc - VIA1 / 2, yc - VIA1 / 2, xc + VIA1 / 2, yc + VIA1 / 2)
             frame.rect("met2", self.x0, yc - STRAP / 2, self.x1, yc + STRAP / 2)
@@ -706,56 +838,36 @@ def pair(first, second):
 # ----------------------------------------------------------------------
 # MIM capacitors
 # ----------------------------------------------------------------------
-def mim_column(shapes, devices, x, y_top, landing):
-    """Capacitors stacked downwards from y_top at x. Bottom plates share one met3 bar on the
-    west, top plates come back on met4 to a via stack on their track. landing gives
-    (x, y) of that stack for each top-plate net, bar gives the met3 bar's x range."""
-    y = y_top
-    bottoms = {device.nets[1] for device in devices}
-    assert len(bottoms) == 1, "capacitors in one column must share their bottom plate"
-    bar_x0, bar_x1 = x - 1.5, x - 0.5
-    low, high = y_top, y_top
-    for index, device in enumerate(devices):
-        width = snap(number(device.params["w"]))
-        length = snap(number(device.params["l"]))
-        x0, y1 = x, y
-        x1, y0 = x + width, y - length
-        shapes.rect("capm", x0, y0, x1, y1)
-        shapes.rect("met3", x0 - 0.5, y0 - 0.5, x1 + 0.5, y1 + 0.5)
-        if index:
-            shapes.rect("met3", x0 - 0.5, y1, x1 + 0.5, y1 + 2.0)
-        shapes.rect("met4", x0, y0, x1, y1)
-        for xc in cut_row(x0 + 0.5, x1 - 0.5, 0.2, 1.0):
-            for yc in cut_row(y0 + 0.5, y1 - 0.5, 0.2, 1.0):
-                shapes.rect("via3", xc - 0.1, yc - 0.1, xc + 0.1, yc + 0.1)
-        lx, ly = landing[device.nets[0]]
-        lane = snap(bar_x0 - 2.0 - 1.5 * index)
-        ym = snap((y0 + y1) / 2)
-        shapes.rect("met4", lane - 0.5, ym - 0.5, x0 + 0.5, ym + 0.5)
-        shapes.rect("met4", lane - 0.5, min(ym, ly) - 0.5, lane + 0.5, max(ym, ly) + 0.5)
-        shapes.rect("met4", min(lane, lx) - 0.5, ly - 0.5, max(lane, lx) + 0.5, ly + 0.5)
-        shapes.rect("via3", lx - 0.1, ly - 0.1, lx + 0.1, ly + 0.1)
-        shapes.rect("met3", lx - 0.3, ly - 0.3, lx + 0.3, ly + 0.3)
-        shapes.rect("via2", lx - 0.1, ly - 0.1, lx + 0.1, ly + 0.1)
-        low = min(low, y0 - 0.5)
-        y = y0 - 2.0
-    return bar_x0, bar_x1, low, high
+CAP_MARGIN = 0.50    # met3 bottom plate beyond capm
+CAP_GAP    = 2.00    # between bottom plates, and to the items beside
+CAP_CLEAR  = 2.00    # lowest strap of the lower row to a bottom plate, beyond the 1.2 of capm.2b
+
+
+def mim(shapes, x0, y0, x1, y1):
+    """One cap_mim_m3_1: capm under a met4 top plate on a met3 bottom plate."""
+    shapes.rect("capm", x0, y0, x1, y1)
+    shapes.rect("met3", x0 - CAP_MARGIN, y0 - CAP_MARGIN, x1 + CAP_MARGIN, y1 + CAP_MARGIN)
+    shapes.rect("met4", x0, y0, x1, y1)
+    for xc in cut_row(x0 + 0.5, x1 - 0.5, 0.2, 1.0):
+        for yc in cut_row(y0 + 0.5, y1 - 0.5, 0.2, 1.0):
+            shapes.rect("via3", xc - 0.1, yc - 0.1, xc + 0.1, yc + 0.1)
 
 
 # ----------------------------------------------------------------------
 # Buffer
 # ----------------------------------------------------------------------
-# Placement hints. Each tuple of the lower row is a pocket, each pair is drawn
-# common-centroid, and devices not named here go to the end of their row.
+# Placement hints. Each tuple of the lower row is a pocket and each tuple of the upper row
+# one n-well, each pair is drawn common-centroid, a steering switch stands on each side of
+# its pair, and devices not named here go to the end of their row.
 BUFFER = ("cells/mural_buffer.spice", "mural_buffer")
 BUFFER_PAIRS = [("xin_n_plus", "xin_n_minus"), ("xin_p_plus", "xin_p_minus")]
-BUFFER_LOWER = [("xin_n_plus+xin_n_minus",), "xtail_n", "xmirror_l", "xcasc_nl", "xcasc_nr",
-                "xmirror_r", "xbias_diode", "xbias_pref_n", "xbias_pcasc_n", "xbias_ncasc",
-                "xstack_p_snk", "xab_n", "xstack_n_top", "xstack_n_bot", "xout_n",
-                "xnull_p", "xnull_n"]
-BUFFER_UPPER = ["xin_p_plus+xin_p_minus", "xtail_p", "xsrc_l", "xcasc_pl", "xcasc_pr", "xsrc_r",
-                "xbias_pref", "xbias_pcasc", "xbias_ncasc_p", "xstack_n_src", "xab_p", "xstack_p_bot",
-                "xstack_p_top", "xout_p"]
+BUFFER_LOWER = [("xswitch_n_l", "xin_n_plus+xin_n_minus", "xswitch_n_r"), "xtail_n", "xmirror_l",
+                "xcasc_nl", "xcasc_nr", "xmirror_r", "xbias_diode", "xbias_pref_n", "xbias_pcasc_n",
+                "xbias_ncasc", "xstack_p_snk", "xab_n", "xstack_n_top", "xstack_n_bot", "xout_n",
+                "xnull_p", "xnull_n", "xref_enable", "xref_bottom", "xref_top"]
+BUFFER_UPPER = [("xswitch_p_l", "xin_p_plus+xin_p_minus", "xswitch_p_r"), "xtail_p", "xsrc_l",
+                "xcasc_pl", "xcasc_pr", "xsrc_r", "xbias_pref", "xbias_pcasc", "xbias_ncasc_p",
+                "xstack_n_src", "xab_p", "xstack_p_bot", "xstack_p_top", "xout_p"]
 BUFFER_TRACKS = ["vss", "*", "comp_n", "gate_n", "out", "gate_p", "comp_p", "vss", "inp", "vdd"]
 BUFFER_PORTS = {"inp": "w", "inn": "e", "out": "e", "ibias": "e", "en": "e", "vdd": "we", "vss": "we"}
 
@@ -780,8 +892,11 @@ def buffer_cell():
         for entry in hint:
             if isinstance(entry, tuple):
                 members = [items.pop(name) for name in entry if name in items]
-                if members:
-                    result.append(Pocket(members, "vdd"))
+                symmetric = len(members) == 3
+                if members and members[0].kind == "nmos":
+                    result.append(Pocket(members, "vdd", symmetric))
+                elif members:
+                    result.append(Group(members, symmetric))
             elif entry in items:
                 result.append(items.pop(entry))
         result += [item for name, item in list(items.items()) if item.kind in kinds]
@@ -792,40 +907,7 @@ def buffer_cell():
     lower = isolated(row(BUFFER_LOWER, ("nmos", "res")), "vdd")
     upper = row(BUFFER_UPPER, ("pmos",))
     block = Block("mural_buffer_core", lower, upper, BUFFER_TRACKS, BUFFER_PORTS,
-                  channel_min=DNWELL_CLEAR + RING_OUTSIDE + 0.4)
-    for device in capacitors:
-        block.ports.setdefault(device.nets[0], "e")
-        block.ports.setdefault(device.nets[1], "e")
-    block.build()
-
-    # capacitors east of the block, one column for each bottom-plate net
-    columns = {}
-    for device in capacitors:
-        columns.setdefault(device.nets[1], []).append(device)
-    x = block.x1
-    mid = (block.y0 + block.y1) / 2
-    for bottom, column in columns.items():
-        column.sort(key=lambda device: -block.track_y[block.net_track[device.nets[0]]])
-        top_nets = list(dict.fromkeys(device.nets[0] for device in column))
-        landing = {}
-        for index, net in enumerate(top_nets):
-            landing[net] = (snap(x + 1.0 + 1.6 * index), block.track_y[block.net_track[net]])
-        cap_x = snap(x + 1.0 + 1.6 * len(top_nets) + 2.0 + 1.5 * len(column) + 3.0)
-        height = sum(snap(number(device.params["l"])) + 2.0 for device in column)
-        bar_x0, bar_x1, low, high = mim_column(block.shapes, column, cap_x, snap(mid + height / 2), landing)
-        level = block.net_track[bottom]
-        y_track = block.track_y[level]
-        block.shapes.rect("met3", bar_x0, min(low, y_track - 0.3), bar_x1 + 1.0, max(high, y_track + 0.3))
-        track_end = block.track_span[level][1]
-        block.shapes.rect("met2", track_end - 0.5, y_track - TRACK / 2, bar_x0 + 0.5, y_track + TRACK / 2)
-        block.via2(bar_x0 + 0.25, y_track)
-        for net in top_nets:
-            track_end = block.track_span[block.net_track[net]][1]
-            lx, ly = landing[net]
-            block.shapes.rect("met2", track_end - 0.5, ly - TRACK / 2, lx + 0.3, ly + TRACK / 2)
-        x = snap(cap_x + max(snap(number(device.params["w"])) for device in column) + 3.0)
-        block.y0, block.y1 = min(block.y0, low), max(block.y1, high)
-    block.x1 = snap(x - 2.0)
+                  channel_min=DNWELL_CLEAR + RING_OUTSIDE + 0.4, capacitors=capacitors).build()
     return block, ports, devices
 
 
