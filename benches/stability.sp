@@ -3,9 +3,7 @@ MURAL buffer loop gain, Tian probe at the pad network core side
 * stability.sp   closed-loop buffer phase margin, eight cases
 * ----------------------------------------------------------------------
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../cells/mural_tswitch.spice
-.include ../cells/mural_mux.spice
-.include ../cells/mural_buffer.spice
+.include ../cells/mural_core.spice
 .include ../cells/mural_bias.spice
 .include ../cells/mural_pad_esd.spice
 .include ../cells/mural_rail_clamp.spice
@@ -55,9 +53,9 @@ rnode7     source7    node7      100k
 * ----------------------------------------------------------------------
 * Macro level, wired as in mural_analog
 * ----------------------------------------------------------------------
-xmux       node0 node1 node2 node3 node4 node5 node6 node7
-+          sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 mux vdd 0 mural_mux
-xbuffer    mux        inn        core       ibias      en         vdd        0          mural_buffer
+xcore      node0 node1 node2 node3 node4 node5 node6 node7
++          sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 mux inn core ibias en vdd 0 mural_core
+xwells     node0 node1 node2 node3 node4 node5 node6 node7 mux vdd 0 mural_core_wells
 xpad       core       pad        vdd        0          mural_pad_esd
 xbias      ibias      en         vdd        0          mural_bias
 xclamp     vdd        0          mural_rail_clamp
@@ -84,14 +82,12 @@ let high = v(vdd) - 0.3
 set middle = "$&middle"
 set high = "$&high"
 
-* handover, where both pairs carry equal current, on a 1 ms ramp
-* because a DC sweep needs gmin stepping at every point under ngbehavior=hsa
-save v(source0) @m.xbuffer.xin_n_plus.msky130_fd_pr__nfet_01v8_lvt[id] @m.xbuffer.xin_p_plus.msky130_fd_pr__pfet_01v8_lvt[id]
-tran 10u 1.05m 0 10u
-let pair_n = @m.xbuffer.xin_n_plus.msky130_fd_pr__nfet_01v8_lvt[id]
-let pair_p = @m.xbuffer.xin_p_plus.msky130_fd_pr__pfet_01v8_lvt[id]
-meas tran handover_t when pair_n=pair_p from=60u
-meas tran handover_v find v(source0) at=handover_t
+* Handover level
+* The tails are steered at the level of the buffer's handover node, which the
+* drawn core keeps as a labelled net, so no device current needs to be probed.
+save v(xcore.xbuffer.handover)
+op
+let handover_v = v(xcore.xbuffer.handover)
 echo "handover_v = $&handover_v"
 
 set levels = ( 0.3 $middle "$&handover_v" $high )

@@ -66,6 +66,12 @@ ctester pad 0 10p
 * swing of 1 uA from step to step, too much for a nanoampere average, so gear is used.
 .option method=gear
 
+* While the frame leaves power-down every channel is open, and the waking buffer pulls the
+* floating mux node below vss, where the step falls to 1e-20 s with the extracted core. A 1 Tohm
+* shunt on every node lets the run pass. It adds about 7 nA to the power-down figure at tt,
+* which stays in it (schematic: 10.8 nA with 1 Tohm, 4.0 nA with 10 Tohm, which still fails extracted).
+.option rshunt=1e12
+
 .control
 set num_threads=1
 save vsupply#branch pad en sel7

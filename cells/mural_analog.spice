@@ -1,9 +1,7 @@
 * ----------------------------------------------------------------------
 * mural_analog.spice   every analog block of MURAL, loop closed
 * ----------------------------------------------------------------------
-.include mural_tswitch.spice
-.include mural_mux.spice
-.include mural_buffer.spice
+.include mural_core.spice
 .include mural_bias.spice
 .include mural_pad_esd.spice
 .include mural_rail_clamp.spice
@@ -14,10 +12,10 @@
 * ----------------------------------------------------------------------
 * Signal path
 * ----------------------------------------------------------------------
-xmux node0 node1 node2 node3 node4 node5 node6 node7
-+ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 mux vdd vss mural_mux
 * The loop closes at the core side of the pad network, where stability benches break it
-xbuffer mux core core ibias en vdd vss mural_buffer
+xcore node0 node1 node2 node3 node4 node5 node6 node7
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 mux core core ibias en vdd vss mural_core
+xwells node0 node1 node2 node3 node4 node5 node6 node7 mux vdd vss mural_core_wells
 xpad core pad vdd vss mural_pad_esd
 
 * ----------------------------------------------------------------------
