@@ -12,7 +12,7 @@ xbias_diode    ibias      ibias      vss        vss        sky130_fd_pr__nfet_01
 xbias_pref_n   pbias      ibias      vss        vss        sky130_fd_pr__nfet_01v8      w=10    l=2    nf=1  ad=2.9    as=2.9    pd=20.58  ps=20.58  $ unit, 2 uA into the PMOS reference
 xbias_pref     pbias      pbias      vdd        vdd        sky130_fd_pr__pfet_01v8      w=20    l=2    nf=2  ad=5.8    as=5.8    pd=41.16  ps=41.16  $ unit, gm/ID 14 to 17 /V
 xbias_pcasc_n  pcasc      ibias      vss        vss        sky130_fd_pr__nfet_01v8      w=10    l=2    nf=1  ad=2.9    as=2.9    pd=20.58  ps=20.58  $ unit
-xbias_pcasc    pcasc      pcasc      vdd        vdd        sky130_fd_pr__pfet_01v8      w=3     l=2    nf=1  ad=0.87   as=0.87   pd=6.58   ps=6.58   $ leaves 0.14 V to 0.2 V on the summing sources, so the cascodes keep 0.21 V at ff
+xbias_pcasc    pcasc      pcasc      vdd        vdd        sky130_fd_pr__pfet_01v8      w=3     l=2    nf=1  ad=0.87   as=0.87   pd=6.58   ps=6.58   $ leaves 0.11 V (ss, 0 C) to 0.14 V (ff, 85 C) on the summing sources, 0.08 V Vdsat
 xbias_ncasc_p  ncasc      pbias      vdd        vdd        sky130_fd_pr__pfet_01v8      w=20    l=2    nf=2  ad=5.8    as=5.8    pd=41.16  ps=41.16  $ unit
 xbias_ncasc    ncasc      ncasc      vss        vss        sky130_fd_pr__nfet_01v8      w=1     l=4    nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ Vgs 0.22 V above the cascodes
 xref_top       vdd        handover   vss        sky130_fd_pr__res_high_po  w=0.35 l=500 $ 500 kohm, handover level at VDD/2
@@ -75,7 +75,7 @@ xstack_p_top   stack_p    stack_p    vdd        vdd        sky130_fd_pr__pfet_01
 xout_p         out        gate_p     vdd        vdd        sky130_fd_pr__pfet_01v8_lvt  w=200   l=1    nf=20 ad=58     as=58     pd=411.6  ps=411.6  $ 40 uA at gm/ID 13 to 16 /V
 xout_n         out        gate_n     vss        vss        sky130_fd_pr__nfet_01v8      w=80    l=1    nf=8  ad=23.2   as=23.2   pd=164.6  ps=164.6  $ 40 uA at gm/ID 17 to 21 /V
 
-xmux_cap       inp        vss        sky130_fd_pr__cap_mim_m3_1  w=16 l=16 $ 0.5 pF on the mux node, 59 deg at ff, 85 C from 10 kohm against 52 deg without
+xmux_cap       inp        vss        sky130_fd_pr__cap_mim_m3_1  w=11 l=11 $ 0.24 pF, 67.0 deg at ff from 100 kohm at VDD - 0.3 V on the extracted core against 63.6 deg at 0.07 pF
 xcomp_p        comp_p     out        sky130_fd_pr__cap_mim_m3_1  w=27 l=27 $ 1.47 pF, half of the Miller capacitance
 xcomp_n        comp_n     out        sky130_fd_pr__cap_mim_m3_1  w=27 l=27 $ as xcomp_p
 xnull_p        gate_p     comp_p     vss        sky130_fd_pr__res_high_po  w=1 l=40 $ 13 kohm, 74 deg at the tt handover against 48 deg at 2 kohm
