@@ -67,10 +67,10 @@ xmacro pin0 pin1 pin2 pin3 pin4 pin5 pin6 pin7
 ctester pad 0 10p
 
 * While a frame leaves power-down every channel is open, and the waking buffer pulls the
-* floating mux node below vss, where the step can fall to 1e-21 s (ss). A 10 Tohm shunt on
-* every node lets the run pass. It adds 0.2 pA at 2 V, below the leakage that sets the
-* level of the floating mux node, which a 1 Tohm shunt moved by 10 % of the charge.
-.option rshunt=1e13
+* floating mux node below vss, where the step can fall to 1e-21 s. With the extracted core a
+* 10 Tohm shunt on every node no longer lets the run pass, so 1 Tohm is used. On the schematic
+* it moved the first-selection charge by about 10 % against 10 Tohm.
+.option rshunt=1e12
 
 
 * ----------------------------------------------------------------------

@@ -19,17 +19,17 @@ The plan was reviewed against the specification before design work, and a second
      - Regular PMOS and body-biased NMOS leave a window of several Mohm near mid-rail at ss, 0 C, 1.62 V.
      - serious
      - Changed after simulation. The plan's pfet_01v8_lvt leaks 205 nA/um at Vgs = 0 (ff, 85 C), which missed the leakage row by a factor of about eight. The gates use regular pfet_01v8 with wells on their outer sides and NMOS in a p-well tied to the middle node, which removes body effect.
-     - make record-r1 (doc/records/r1_channel_resistance.txt): 18.9 kohm peak at 0.97 V at ss, 0 C, 1.62 V, off-leakage 387 pA selected and 49 pA open at ff, 85 C. The thd row misses at ss (pending).
+     - make record-r1 (doc/records/r1_channel_resistance.txt, schematic): 18.9 kohm peak at 0.97 V at ss, 0 C, 1.62 V, off-leakage 387 pA selected and 49 pA open at ff, 85 C. Row core_channel_resistance of signoff/mural_core.toml on the extracted core: 18.6 kohm at ss. thd row met (section 2, F4).
    * - R2
      - 50 um2 input devices give 2.44 mV sigma of pair-offset difference and miss INL.
      - serious
      - About 125 um2 per NMOS and 250 um2 per PMOS input device (128 um2 and 252 um2 drawn).
-     - inl row, ten samples at each corner, met (2.03 mV worst, ff). The 300-sample offset run is not built yet.
+     - inl row, ten samples at each corner, met (0.78 mV worst, ff, extracted). make record-r2 (doc/records/r2_offset_spread.txt, 300 samples at tt, schematic): offset sigma 1.56 mV to 2.54 mV over the range, and 36 samples beyond 3 mV of offset, which the untrimmed offset allows. See also S2 in section 3.
    * - R3
      - The low-threshold pairs barely overlap at ss, 0 C, 1.62 V.
      - serious
      - Bodies tied to common sources, tails at 0.1 V or less.
-     - make record-r3 (doc/records/r3_open_loop_gain.txt): least open-loop gain 80.8 dB at ss and 58.3 dB at ff, which misses 80 dB from 0.1 V to 0.525 V and from 1.62 V to 1.88 V. inl row met at ss.
+     - The tails are now steered at VDD/2 (section 2, F3), so one pair works at a time and the overlap no longer sets the gain. Row buffer_operating_point: least open-loop gain 80.4, 84.7 and 69.8 dB at tt, ss and ff with the common mode held, pending at ff near the rails. make record-r3 now reads the slope of the systematic offset (67.7 dB at ss, 60.7 dB at ff). inl row met at every corner.
    * - R4
      - No point to break the loop.
      - serious
@@ -39,22 +39,22 @@ The plan was reviewed against the specification before design work, and a second
      - Source impedance costs phase margin.
      - serious
      - 65 deg budgeted alone, 60 deg through 10 kohm and 100 kohm.
-     - make record-r5 (doc/records/r5_buffer_alone_pm.txt): buffer alone 67.8, 72.4 and 60.0 deg at tt, ss and ff. phase_margin row misses at ff (49.95 deg at 85 C, 10 kohm source at the handover), pending.
+     - A 0.24 pF MIM capacitor on the mux node. phase_margin row met, 67.0 deg worst (ff, 85 C, 100 kohm source at VDD - 0.3 V), extracted. make record-r5 (doc/records/r5_buffer_alone_pm.txt, schematic): buffer alone 76.4, 79.1 and 71.4 deg at tt, ss and ff.
    * - R6
      - THD budget missed the pair step and the input-capacitance current.
      - serious
      - Both terms budgeted at -60 dB.
-     - thd row misses at ss (-53.1 dB worst sample), pending. The runs from 0 ohm and 100 kohm that separate the terms are not built yet.
+     - thd row met, -61.8 dB worst (ss, sample 4), extracted. make record-r6 (doc/records/r6_input_capacitance.txt, schematic, with the former 0.5 pF) gives the input capacitance against level and thd from 1 ohm and 100 kohm.
    * - R7, second review case 1
      - Live node with VDD absent reaches VDD and other nodes. At a cold start the harvester node is live before VDD exists.
      - serious
      - Fixed in the circuit. Each channel has a local supply, the higher of VDD and its node, that feeds its select inverter, so the PMOS gates follow a live node and the shunt stays on.
-     - Row unpowered_leakage of the project's own configuration (benches/unpowered.sp, whole macro, 85 C): 58.3 pA worst at ff against 500 pA, met.
+     - Row unpowered_leakage of the project's own configuration (benches/unpowered.sp, whole macro, 85 C): 52.3 pA worst at ff against 500 pA, met, extracted. make record-r7 (doc/records/r7_live_nodes.txt, schematic): every node live, at most 61.5 pA a node with VDD held at 0 (ff, 85 C), and up to 2.2 uA for a moment while a 10 us VDD ramp passes a node's level.
    * - R8
      - Power-down current with sclk running, and no current from d_cosim.
      - serious
      - sclk held low in power-down. The supply bench runs the register as its gate netlist on the kit's standard cells.
-     - test_current and powerdown_current rows met at tt (94.4 uA, 10.8 nA). make record-r8 (doc/records/r8_powerdown_clocked.txt): 2.52 uA with sclk running at 10 MHz, so the rule stands.
+     - test_current and powerdown_current rows met at tt (102.6 uA, 11.4 nA, extracted, the latter with 1 Tohm simulator shunts that add about 7 nA). make record-r8 (doc/records/r8_powerdown_clocked.txt, schematic): 2.52 uA with sclk running at 10 MHz, so the rule stands.
    * - R9
      - A stalled selection read back as connected.
      - serious
@@ -79,19 +79,92 @@ The plan was reviewed against the specification before design work, and a second
      - A fast ramp fires the rail clamp.
      - minor
      - 10 us ramp rule.
-     - startup row met on the 10 us ramp, but the clamp conducts 5.9 mA to 11 mA on that ramp at 85 C (doc/failures/clamp_ramp_conduction.rst). The 1 us and 10 us clamp-current record is not built yet.
+     - Fixed in the circuit as well: the clamp's first stage switches near mid-rail and its off PMOS are L = 0.25 um (doc/failures/clamp_ramp_conduction.rst). make record-r12 (doc/records/r12_clamp_ramps.txt, schematic): at most 1.8 uA on 10 us ramps at tt, ss and ff, 0 C and 85 C, 435 mA to 712 mA on 1 us ramps, 30.5 nA off at ff, 85 C, and 2.82 V worst under the 1.33 A pulse (ss).
    * - R13
      - Selection draws charge from a node.
      - minor
      - Datasheet figure.
-     - Hand run at tt: 5.9 pC for a 1.8 V to 0.4 V step with the buffer input load, 0.31 pC for the mux alone. The recorded run with a 10 nA source is not built yet.
+     - make record-r13 (doc/records/r13_selection_charge.txt, extracted core): a change between channels moves up to 1.55 pC net (channel 1 to 7, tt) and 1.39 pC at ss, against 0.4 pC to 0.7 pC in the plan. A 10 nA node needs about 155 us to recover (charge over current), and the run's 100 us window ends before every channel has recovered, which the record prints as failed checks. The mux node's capacitance on the extracted core (wiring, the 0.24 pF capacitor and the buffer input before it follows) sets this figure. Holding the mux node at VDD/2 while every channel is open would halve the worst step and is not built. The first selection after power-down is in section 2, F2.
    * - R14, second review case 3
      - Wiring decides isolation, and each channel pair couples differently.
      - minor
      - Right-angle crossings, vss tracks, and all 56 pairs on the extracted netlist.
-     - isolation row met on the schematic (103.0 dB worst, tt), which has no wire coupling. The all-pairs run on the extracted core is pending with the layout.
+     - The extracted core couples 0.110 fF from each node wire to the mux node and nothing between node wires (signoff extract signoff/mural_core.toml mural_core). isolation row 87.7 dB worst (ff), extracted. make record-isolation-pairs (doc/records/isolation_pairs.txt, extracted core, 56 pairs at tt, ss and ff): 86.7 dB worst (ss, channel 5 selected, aggressor on channel 1), 87.5 dB at tt and 87.3 dB at ff (channel 4 selected, aggressor on channel 1).
    * - Second review case 2
      - Leakage checked only up to VDD - 0.1 V.
      - serious
      - vss and VDD added to the levels. This case showed the low-threshold PMOS leakage behind the R1 change.
      - leakage row, selected and open nodes at vss, 0.1 V, VDD/2, VDD - 0.1 V and VDD: 387 pA worst at ff, 85 C, met.
+
+2 Review of the first cut
+=========================
+
+The first cut was read and simulated at tt before the corner runs, including a sequence bench shortened to 13 us, the same circuit with PWL select lines, with the register's outputs disconnected and with changed pad diodes. The table below keeps its five findings with the fix and the run that shows it. Figures marked extracted come from `signoff run signoff/mural.toml`, where the drawn core is simulated as its extracted netlist and the bias, pad and clamp as their schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - F1
+     - The pad network's kit diodes carried `pj=`, which the kit drops, and their default internal series resistance. The pad network alone left 11 uA flowing into nothing at tt, the whole circuit rang at 20 MHz, and 13 us of the sequence bench took 18 minutes with a 2.35 mV pad error.
+     - serious
+     - `perim=` and `rs_int=0` on the six pad diodes, and the maximum step set in every transient (doc/failures/pad_diode_kcl.rst). The buffer's failure cases were run again with the fix, and each note under doc/failures/buffer_*.rst gives the rerun.
+     - function_typical 0.261 mV at tt, extracted, with the whole 101 us sequence and the register in d_cosim. No kit diode in cells/ or benches/ is left without `perim=` and `rs_int=0`.
+   * - F2
+     - The first selection after power-down kicked the selected node. The channel closed two sclk cycles after the enable, before the bias had started, so the buffer slewed down from VDD with the node connected. Node0 fell to 0.59 V and rose to 1.62 V.
+     - serious
+     - A frame that leaves power-down keeps every channel open for 32 sclk edges (3.2 us), and the tester gives 35 trailing edges after it (doc/failures/register_wake_kick.rst). The testbench checks the rule and fails on the former register.
+     - make record-r13 (doc/records/r13_selection_charge.txt, before the fix r13_selection_charge_before.txt): node0 at tt moved 1.96 pC out and 1.40 pC back before, and 1.62 pC out and 0.38 pC back after, on the extracted core. The net charge is larger on the extracted core (1.24 pC for node0 and 1.43 pC for node7 at tt), because the extracted mux node carries 0.25 pF of wiring beside the buffer input and the 0.24 pF capacitor. The net charge is not reduced, because the mux node still rests near vss while every channel is open. A defined mux level in that interval needs a new signal from the register and is not built.
+   * - F3
+     - The buffer needed gmin stepping at nearly every DC point, failed levels at ss, dipped to 55 dB of loop gain at ff near 0.35 V and had its PMOS cascode in triode at ff.
+     - serious
+     - Each input tail is steered between its pair and a switch pair whose gates sit at VDD/2, so the class-AB branch current no longer moves with the handover. The PMOS cascode diode is w=3 l=2. The dip at ff was the change of systematic offset, not lost gain (doc/failures/buffer_gain_dip.rst).
+     - Row buffer_operating_point of the project: 41 of 41 levels converge by Newton alone at every corner, with gmin stepping, source stepping and the transient operating point forbidden, and make record-op shows the same deck failing without its starting guess. The least open-loop gain is 80.4, 84.7 and 69.8 dB at tt, ss and ff against the 80 dB budget, pending at ff with four recorded attempts (doc/records/buffer_open_loop_gain.rst).
+   * - F4
+     - The thd row missed at ss (-54.8 dB nominal with the pad fix, -53.08 dB worst sample).
+     - serious
+     - The steered tails change the input capacitance once across the swing, not twice, and keep the input gm flat. make record-r6 separates the terms: at ss, nominal, -70.2 dB from a 1 ohm source and -67.4 dB from 100 kohm (with the former 0.5 pF on the mux node).
+     - thd row met at every corner over ten samples, extracted: -61.8 dB worst (ss, sample 4). settling 1.02 us worst (ss, 0 C).
+   * - F5
+     - The README gave no figure for function_typical, and the VDD = 0 case was said to be listed but was not on the pending list.
+     - minor
+     - The README's tables give every figure with its corner, source and run. The VDD = 0 case is the row unpowered_leakage of the project.
+     - README section 1. unpowered_leakage 52.3 pA worst (ff, 85 C), extracted.
+
+3 Review of the steered buffer
+==============================
+
+The steered tails, the capacitor on the mux node and the new cascode diode changed the plan, so they were reviewed in the same way by a reviewer who had no part in them, with hand calculation and short simulations of the schematic. The table below keeps its findings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - S1
+     - The start-up pull-ups of mural_bias (pfet_01v8 w=0.42 l=20) stop a plain `.lib` run at ss with a BSIM4 parameter check (Pclm not positive). signoff's own runs at ss were not stopped by it.
+     - serious
+     - Five pull-ups of L = 16 um in series. L = 10 um to 18 um pass the check at tt, ss and ff in a one-device deck.
+     - startup row, 0.94 us worst (ss, 0 C).
+   * - S2
+     - The switch pairs' mismatch adds to the step between the pairs. The step's sigma is 1.84 mV against the plan's 1.2 mV, and the worst of ten samples at ss steps 4.10 mV.
+     - minor
+     - None. The inl and thd rows hold over ten samples at every corner, and the 300-sample run gives the spread.
+     - inl 0.78 mV worst (ff, sample 5), extracted. make record-r2 (doc/records/r2_offset_spread.txt, 300 samples at tt, with the former 0.5 pF): pair step 1.21 mV mean magnitude, up to 5.65 mV (doc/failures/buffer_offset_spread.rst).
+   * - S3
+     - The 0.5 pF capacitor on the mux node nearly doubled the selection charge (1.29 pC against 0.77 pC for a 1.2 V step into 10 pF at tt).
+     - minor
+     - 0.24 pF (w=11 l=11), which the 100 kohm source at VDD - 0.3 V needs at ff.
+     - phase_margin row, 67.0 deg worst (ff, 85 C), extracted. make record-r13 gives the charge.
+   * - S4
+     - Two device comments in mural_buffer did not reproduce (the summing sources' headroom and the capacitor's reason).
+     - minor
+     - Both comments rewritten from the runs.
+     - cells/mural_buffer.spice.

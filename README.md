@@ -1,6 +1,6 @@
 # MURAL
 
-MURAL is an analog test-access macro on SKY130. It brings any of eight nanoamp nodes of a battery-less sensor radio to one ESD-protected pad for the production tester. Each node reaches a shared mux node through a T-switch channel, two complementary transmission gates in series with a grounded NMOS shunt between them, the complementary switch of the low-voltage passive mixers in "Research on Battery-less Wireless Communication IC Systems" (Tokyo Institute of Technology doctoral thesis, 2015), Section 4.1.4. A rail-to-rail unity-gain buffer copies the mux node to the pad. A serial SystemVerilog test register selects the channel and keeps every channel open for two sclk cycles between selections.
+MURAL is an analog test-access macro on SKY130. It brings any of eight nanoamp nodes of a battery-less sensor radio to one ESD-protected pad for the production tester. Each node reaches a shared mux node through a T-switch channel, two complementary transmission gates in series with a grounded NMOS shunt between them, the complementary switch of the low-voltage passive mixers in "Research on Battery-less Wireless Communication IC Systems" (Tokyo Institute of Technology doctoral thesis, 2015), Section 4.1.4. A rail-to-rail unity-gain buffer copies the mux node to the pad. A serial SystemVerilog test register selects the channel and keeps every channel open for two sclk cycles between selections, and for 32 sclk edges after a frame that leaves power-down, so that the bias and the buffer have settled before a node is connected. The tester therefore gives at least 35 sclk edges with cs_n high after such a frame.
 
 ```
  node0 ─┤ T-switch 0 ├─┐
@@ -11,37 +11,52 @@ MURAL is an analog test-access macro on SKY130. It brings any of eight nanoamp n
  vdd ──┤ RC rail clamp ├── vss
 ```
 
+The buffer steers each input tail between its pair and a switch pair whose gates sit at VDD/2, so exactly one pair conducts away from mid-rail, the input gm stays flat and the input capacitance changes once across the swing. A 0.24 pF MIM capacitor on the mux node holds the phase margin from 10 kohm and 100 kohm sources.
+
+The mux and buffer core (mural_core, 334 um by 226 um) is drawn by layout/mural_core.py with gdstk from the device lines of cells/mural_tswitch.spice and cells/mural_buffer.spice, so a changed size or an added device only needs `make layout`. The script also writes cells/mural_core.spice, the device-only netlist that LVS compares with, and mural_core_wells, the n-well junctions that extraction leaves out. The input pairs are interdigitated in common-centroid units with shorted end dummies, and every NMOS whose body is not vss sits in its own p-well in deep n-well. Eight channels face outwards from one shielded mux bus, so node wires cross it at right angles. doc/layout.png shows the drawn core (`make layout-png`).
+
 ## 1 Results
 
-The table below gives the worst figure of each row of the specification at each corner, from `signoff run signoff/mural.toml` on the schematic with estimated wire loads (tt 1.80 V 27 C, ss 1.62 V 0 C, ff 1.98 V 85 C; rows with a temperature list run at both ends at every corner). Rows with samples give the worst of ten fixed-seed mismatch samples. Nothing is drawn yet, so no figure comes from an extracted layout, and no Verilog-A model exists yet. Rows marked unmet stand in signoff/pending, as do the parts not built yet.
+The table below gives the worst figure of each row of the specification at each corner from one `signoff run signoff/mural.toml` (tt 1.80 V 27 C, ss 1.62 V 0 C, ff 1.98 V 85 C, and both 0 C and 85 C where a row names a temperature). In that run the drawn core (the eight channels, the mux node and the buffer) is simulated as its extracted netlist with capacitance only, and the bias reference, the pad network and the rail clamp as their schematics with estimated wire loads. Rows with samples give the worst of ten fixed-seed mismatch samples. No figure comes from a Verilog-A model yet.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| function_typical, worst pad error over eight channels, power-down and back | 5 mV | 0.042 mV | | | met |
-| function, two channel changes | 5 mV | 0.042 mV | 0.026 mV | 0.211 mV | met |
-| inl, 0.1 V to VDD - 0.1 V from 100 kohm, ten samples | 3 mV | 1.79 mV | 1.70 mV | 2.03 mV | met |
-| thd, 10 kHz 1.4 Vpp from 100 kohm into 10 pF, ten samples | -55 dB | -54.3 dB | -53.1 dB | -58.8 dB | unmet at tt and ss |
-| isolation at 1 MHz, schematic without wire coupling | 60 dB | 103.0 dB | 103.3 dB | 104.3 dB | met on the schematic |
-| settling to 1 mV after the select edge, 0 C and 85 C | 2 us | 0.53 us | 0.69 us | 0.52 us | met |
-| phase_margin, 10 kohm and 100 kohm sources, four levels, 0 C and 85 C | 55 deg | 57.4 deg | 63.3 deg | 49.95 deg | unmet at ff |
-| leakage into a monitored node at 85 C, levels vss to VDD | 500 pA | 312 pA | 271 pA | 387 pA | met |
-| test_current | 150 uA | 94.4 uA | | | met |
-| powerdown_current, sclk held low | 100 nA | 10.8 nA | | | met |
-| startup after 10 us and 1 ms ramps and an enable edge, 0 C and 85 C | 10 us | 0.83 us | 1.10 us | 0.63 us | met |
-| unpowered_leakage (project row), node0 at 0.6 V and 1.2 V with VDD at 0 V, 85 C | 500 pA | 48.3 pA | 43.4 pA | 58.3 pA | met |
-| esd_clamp (stretch), 1.33 A for 150 ns into the unpowered macro | 3.3 V | 2.42 V | 2.42 V | 2.52 V | under the limit, printed by .ci/run, see below |
+| function_typical, worst pad error over eight channels, power-down and back | 5 mV | 0.261 mV | | | met |
+| function, two channel changes | 5 mV | 0.261 mV | 0.154 mV | 0.434 mV | met |
+| inl, 0.1 V to VDD - 0.1 V from 100 kohm, ten samples | 3 mV | 0.75 mV | 0.73 mV | 0.78 mV | met |
+| thd, 10 kHz 1.4 Vpp from 100 kohm into 10 pF, ten samples | -55 dB | -62.1 dB | -61.8 dB | -62.7 dB | met |
+| isolation at 1 MHz, 50 ohm aggressor on each open channel, channel 0 selected | 60 dB | 87.9 dB | 88.1 dB | 87.7 dB | met |
+| settling to 1 mV after the select edge, worst of 0 C and 85 C | 2 us | 0.91 us | 1.02 us | 0.89 us | met |
+| phase_margin, 10 kohm and 100 kohm sources, four levels, worst of 0 C and 85 C | 55 deg | 70.0 deg | 72.3 deg | 67.0 deg | met |
+| leakage into a monitored node at 85 C, levels vss to VDD | 500 pA | 343 pA | 302 pA | 418 pA | met |
+| test_current | 150 uA | 102.6 uA | | | met |
+| powerdown_current, sclk held low | 100 nA | 11.4 nA | | | met |
+| startup after 10 us and 1 ms ramps and an enable edge, worst of 0 C and 85 C | 10 us | 0.65 us | 0.94 us | 0.81 us | met |
+| unpowered_leakage (project row), node0 at 0.6 V and 1.2 V with VDD at 0 V, 85 C | 500 pA | 42.2 pA | 37.3 pA | 52.3 pA | met |
+| buffer_operating_point (project row), levels of 41 whose operating point Newton finds alone, schematic buffer | 41 | 41 | 41 | 41 | met |
+| buffer_open_loop_gain (project row), least over the 41 levels, schematic buffer | 80 dB | 80.4 dB | 84.7 dB | 69.8 dB | unmet at ff, pending |
+| esd_clamp (stretch), 1.33 A for 150 ns into the unpowered macro, schematic | 3.3 V | 2.70 V | 2.82 V | 2.58 V | under the limit, printed by .ci/run |
 
-`signoff run` does not judge the stretch row esd_clamp, because its bench strikes the unpowered macro and so never uses the corner's VDD, and the locked row gives no reason for that. The row stands in signoff/pending with a reason that starts with 'tool:', and .ci/run runs the same bench with `signoff sim signoff/mural.toml clamp --corner CORNER` at each corner, which gave the figures above.
+The power-down figure includes about 7 nA from the 1 Tohm simulator shunts that the supply bench needs (benches/supply.sp). `signoff run` does not judge the stretch row esd_clamp, because its bench strikes the unpowered macro and so never uses the corner's VDD, and the locked row gives no reason for that. The row stands in signoff/pending with a reason that starts with 'tool:', and .ci/run runs the same bench with `signoff sim signoff/mural.toml clamp --corner CORNER` at each corner, which gave the figures above.
 
-The recorded runs below are kept outside CI (`make record-r1 record-r3 record-r5 record-r8`, results under doc/records, schematic).
+The drawn core is judged on its own by `signoff run signoff/mural_core.toml`: zero DRC errors in the KLayout deck and in Magic, an LVS match, and its row core_channel_resistance, the worst series resistance of channel 0 from 0.1 V to VDD - 0.1 V on the extracted core (3.69 kohm at tt, 18.6 kohm at ss, 1.79 kohm at ff, limit 20 kohm).
 
-| Run | Corner | Figure |
-|---|---|---|
-| channel resistance peak, 0.1 V to VDD - 0.1 V | ss | 18.9 kohm at 0.97 V (budget 20 kohm) |
-| channel off-leakage, selected and open node | ff | 387 pA, 49 pA |
-| buffer open-loop gain, least over 0.1 V to VDD - 0.1 V in 5 mV steps | ss, ff | 80.8 dB, 58.3 dB (budget 80 dB) |
-| buffer alone phase margin, least over four levels | tt, ss, ff | 67.8, 72.4, 60.0 deg (budget 65 deg) |
-| power-down current with sclk running at 10 MHz | tt | 2.52 uA |
+The recorded runs below are kept outside CI (make targets named in the table, results under doc/records).
+
+| Run | Target, source | Corner | Figure |
+|---|---|---|---|
+| channel resistance peak, 0.1 V to VDD - 0.1 V | record-r1, schematic | ss | 18.9 kohm at 0.97 V (budget 20 kohm) |
+| channel off-leakage, selected and open node | record-r1, schematic | ff | 387 pA, 49 pA |
+| offset of the buffered path, 300 samples | record-r2, schematic | tt | sigma 1.56 mV at VDD/2 to 2.54 mV at 0.3 V |
+| buffer open-loop gain with the common mode moving (offset slope) | record-r3, schematic | ss, ff | 67.7 dB, 60.7 dB |
+| buffer alone phase margin, least over four levels | record-r5, schematic | tt, ss, ff | 76.4, 79.1, 71.4 deg (budget 65 deg) |
+| thd from 1 ohm and from 100 kohm, nominal | record-r6, schematic | ss | -70.2 dB, -67.4 dB |
+| live nodes with VDD held at 0, worst node current | record-r7, schematic | ff, 85 C | 61.5 pA |
+| power-down current with sclk running at 10 MHz | record-r8, schematic | tt | 2.52 uA |
+| rail clamp current on 10 us and 1 us ramps | record-r12, schematic | worst corner | 1.8 uA, 712 mA |
+| selection charge, first selection after power-down and worst channel change, 10 nA into 10 pF | record-r13, extracted core | tt | 1.24 pC net into node0 after power-down, up to 1.55 pC on a change (channel 1 to 7), about 155 us to recover at 10 nA (the run's 100 us window ends first) |
+| isolation over all 56 pairs of selected and aggressor channel | record-isolation-pairs, extracted core | ss | 86.7 dB (channel 5 selected, aggressor on channel 1) |
+| each block's shortest bench at the crossings of the ranges (ss 85 C, ff 0 C, ff 1.62 V 85 C, ss with low R and C, ff with high R and C) | record-crossings, drawn core extracted in select | five crossings | all met: channel 18.9 kohm and buffer alone 67.0 deg at ss with low R and C, leakage 387 pA at ff with high R and C, startup 1.11 us, function 0.47 mV, clamp 2.72 V |
 
 ## 2 Use
 
@@ -63,5 +78,6 @@ The project needs `signoff`, the sign-off command installed on this machine. Onl
 | benches/ | ngspice decks that signoff runs, block benches, and benches/records.toml for the recorded runs |
 | tools/ | sizing tables, measures, stimulus generator, gate-netlist converter |
 | signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review, failure notes, recorded runs |
+| layout/ | the gdstk script of the drawn core and its picture script |
+| doc/ | design review, failure notes, recorded runs, doc/layout.png |
 | tests/ | pytest cases of the measures and the netlist converter, planted faults |
