@@ -16,7 +16,10 @@ with the ff models at 85 C and 1.88 V (not kept in the project), gave
 34.7 pA for the drawn well against 22.0 pA for the estimate. The mux node
 carries eight such wells and the selected node one, so the leakage into a
 selected node would have grown by about 115 pA, from 387 pA to about
-500 pA against the limit of 500 pA.
+500 pA against the limit of 500 pA. The planted fault
+tests/faults/layout_channel_well_footprint.patch draws that well again, and
+the leakage bench on the extracted core then gives 503.4 pA at ff, 85 C
+(`signoff sim signoff/mural.toml leakage --corner ff` on the patched copy).
 
 Fix
 ---
