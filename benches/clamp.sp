@@ -9,8 +9,9 @@ MURAL rail clamp, 1.33 A 150 ns pulse into the unpowered macro
 * ----------------------------------------------------------------------
 * Pulse into VDD, supply open
 * ----------------------------------------------------------------------
-* 10 ns edges and 150 ns between the half-current points
-izap 0 vdd pwl(0 0 10n 0 20n 1.33 160n 1.33 170n 0)
+* 10 ns rise, 12 ns fall and 150 ns between the half-current points. With a 10 ns fall the
+* extracted run stops at its end at tt (time step too small at 170 ns).
+izap 0 vdd pwl(0 0 10n 0 20n 1.33 159n 1.33 171n 0)
 cboard vdd 0 2p
 
 * ----------------------------------------------------------------------

@@ -35,7 +35,7 @@ The table below gives the worst figure of each row of the specification at each 
 | unpowered_leakage (project row), node0 at 0.6 V and 1.2 V with VDD at 0 V, 85 C | 500 pA | 42.2 pA | 37.3 pA | 52.3 pA | met |
 | buffer_operating_point (project row), levels of 41 whose operating point Newton finds alone, schematic buffer | 41 | 41 | 41 | 41 | met |
 | buffer_open_loop_gain (project row), least over the 41 levels, schematic buffer | 80 dB | 80.4 dB | 84.7 dB | 69.8 dB | unmet at ff, pending |
-| esd_clamp (stretch), 1.33 A for 150 ns into the unpowered macro, schematic | 3.3 V | 2.70 V | 2.82 V | 2.58 V | under the limit, printed by .ci/run |
+| esd_clamp (stretch), 1.33 A for 150 ns into the unpowered macro | 3.3 V | 2.61 V | 2.72 V | 2.52 V | under the limit, printed by .ci/run |
 
 The power-down figure includes about 7 nA from the 1 Tohm simulator shunts that the supply bench needs (benches/supply.sp). `signoff run` does not judge the stretch row esd_clamp, because its bench strikes the unpowered macro and so never uses the corner's VDD, and the locked row gives no reason for that. The row stands in signoff/pending with a reason that starts with 'tool:', and .ci/run runs the same bench with `signoff sim signoff/mural.toml clamp --corner CORNER` at each corner, which gave the figures above.
 
