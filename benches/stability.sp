@@ -32,8 +32,8 @@ rsel7      sel_off    sel7       50
 * Monitored nodes
 * ----------------------------------------------------------------------
 * Channel 0 has no node capacitance, which leaves the whole source
-* resistance in the loop at crossover. Its ramp finds the handover.
-vnode0     source0    0          dc {level} pwl(0 0.4 50u 0.4 1.05m {vdd-0.4})
+* resistance in the loop at crossover.
+vnode0     source0    0          dc {level}
 vnode1     source1    0          0.4
 vnode2     source2    0          0.4
 vnode3     source3    0          0.6
@@ -84,7 +84,7 @@ set high = "$&high"
 
 * Handover level
 * The tails are steered at the level of the buffer's handover node, which the
-* drawn core keeps as a labelled net, so no device current needs to be probed.
+* extracted netlist keeps under its schematic name, so no device current is probed.
 save v(xcore.xbuffer.handover)
 op
 let handover_v = v(xcore.xbuffer.handover)
