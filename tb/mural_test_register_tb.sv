@@ -407,6 +407,37 @@ module mural_test_register_tb;
         expect_readback("frame without trailing edges", 4'b0000);
         expect_state("frame without trailing edges", 8'h00, 1'b0);
 
+        // Back-to-back frames with one idle edge between them
+        select_channel(1'b1, 3'd2);
+        shift_frame(4, 8'b1101);
+        tick();
+        shift_frame(4, 8'b1011);
+        tick();
+        expect_state("second of two back-to-back frames, select edge", 8'h00, 1'b1);
+        ticks(2);
+        expect_state("second of two back-to-back frames", 8'h08, 1'b1);
+        expect_readback("readback after back-to-back frames", 4'b1011);
+
+        // Frames with no idle edge run together into one malformed frame
+        shift_frame(4, 8'b1110);
+        shift_frame(4, 8'b1001);
+        ticks(3);
+        expect_state("frames with no idle edge", 8'h08, 1'b1);
+
+        // Select edges during the open cycles of the wake interval
+        select_channel(1'b0, 3'd0);
+        shift_frame(4, 8'b1100);
+        tick();
+        shift_frame(4, 8'b1111);
+        tick();
+        expect_state("select edge in the open cycles", 8'h00, 1'b1);
+        shift_frame(4, 8'b0111);
+        tick();
+        expect_state("power-down in the open cycles", 8'h00, 1'b0);
+        ticks(WAKE_TICKS + 2);
+        expect_state("after power-down in the open cycles", 8'h00, 1'b0);
+        expect_readback("readback after power-down in the open cycles", 4'b0111);
+
         // Random frames and resets against the model
         for (int step = 0; step < 400; step++) begin
             int length;
