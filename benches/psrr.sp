@@ -71,7 +71,6 @@ meas ac gain_1k find ripple at=1k
 meas ac gain_100k find ripple at=100k
 meas ac gain_1meg find ripple at=1meg
 meas ac gain_worst max ripple from=1 to=10meg
-meas ac worst_hz when ripple=gain_worst
 let psrr_1khz_db = -20 * log10(gain_1k)
 let psrr_100khz_db = -20 * log10(gain_100k)
 let psrr_1mhz_db = -20 * log10(gain_1meg)
@@ -80,6 +79,5 @@ echo "psrr_1khz_db = $&psrr_1khz_db"
 echo "psrr_100khz_db = $&psrr_100khz_db"
 echo "psrr_1mhz_db = $&psrr_1mhz_db"
 echo "psrr_least_db = $&psrr_least_db"
-echo "psrr_least_hz = $&worst_hz"
 .endc
 .end

@@ -89,6 +89,28 @@ def test_inl_refuses_short_sweep():
         measure.endpoint_inl(x, x, 0.1, 1.7)
 
 
+@pytest.mark.parametrize("reverse", [False, True])
+def test_inl_curve_keeps_sign_and_order(reverse):
+    x = numpy.arange(0.0, 1.8 + 1e-9, 0.005)
+    y = 0.98 * x + 0.013 + bump(x, 0.5, 2e-3) + bump(x, 1.3, -1e-3)
+    if reverse:
+        x, y = x[::-1], y[::-1]
+    levels, error = measure.inl_curve(x, y, 0.1, 1.7)
+    assert numpy.all(numpy.diff(levels) > 0)
+    assert levels[0] == pytest.approx(0.1) and levels[-1] == pytest.approx(1.7)
+    assert error[numpy.argmin(numpy.abs(levels - 0.5))] == pytest.approx(2e-3, rel=0.01)
+    assert error[numpy.argmin(numpy.abs(levels - 1.3))] == pytest.approx(-1e-3, rel=0.01)
+    assert measure.endpoint_inl(x, y, 0.1, 1.7)[0] == pytest.approx(numpy.max(numpy.abs(error)))
+
+
+def test_inl_curve_refuses_garbled_sweep():
+    x = numpy.arange(0.0, 1.8, 0.01)
+    with pytest.raises(MeasureError):
+        measure.inl_curve(x, x[:-1], 0.1, 1.7)
+    with pytest.raises(MeasureError):
+        measure.inl_curve(x, numpy.where(x > 1, numpy.nan, x), 0.1, 1.7)
+
+
 # ----------------------------------------------------------------------
 # Coherent THD
 # ----------------------------------------------------------------------
@@ -124,6 +146,38 @@ def test_thd_refuses_short_or_coarse_records():
     t, v = sine_record(1e-3, 0, periods=5)
     with pytest.raises(MeasureError):
         measure.thd_coherent(t[::200], v[::200], 1e4, 4)
+
+
+def test_spectrum_places_harmonics_in_dbc():
+    t, v = sine_record(0.7e-3, 0.07e-3)
+    bins, dbc = measure.spectrum_dbc(t, v, 1e4, 4)
+    assert bins[0] == pytest.approx(2.5e3) and bins[-1] == pytest.approx(110e3)
+    level = dict(zip(numpy.round(bins).astype(int), dbc))
+    assert level[10000] == pytest.approx(0, abs=1e-9)
+    assert level[20000] == pytest.approx(-60, abs=0.1)
+    assert level[30000] == pytest.approx(-80, abs=0.1)
+    assert level[25000] < -100
+
+
+def test_spectrum_command_writes_csv(tmp_path):
+    t, v = sine_record(0.7e-3, 0)
+    data = write_columns(tmp_path / "d.dat", t, v)
+    out = tmp_path / "spectrum.csv"
+    assert measure.main(["spectrum", str(data), "--frequency", "1e4", "--periods", "4", "-o", str(out)]) == 0
+    lines = out.read_text().splitlines()
+    assert lines[0] == "frequency_hz,level_dbc"
+    rows = [tuple(float(word) for word in line.split(",")) for line in lines[1:]]
+    assert max(rows, key=lambda row: row[1])[0] == pytest.approx(1e4)
+    assert dict(rows)[2e4] == pytest.approx(-60, abs=0.1)
+
+
+def test_spectrum_refuses_short_record_and_missing_file(tmp_path):
+    t, v = sine_record(1e-3, 0, periods=3)
+    with pytest.raises(MeasureError):
+        measure.spectrum_dbc(t, v, 1e4, 4)
+    assert measure.main(["spectrum", str(tmp_path / "none.dat"), "--frequency", "1e4", "--periods", "4",
+                         "-o", str(tmp_path / "s.csv")]) == 1
+    assert not (tmp_path / "s.csv").exists()
 
 
 # ----------------------------------------------------------------------
@@ -167,6 +221,21 @@ def test_settle_command_picks_slower_step_in_both_orders(tmp_path, capsys):
                              "--until", "20e-6", "--tolerance", "1e-3"]) == 0
         lines = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
         assert float(lines["settle_us"]) == pytest.approx(0.2 * math.log(1000), rel=0.01)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_settled_value_is_the_final_level(rising):
+    t, v, final = step_record(rising)
+    assert measure.settled_value(t, v, 1e-6, 5e-6, 1e-3) == pytest.approx(final, abs=1e-6)
+
+
+def test_settled_value_refuses_moving_or_empty_window():
+    t, v, _ = step_record(True, tau=2e-6)
+    with pytest.raises(MeasureError):
+        measure.settled_value(t, v, 1e-6, 5e-6, 1e-3)
+    t, v, _ = step_record(True)
+    with pytest.raises(MeasureError):
+        measure.settled_value(t, v, 6e-6, 9e-6, 1e-3)
 
 
 # ----------------------------------------------------------------------

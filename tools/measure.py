@@ -69,10 +69,10 @@ def _ordered(x, y, what):
 # End-point nonlinearity
 # ----------------------------------------------------------------------
 
-def endpoint_inl(x, y, low, high):
-    """Largest distance of y from the straight line through its values at low and high.
+def inl_curve(x, y, low, high):
+    """Signed distance of y from the straight line through its values at low and high.
 
-    Returns (inl, x where it occurs). The sweep may run either way.
+    Returns (x, error) inside low to high, sorted by x. The sweep may run either way.
     """
     x, y = _ordered(x, y, "endpoint_inl")
     if high <= low:
@@ -87,20 +87,29 @@ def endpoint_inl(x, y, low, high):
         raise MeasureError("the sweep has too few points inside the range")
     start, end = numpy.interp(low, x, y), numpy.interp(high, x, y)
     line = start + (end - start) * (x[inside] - low) / (high - low)
-    error = numpy.abs(y[inside] - line)
-    worst = int(numpy.argmax(error))
-    return float(error[worst]), float(x[inside][worst])
+    return x[inside], y[inside] - line
+
+
+def endpoint_inl(x, y, low, high):
+    """Largest distance of y from the straight line through its values at low and high.
+
+    Returns (inl, x where it occurs). The sweep may run either way.
+    """
+    levels, error = inl_curve(x, y, low, high)
+    worst = int(numpy.argmax(numpy.abs(error)))
+    return float(abs(error[worst])), float(levels[worst])
 
 
 # ----------------------------------------------------------------------
 # Coherent THD
 # ----------------------------------------------------------------------
 
-def thd_coherent(t, v, frequency, periods, harmonics=10, points=None):
-    """THD in dB and peak amplitude of the last whole periods of a transient, with no window.
+def coherent_spectrum(t, v, frequency, periods, harmonics=10, points=None):
+    """Amplitude of every bin of the last whole periods of a transient, with no window.
 
     The record is resampled uniformly over exactly periods / frequency,
     so the fundamental falls in bin 'periods' and harmonic k in k * periods.
+    Returns (bin frequencies in Hz, amplitudes), the bins spaced frequency / periods.
     """
     t, v = _ordered(t, v, "thd_coherent")
     if numpy.any(numpy.diff(t) <= 0):
@@ -120,11 +129,25 @@ def thd_coherent(t, v, frequency, periods, harmonics=10, points=None):
     spectrum = numpy.abs(numpy.fft.rfft(numpy.interp(grid, t, v))) / count
     if (harmonics + 1) * periods >= len(spectrum):
         raise MeasureError("too few points for the harmonics asked")
-    fundamental = spectrum[periods]
-    if fundamental <= 0:
+    if spectrum[periods] <= 0:
         raise MeasureError("the record holds no fundamental")
+    return numpy.arange(len(spectrum)) * frequency / periods, spectrum
+
+
+def thd_coherent(t, v, frequency, periods, harmonics=10, points=None):
+    """THD in dB and peak amplitude of the last whole periods of a transient, with no window."""
+    _, spectrum = coherent_spectrum(t, v, frequency, periods, harmonics, points)
+    fundamental = spectrum[periods]
     power = sum(spectrum[k * periods] ** 2 for k in range(2, harmonics + 1))
     return 10 * math.log10(max(power, 1e-300) / fundamental ** 2), 2 * fundamental
+
+
+def spectrum_dbc(t, v, frequency, periods, harmonics=10):
+    """Bins from the first above DC to the one past harmonic 'harmonics', in dB to the fundamental."""
+    bins, spectrum = coherent_spectrum(t, v, frequency, periods, harmonics)
+    last = (harmonics + 1) * periods
+    dbc = 20 * numpy.log10(numpy.maximum(spectrum[1:last + 1], 1e-300) / spectrum[periods])
+    return bins[1:last + 1], dbc
 
 
 # ----------------------------------------------------------------------
@@ -155,6 +178,20 @@ def settling_time(t, v, start, tolerance, final):
     e0, e1 = abs(values[last] - final) - tolerance, abs(values[last + 1] - final) - tolerance
     crossing = t0 + (t1 - t0) * e0 / (e0 - e1) if e0 != e1 else t1
     return float(crossing - start)
+
+
+def settled_value(t, v, start, until, tolerance):
+    """Mean of the last 5 % of the window start to until, which must be flat to tolerance / 2."""
+    t, v = _ordered(t, v, "settled_value")
+    window = (t >= start) & (t <= until)
+    if window.sum() < 3:
+        raise MeasureError(f"no data from {start} to {until}")
+    tail = window & (t >= until - 0.05 * (until - start))
+    if tail.sum() < 2:
+        raise MeasureError(f"too few points at the end of the window {start} to {until}")
+    if numpy.ptp(v[tail]) > tolerance / 2:
+        raise MeasureError(f"the step at {start} s has not settled by {until} s")
+    return float(numpy.mean(v[tail]))
 
 
 # ----------------------------------------------------------------------
@@ -260,6 +297,13 @@ def main(argv=None):
     thd.add_argument("--periods", type=int, required=True)
     thd.add_argument("--harmonics", type=int, default=10)
 
+    spectrum = sub.add_parser("spectrum", help="coherent spectrum of column v in dBc, written as CSV")
+    spectrum.add_argument("file")
+    spectrum.add_argument("--frequency", type=float, required=True)
+    spectrum.add_argument("--periods", type=int, required=True)
+    spectrum.add_argument("--harmonics", type=int, default=10)
+    spectrum.add_argument("-o", "--output", required=True)
+
     settle = sub.add_parser("settle", help="settling time of each step, in us")
     settle.add_argument("file")
     settle.add_argument("--start", type=float, action="append", required=True)
@@ -282,19 +326,21 @@ def main(argv=None):
             value, amplitude = thd_coherent(t, v, args.frequency, args.periods, args.harmonics)
             print(f"thd_db = {value:.6g}")
             print(f"amplitude_vpp = {2 * amplitude:.6g}")
+        elif args.what == "spectrum":
+            t, v = read_wrdata(args.file, 1)
+            bins, dbc = spectrum_dbc(t, v, args.frequency, args.periods, args.harmonics)
+            rows = ["frequency_hz,level_dbc"] + [f"{f:.6g},{db:.4f}" for f, db in zip(bins, dbc)]
+            Path(args.output).parent.mkdir(parents=True, exist_ok=True)
+            Path(args.output).write_text("\n".join(rows) + "\n")
+            print(f"spectrum_bins = {len(bins)}")
         elif args.what == "settle":
             if len(args.start) != len(args.until):
                 raise MeasureError("each --start needs its --until")
             t, v = read_wrdata(args.file, 1)
             times = []
             for start, until in zip(args.start, args.until):
+                final = settled_value(t, v, start, until, args.tolerance)
                 window = (t >= start) & (t <= until)
-                if window.sum() < 3:
-                    raise MeasureError(f"no data from {start} to {until}")
-                tail = window & (t >= until - 0.05 * (until - start))
-                final = float(numpy.mean(v[tail]))
-                if numpy.ptp(v[tail]) > args.tolerance / 2:
-                    raise MeasureError(f"the step at {start} s has not settled by {until} s")
                 times.append(settling_time(t[window], v[window], start, args.tolerance, final))
             value, index = worst(times)
             for number, time in enumerate(times, 1):
