@@ -28,6 +28,18 @@ export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY    = 0.60
 
+# Pins go on the top and bottom edges in met2. On the side edges the met3 pins
+# of one placement met the grid's VDD vias and the router never cleared them.
+export PLACE_PINS_ARGS  = -exclude left:* -exclude right:* -min_distance 2
+
+# ----------------------------------------------------------------------
+# Routing
+# ----------------------------------------------------------------------
+
+# A run that has not converged by then reports its violations, so that the
+# bench stays short.
+export DETAILED_ROUTE_END_ITERATION = 20
+
 # ----------------------------------------------------------------------
 # Timing repair
 # ----------------------------------------------------------------------
