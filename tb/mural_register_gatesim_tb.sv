@@ -69,7 +69,7 @@ module mural_register_gatesim_tb;
                     if ($realtime - edge_time > delay_max) delay_max = $realtime - edge_time;
                 end else begin
                     glitches++;
-                    $display("GLITCH %0.3f ns: sel[%0d] went to %b, edge %0d", $realtime, i, sel[i], edges);
+                    $display("GLITCH %0.3f ns: sel[%0d] went to %b after edge %0d", $realtime, i, sel[i], edges);
                 end
             end
     end
@@ -99,7 +99,7 @@ module mural_register_gatesim_tb;
         for (int i = 0; i < 8; i++)
             if (sel[i] !== expected[i]) begin
                 misses++;
-                $display("MISS %0.3f ns: sel[%0d] is %b, expected %b, edge %0d", $realtime, i, sel[i], expected[i], edges);
+                $display("MISS %0.3f ns: sel[%0d] is %b, expected %b after edge %0d", $realtime, i, sel[i], expected[i], edges);
             end
         window = '0;
     endtask
