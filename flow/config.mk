@@ -2,20 +2,22 @@
 # config.mk   stock flow settings of the test register
 # ----------------------------------------------------------------------
 
-export DESIGN_NAME     = mural_test_register
-export DESIGN_NICKNAME = mural_test_register
-export PLATFORM        = sky130hd
+export DESIGN_NAME        = mural_test_register
+export DESIGN_NICKNAME    = mural_test_register
+export PLATFORM           = sky130hd
 
-export MURAL_ROOT     := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
-export VERILOG_FILES   = $(MURAL_ROOT)/rtl/mural_test_register.sv
-export SDC_FILE        = $(MURAL_ROOT)/flow/mural_test_register.sdc
+export MURAL_ROOT        := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
+export VERILOG_FILES      = $(MURAL_ROOT)/rtl/mural_test_register.sv
+export SDC_FILE           = $(MURAL_ROOT)/flow/mural_test_register.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # ----------------------------------------------------------------------
 # Corners
 # ----------------------------------------------------------------------
 
-# The kit's slow and fast Liberty nearest the macro's 1.62 V to 1.98 V and 0 C to 85 C
+# Both views reach past 0 C to 85 C, and the slow one lies below 1.62 V. The kit
+# has no fast view above 1.95 V, so the macro's 1.98 V is a little faster than
+# the fast corner, well inside the 5 % early derate of the SDC.
 export LIB_DIR        = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
@@ -28,8 +30,8 @@ export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY    = 0.60
 
-# Pins go on the top and bottom edges in met2. On the side edges the met3 pins
-# of one placement met the grid's VDD vias and the router never cleared them.
+# Pins go on the top and bottom edges in met2. On the right edge two met3 pins
+# of one placement sat too close to VDD shapes, and the router never cleared them.
 export PLACE_PINS_ARGS  = -exclude left:* -exclude right:* -min_distance 2
 
 # ----------------------------------------------------------------------
