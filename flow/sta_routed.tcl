@@ -18,10 +18,8 @@ link_design mural_test_register
 set ::clock_tree_built 1
 read_sdc $::env(MURAL_SDC)
 
-# The flow extracts one nominal set of parasitics, so both corners read it.
-# The 5 % net derate of the SDC covers the spread of the wires.
-read_spef -corner slow $results/6_final.spef
-read_spef -corner fast $results/6_final.spef
+read_spef -corner slow $out/slow.spef
+read_spef -corner fast $out/fast.spef
 
 set sta_recovery_removal_checks_enabled 1
 

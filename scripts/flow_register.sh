@@ -49,6 +49,11 @@ fast_lib=$("${flow[@]}" -s print-FAST_LIB_FILES | sed -n 's/^FAST_LIB_FILES: //p
 # Routed timing and SDF
 # ----------------------------------------------------------------------
 
+# The flow's own extraction is nominal, so each corner gets its own here
+MURAL_RESULTS=$results MURAL_OUT=$out openroad -no_init -exit "$root/flow/extract_corners.tcl" > "$out/extract.log" 2>&1 \
+    || fail "the extraction stopped, see $out/extract.log"
+[ -s "$out/slow.spef" ] && [ -s "$out/fast.spef" ] || fail "no parasitics at the slow and fast corners"
+
 MURAL_RESULTS=$results MURAL_OUT=$out MURAL_SDC=$root/flow/mural_test_register.sdc \
 MURAL_SLOW_LIB=$slow_lib MURAL_FAST_LIB=$fast_lib \
     sta -no_init -exit "$root/flow/sta_routed.tcl" > "$out/sta.log" 2>&1 \
