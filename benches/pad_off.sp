@@ -7,8 +7,8 @@ MURAL pad capacitance and leakage in power-down and with vdd at 0 V
 .param vdd=1.8
 .param rail=1 level=0.9
 
-* Picoampere currents need a smaller gmin and abstol than the defaults
-.option gmin=1e-15 abstol=1e-15 reltol=1e-5 vntol=1e-8
+* Nanoampere pad currents need a smaller abstol than the default
+.option abstol=1e-14 reltol=1e-5 vntol=1e-8
 
 * ----------------------------------------------------------------------
 * Supply and register outputs

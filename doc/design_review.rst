@@ -24,7 +24,7 @@ The plan was reviewed against the specification before design work, and a second
      - 50 um2 input devices give 2.44 mV sigma of pair-offset difference and miss INL.
      - serious
      - About 125 um2 per NMOS and 250 um2 per PMOS input device (128 um2 and 252 um2 drawn).
-     - inl row, ten samples at each corner, met (0.78 mV worst, ff, extracted). make record-r2 (doc/records/r2_offset_spread.txt, 300 samples at tt, schematic): offset sigma 1.56 mV to 2.54 mV over the range, and 36 samples beyond 3 mV of offset, which the untrimmed offset allows. See also S2 in section 3.
+     - inl row, ten samples at each corner, met (0.78 mV worst, ff, extracted). make record-r2 (doc/records/r2_offset_spread.txt, 300 samples at tt, schematic): offset sigma 1.46 mV at VDD/2 to 2.39 mV at 0.3 V, and a pair step of 1.17 mV sigma with 36 samples beyond 3 mV, which the untrimmed offset allows. See also S2 in section 3.
    * - R3
      - The low-threshold pairs barely overlap at ss, 0 C, 1.62 V.
      - serious
@@ -59,12 +59,12 @@ The plan was reviewed against the specification before design work, and a second
      - A stalled selection read back as connected.
      - serious
      - connected bit in the readback.
-     - tb/mural_test_register_tb.sv in make test, passes. The logic_bench row is not built yet.
+     - tb/mural_test_register_tb.sv, run by the bench register of signoff/mural.toml in Icarus: logic_bench row met (0 failures). The planted fault tests/faults/register_early_select.patch makes it fail.
    * - R10
      - Reset did not abort a frame.
      - serious
      - rst_n clears every flop.
-     - tb/mural_test_register_tb.sv in make test, passes. The logic_reset row is not built yet.
+     - tb/mural_test_register_tb.sv resets after bits 1, 2 and 3 and in the open interval: logic_bench row met, and logic_reset row met (0 unknown outputs).
    * - Second review case 4
      - First frame after reset release with sclk stopped is lost.
      - serious
@@ -74,7 +74,7 @@ The plan was reviewed against the specification before design work, and a second
      - A decoded sel line could glitch.
      - minor
      - One-hot sel register.
-     - Gate-level simulation of the routed register, not built yet (pending).
+     - Row register_sel_glitches (bench flow): the routed netlist of the stock flow in Icarus with SDF at ss 100 C 1.60 V (maximum RC) and ff -40 C 1.95 V (minimum RC), 26 frames including 3 to 4, 7 to 0, every channel and power-down, gave 0 glitches at both corners, met. make record-register-gatesim (doc/records/register_gatesim.txt): sel decoded from the next channel gives 66 glitches at each corner and is the planted fault tests/faults/register_decoded_next_sel.patch, which the register testbench misses. Decoders of the channel register behind a selected flop or gated by the open counter gave no glitch in this placement, because their races are shorter than the gate delays, which Icarus filters.
    * - R12
      - A fast ramp fires the rail clamp.
      - minor
