@@ -6,11 +6,11 @@ PYTHON_EXE ?= python3
 REGISTER_CELLS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 REGISTER_PORTS = sclk rst_n cs_n sdi sdo sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 en
 
-.PHONY: all register layout layout-png tables stimulus test register-bench sequence signoff clean record-r1 record-r3 record-r5 record-r8 \
+.PHONY: all register layout model layout-png tables stimulus test register-bench sequence signoff clean record-r1 record-r3 record-r5 record-r8 \
         record-r2 record-r6 record-op
 .PHONY: record-r7 record-r12 record-r13 record-crossings record-isolation-pairs
 
-all: register layout
+all: register layout model
 
 # ----------------------------------------------------------------------
 # Test register
@@ -47,6 +47,15 @@ build/layout/mural_core.gds: layout/mural_core.py cells/mural_tswitch.spice cell
 
 layout-png: build/layout/mural_core.gds
 	$(PYTHON_EXE) layout/plot_core.py $< -o doc/layout.png
+
+# ----------------------------------------------------------------------
+# Verilog-A model of the buffered path
+# ----------------------------------------------------------------------
+model: build/model/mural_path.osdi
+
+build/model/mural_path.osdi: model/mural_path.va model/mural_table.vams
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # ----------------------------------------------------------------------
 # Sizing tables and stimulus
