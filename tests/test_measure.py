@@ -117,6 +117,17 @@ def test_thd_factor_of_two_moves_six_db():
     assert high - low == pytest.approx(6.02, abs=0.1)
 
 
+def test_spectrum_places_harmonics_in_dbc():
+    t, v = sine_record(7e-3, 0.7e-3)
+    frequencies, spectrum = measure.coherent_spectrum(t, v, 1e4, 4)
+    assert frequencies[4] == pytest.approx(1e4) and frequencies[8] == pytest.approx(2e4)
+    assert spectrum[4] == pytest.approx(0.7, rel=1e-3)
+    assert spectrum[0] == pytest.approx(0.9, rel=1e-3)
+    second, third = measure.harmonic_levels(spectrum, 4, 3)
+    assert second == pytest.approx(-40.0, abs=0.05)
+    assert third == pytest.approx(-60.0, abs=0.05)
+
+
 def test_thd_refuses_short_or_coarse_records():
     t, v = sine_record(1e-3, 0, periods=3)
     with pytest.raises(MeasureError):

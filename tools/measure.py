@@ -96,17 +96,18 @@ def endpoint_inl(x, y, low, high):
 # Coherent THD
 # ----------------------------------------------------------------------
 
-def thd_coherent(t, v, frequency, periods, harmonics=10, points=None):
-    """THD in dB and peak amplitude of the last whole periods of a transient, with no window.
+def coherent_spectrum(t, v, frequency, periods, harmonics=10, points=None):
+    """Amplitude spectrum of the last whole periods of a transient, with no window.
 
-    The record is resampled uniformly over exactly periods / frequency,
-    so the fundamental falls in bin 'periods' and harmonic k in k * periods.
+    The record is resampled uniformly over exactly periods / frequency, so
+    the fundamental falls in bin 'periods' and harmonic k in k * periods.
+    Returns (frequencies in Hz, peak amplitudes).
     """
-    t, v = _ordered(t, v, "thd_coherent")
+    t, v = _ordered(t, v, "coherent_spectrum")
     if numpy.any(numpy.diff(t) <= 0):
         raise MeasureError("time must rise through the record")
     if frequency <= 0 or periods < 1 or harmonics < 2:
-        raise MeasureError("thd_coherent needs a positive frequency, a whole period and two harmonics or more")
+        raise MeasureError("the spectrum needs a positive frequency, a whole period and two harmonics or more")
     span = periods / frequency
     start = t[-1] - span
     if start < t[0] - 1e-15:
@@ -117,14 +118,27 @@ def thd_coherent(t, v, frequency, periods, harmonics=10, points=None):
         raise MeasureError(f"the largest time step {largest_step:.3g} s is too coarse for {harmonics} harmonics")
     count = points or 1 << max(10, math.ceil(math.log2(8 * harmonics * periods)))
     grid = start + span * numpy.arange(count) / count
-    spectrum = numpy.abs(numpy.fft.rfft(numpy.interp(grid, t, v))) / count
+    spectrum = 2 * numpy.abs(numpy.fft.rfft(numpy.interp(grid, t, v))) / count
+    spectrum[0] /= 2
     if (harmonics + 1) * periods >= len(spectrum):
         raise MeasureError("too few points for the harmonics asked")
-    fundamental = spectrum[periods]
-    if fundamental <= 0:
+    if spectrum[periods] <= 0:
         raise MeasureError("the record holds no fundamental")
+    return numpy.arange(len(spectrum)) / span, spectrum
+
+
+def harmonic_levels(spectrum, periods, harmonics=10):
+    """Level in dBc of harmonics 2 to harmonics, from a coherent spectrum."""
+    fundamental = spectrum[periods]
+    return [20 * math.log10(max(spectrum[k * periods], 1e-300) / fundamental) for k in range(2, harmonics + 1)]
+
+
+def thd_coherent(t, v, frequency, periods, harmonics=10, points=None):
+    """THD in dB and peak amplitude of the last whole periods of a transient, with no window."""
+    _, spectrum = coherent_spectrum(t, v, frequency, periods, harmonics, points)
+    fundamental = spectrum[periods]
     power = sum(spectrum[k * periods] ** 2 for k in range(2, harmonics + 1))
-    return 10 * math.log10(max(power, 1e-300) / fundamental ** 2), 2 * fundamental
+    return 10 * math.log10(max(power, 1e-300) / fundamental ** 2), fundamental
 
 
 # ----------------------------------------------------------------------
