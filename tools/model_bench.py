@@ -2,19 +2,16 @@
 # ----------------------------------------------------------------------
 # model_bench.py   model extraction and settling against the transistors
 # ----------------------------------------------------------------------
-"""Command of the bench "model" in signoff/mural.toml.
-
-Runs at the corner that signoff gives it, in $SIGNOFF_DIR. Prints the
-figures as 'name = number' and exits non-zero when a simulation fails or
-a measure misses.
-"""
+"""Command of the bench "model" in signoff/mural.toml."""
 
 import argparse
 import math
 import os
 import re
+import shlex
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy
@@ -26,10 +23,6 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 CELLS = ROOT / "cells"
 STANDARD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-
-# Select edges and windows of benches/settling.sp, as its post script in signoff/mural.toml reads them
-SETTLE_ARGUMENTS = ["--start", "11.45e-6", "--until", "20e-6", "--start", "21.45e-6", "--until", "30e-6",
-                    "--tolerance", "1e-3"]
 
 # Mux node steps of benches/model_slew.sp: start, end of window, initial and final level, and its source
 SLEW_STEPS = {"up": (1e-6, 3.9e-6, 0.4, 1.4), "down": (4e-6, 7e-6, 1.4, 0.4)}
@@ -123,9 +116,20 @@ def selections_ok(text, folder, what):
         raise MeasureError(f"the {what} run did not select the channels where the measure expects; see {folder / 'run.log'}")
 
 
+def settle_arguments():
+    """Select edges, windows and tolerance from the post script of the bench settling in signoff/mural.toml."""
+    config = tomllib.loads((ROOT / "signoff" / "mural.toml").read_text())
+    posts = [bench.get("post", "") for bench in config.get("bench", []) if bench.get("name") == "settling"]
+    words = shlex.split(posts[0]) if posts else []
+    if "settle" not in words:
+        raise MeasureError("signoff/mural.toml has no settling bench that runs tools/measure.py settle")
+    return words[words.index("settle") + 2:]
+
+
 def settle_times(folder, what):
     """(step up, step down) in seconds, from tools/measure.py settle as the settling bench runs it."""
-    command = [sys.executable, str(ROOT / "tools" / "measure.py"), "settle", str(folder / "settling.dat"), *SETTLE_ARGUMENTS]
+    command = [sys.executable, str(ROOT / "tools" / "measure.py"), "settle", str(folder / "settling.dat"),
+               *settle_arguments()]
     done = subprocess.run(command, capture_output=True, text=True)
     if done.returncode != 0:
         raise MeasureError(f"the settling measure of the {what} run failed: {done.stderr.strip()}")
