@@ -248,8 +248,8 @@ def model_card(parameters):
 nbuffer mux core core en vss buffer_card
 npad core pad vss pad_card
 
-* The rail clamp stays as transistors, because a supply with no capacitance
-* lets the register's drivers ring it and stalls the run.
+* The rail clamp stays as transistors, because the run stalls under the
+* register's edges when the supply has no capacitance.
 xclamp vdd vss mural_rail_clamp
 .ends mural_analog_model
 """

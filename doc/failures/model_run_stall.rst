@@ -8,10 +8,11 @@ driven from PWL sources ran 6 us in 0.1 s. d_cosim cannot take a step back,
 so every step that ngspice rejected near an edge of the register repeated.
 
 Two things caused the rejected steps. The model left the supply with no
-capacitance at all, so the register's output drivers rang it through the
-0.5 ohm supply resistor. The mux node capacitance was written as
-C(v) dv/dt, which is not a charge, and with a node that floats while every
-channel is open it gave no converged step near the edges.
+capacitance at all, and with the rail clamp added the run passed the first
+microseconds that had stalled. The mux node capacitance was written as
+C(v) dv/dt, which is not a charge. With a constant capacitance, or with the
+charge form below, the run passed the reset release where it had stalled
+before, and the mux node floats at that time because every channel is open.
 
 The model subcircuit keeps the rail clamp as transistors, which gives the
 supply the capacitance that it has in the whole circuit. The mux node now
