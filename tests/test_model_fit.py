@@ -231,3 +231,12 @@ def test_bench_fails_outside_signoff(monkeypatch, capsys):
 def test_parameters_refuse_missing_tables(tmp_path):
     with pytest.raises(MeasureError):
         model_bench.parameters(tmp_path)
+
+
+def test_figures_name_every_parameter_group():
+    parameters = dict(card_parameters(), unity=[3.5e6] * 9)
+    figures = dict(model_bench.figures(parameters))
+    assert figures["channel_r_max_ohm"] == pytest.approx(1008.0)
+    assert figures["dominant_pole_middle_hz"] == pytest.approx(400.0)
+    assert figures["slew_down_v_per_us"] == pytest.approx(3.4)
+    assert figures["input_tau_slow_ns"] == pytest.approx(150.0)

@@ -32,7 +32,7 @@ SLEW_SOURCE = 10e3
 CHANNEL_FREQUENCY = 100e3
 
 SPICE_ERROR = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|"
-                         r"unknown subckt|unable to open|no such command", re.I | re.M)
+                         r"unknown subckt|unable to open|no such command|\bfailed!", re.I | re.M)
 
 
 # ----------------------------------------------------------------------
@@ -56,18 +56,18 @@ def hierarchy(pdk_root):
     return "* Levels above the leaf cells, written by tools/model_bench.py\n" + "\n".join(parts) + "\n"
 
 
-def block_deck(name, header, netlist, levels):
+def block_deck(name, header, netlist, hierarchy_file):
     """A model extraction deck from benches/, with this run's models and cells."""
     text = (BENCHES / name).read_text()
     text = text.replace(".include header.spice", f'.include "{header}"')
-    text = text.replace(".include hierarchy.spice", f'.include "{levels}"')
+    text = text.replace(".include hierarchy.spice", f'.include "{hierarchy_file}"')
     return text.replace(".include cells.spice", f'.include "{netlist}"')
 
 
-def settling_deck(header, netlist, levels, model_card=None):
+def settling_deck(header, netlist, hierarchy_file, model_card=None):
     """benches/settling.sp with this run's models and cells, or with the model in place of mural_analog."""
     title, *body = (BENCHES / "settling.sp").read_text().splitlines()
-    includes = [f'.include "{header}"', f'.include "{netlist}"', f'.include "{levels}"']
+    includes = [f'.include "{header}"', f'.include "{netlist}"', f'.include "{hierarchy_file}"']
     if model_card is not None:
         includes.append(f'.include "{model_card}"')
     kept = []
@@ -92,8 +92,8 @@ def start(deck, folder):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "run.sp"
     path.write_text(deck)
-    log = open(folder / "run.log", "w")
-    return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    with open(folder / "run.log", "w") as log:
+        return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
 
 
 def finish(process, folder, what):
@@ -223,6 +223,7 @@ def figures(p):
         ("gain_min_db", 20 * math.log10(min(p["gain"]))),
         ("unity_min_mhz", min(p["unity"]) * 1e-6),
         ("unity_middle_mhz", p["unity"][middle] * 1e-6),
+        ("dominant_pole_middle_hz", p["gbw"][middle] / p["gain"][middle]),
         ("second_pole_min_mhz", min(p["second"]) * 1e-6),
         ("second_pole_middle_mhz", p["second"][middle] * 1e-6),
         ("slew_up_v_per_us", p["slew_up"] * 1e-6),
@@ -256,25 +257,25 @@ def main(argv=None):
             raise MeasureError("PDK_ROOT is not set")
         folder = Path(args.folder).resolve()
         header, netlist = Path(args.header).resolve(), Path(args.netlist).resolve()
-        levels = folder / "hierarchy.spice"
-        levels.write_text(hierarchy(pdk_root))
+        hierarchy_file = folder / "hierarchy.spice"
+        hierarchy_file.write_text(hierarchy(pdk_root))
     except MeasureError as problem:
         print(f"model bench error: {problem}", file=sys.stderr)
         return 1
 
     # The transistor run is the long one, so the block runs go beside it.
     transistor_folder = folder / "transistors"
-    transistors = start(settling_deck(header, netlist, levels), transistor_folder)
+    transistors = start(settling_deck(header, netlist, hierarchy_file), transistor_folder)
     try:
         for block in ("channel", "buffer", "slew", "pad"):
-            run(block_deck(f"model_{block}.sp", header, netlist, levels), folder / block, f"{block} extraction")
+            run(block_deck(f"model_{block}.sp", header, netlist, hierarchy_file), folder / block, f"{block} extraction")
         values = parameters(folder)
         card = folder / "model_card.spice"
         card.write_text(model_fit.model_card(values))
 
         # model
         model_folder = folder / "model"
-        text = run(settling_deck(header, netlist, levels, card), model_folder, "model settling")
+        text = run(settling_deck(header, netlist, hierarchy_file, card), model_folder, "model settling")
         selections_ok(text, model_folder, "model")
         model_times = settle_times(model_folder, "model")
 
