@@ -65,6 +65,7 @@ offset (systematic)                0.18-0.34    0.11-0.19    0.29-0.91
 open-loop gain, least              80.4 dB      84.7 dB      69.8 dB
 unity-gain frequency, least        3.24 MHz     2.56 MHz     3.74 MHz
 unity-gain frequency, middle       5.76 MHz     4.26 MHz     7.90 MHz
+dominant pole, middle              33.4 Hz      23.6 Hz      94.3 Hz
 second pole, least                 12.3 MHz     10.7 MHz     13.6 MHz
 slew rate up, down                 3.58, 3.46   2.40, 2.44   4.96, 5.33
                                    V/us         V/us         V/us
