@@ -170,6 +170,14 @@ def test_spectrum_places_harmonics_in_dbc():
     assert level[25000] < -100
 
 
+def test_spectrum_leaves_out_dc_with_more_points():
+    t, v = sine_record(0.7e-3, 0.07e-3)
+    bins, dbc = measure.spectrum_dbc(t, v + 0.9e-3, 1e4, 4, points=8192)
+    assert bins[0] == pytest.approx(2.5e3)
+    assert numpy.max(dbc) == pytest.approx(0, abs=1e-9)
+    assert dict(zip(numpy.round(bins).astype(int), dbc))[20000] == pytest.approx(-60, abs=0.1)
+
+
 def test_spectrum_command_writes_csv(tmp_path):
     t, v = sine_record(0.7e-3, 0)
     data = write_columns(tmp_path / "d.dat", t, v)

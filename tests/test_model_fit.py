@@ -246,13 +246,6 @@ def test_figures_name_every_parameter_group():
 # Long THD record
 # ----------------------------------------------------------------------
 
-def test_spectrum_rows_put_fundamental_at_zero_dbc():
-    import model_thd
-    rows = model_thd.spectrum_rows(numpy.array([0.0, 1e4, 2e4]), numpy.array([0.9, 0.7, 0.007]), 1)
-    assert rows[1] == (1e4, pytest.approx(0.0))
-    assert rows[2][1] == pytest.approx(-40.0)
-
-
 def test_thd_record_fails_without_bench_run(tmp_path, capsys):
     import model_thd
     assert model_thd.main([str(tmp_path / "none"), "--folder", str(tmp_path / "run")]) == 1

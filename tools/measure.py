@@ -149,9 +149,9 @@ def thd_coherent(t, v, frequency, periods, harmonics=10, points=None):
     return 10 * math.log10(max(power, 1e-300) / fundamental ** 2), fundamental
 
 
-def spectrum_dbc(t, v, frequency, periods, harmonics=10):
+def spectrum_dbc(t, v, frequency, periods, harmonics=10, points=None):
     """Bins from the first above DC to the one past harmonic 'harmonics', in dB to the fundamental."""
-    bins, spectrum = coherent_spectrum(t, v, frequency, periods, harmonics)
+    bins, spectrum = coherent_spectrum(t, v, frequency, periods, harmonics, points)
     last = (harmonics + 1) * periods
     dbc = 20 * numpy.log10(numpy.maximum(spectrum[1:last + 1], 1e-300) / spectrum[periods])
     return bins[1:last + 1], dbc

@@ -8,13 +8,12 @@
 
 import argparse
 import csv
-import math
 import os
 import subprocess
 import sys
 from pathlib import Path
 
-from measure import MeasureError, coherent_spectrum, harmonic_levels, read_wrdata, thd_coherent
+from measure import MeasureError, coherent_spectrum, harmonic_levels, read_wrdata, spectrum_dbc, thd_coherent
 
 ROOT = Path(__file__).resolve().parent.parent
 FREQUENCY = 10e3
@@ -52,12 +51,6 @@ def run(bench_folder, folder):
     return folder / "model_distortion.dat"
 
 
-def spectrum_rows(frequencies, spectrum, periods):
-    """(frequency_hz, level_dbc) pairs with the fundamental at 0 dBc."""
-    fundamental = spectrum[periods]
-    return [(float(f), 20 * math.log10(max(a, 1e-300) / fundamental)) for f, a in zip(frequencies, spectrum)]
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="long THD spectrum of the model")
     parser.add_argument("bench_folder", help="run folder of the bench model at one corner")
@@ -67,7 +60,8 @@ def main(argv=None):
     try:
         t, v = read_wrdata(run(args.bench_folder, args.folder), 1)
         thd, amplitude = thd_coherent(t, v, FREQUENCY, PERIODS, HARMONICS, POINTS)
-        frequencies, spectrum = coherent_spectrum(t, v, FREQUENCY, PERIODS, HARMONICS, POINTS)
+        _, spectrum = coherent_spectrum(t, v, FREQUENCY, PERIODS, HARMONICS, POINTS)
+        bins, levels = spectrum_dbc(t, v, FREQUENCY, PERIODS, HARMONICS, POINTS)
     except MeasureError as error:
         print(f"model thd error: {error}", file=sys.stderr)
         return 1
@@ -79,7 +73,7 @@ def main(argv=None):
         with open(args.csv, "w", newline="") as handle:
             writer = csv.writer(handle)
             writer.writerow(["frequency_hz", "level_dbc"])
-            for frequency, level in spectrum_rows(frequencies, spectrum, PERIODS):
+            for frequency, level in zip(bins, levels):
                 writer.writerow([f"{frequency:.6g}", f"{level:.6g}"])
     return 0
 
