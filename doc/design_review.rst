@@ -168,3 +168,32 @@ The steered tails, the capacitor on the mux node and the new cascode diode chang
      - minor
      - Both comments rewritten from the runs.
      - cells/mural_buffer.spice.
+
+4 Findings of the model and the register flow
+=============================================
+
+The model and the register's flow were built after the steered buffer. The table below keeps what their first runs showed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - M1
+     - A two-pole, slew-limited model settled 35% early at tt (0.571 us and 0.627 us against 0.883 us and 0.880 us on the whole circuit), because the handover node of the steered pairs relaxes over about 150 ns after a large step and draws current from the source through the input capacitance.
+     - serious
+     - A recovery branch (c_slow, tau_slow) and a differential input capacitance (c_diff) in the model, fitted at each corner from benches/model_slew.sp (doc/failures/model_settling_tail.rst).
+     - model_settling row, met at every corner (doc/model.rst).
+   * - M2
+     - The register's sel lines can be decoded combinationally from the next channel without any failure of the register testbench, which samples only at sclk edges.
+     - minor
+     - The routed netlist is simulated with SDF at the slow and fast corners, and any sel transition outside its window counts as a glitch.
+     - register_sel_glitches row, 0 at both corners, and the planted fault tests/faults/register_decoded_next_sel.patch, which gives 66 glitches at each corner (doc/records/register_gatesim.txt).
+   * - M3
+     - With pins on its sides in met3, a copy of the register stalled the detailed router on two met3 spacing violations against VDD for 21 passes.
+     - minor
+     - Pins on the top and bottom edges in met2, and at most 20 router passes (doc/failures/flow_pin_spacing.rst).
+     - flow_violations row, 0.

@@ -1,0 +1,284 @@
+.. ----------------------------------------------------------------------
+.. datasheet.rst   MURAL analog test-access macro datasheet
+.. ----------------------------------------------------------------------
+
+=============================================
+MURAL analog test-access macro, SKY130 1.8 V
+=============================================
+
+1 Description
+=============
+
+MURAL connects any one of eight internal nanoamp nodes of a battery-less sensor radio to one ESD-protected analog pad for the production tester. Each node reaches a shared mux node through a T-switch channel, two complementary transmission gates in series with a grounded NMOS shunt between them. A rail-to-rail unity-gain buffer with complementary low-threshold input pairs and a class-AB output copies the mux node to the pad through a dual-diode pad network. A serial test register selects the channel with break-before-make, and powers the buffer and its self-biased reference down when no channel is needed. An RC-triggered clamp protects the supply.
+
+::
+
+    node0 -| T-switch 0 |-+
+      ...                 +-- mux --|+ buffer |--+-- core --| pad ESD |-- PAD -- tester
+    node7 -| T-switch 7 |-+         |-        |  |
+                 ^ sel[7:0]         +---------|--+
+    sclk, sdi, cs_n, rst_n -| test register |-- en --| bias reference |-- ibias
+    vdd --| RC rail clamp |-- vss
+
+A selected node sees the leakage of the channels and the charge that a selection moves, and nothing else. An open channel holds its middle node at vss, so an aggressor on an open node must cross two off gates with a low impedance between them.
+
+2 Ports
+=======
+
+The macro's ports are listed below. The analog part is the subcircuit mural_analog, and the register is the module mural_test_register, whose sel[7:0] and en drive the analog part inside the macro.
+
+=============  =========  ==========================================================
+Port           Direction  Function
+=============  =========  ==========================================================
+node0..node7   analog     monitored nodes, vss to VDD
+pad            analog     buffered copy of the selected node, to the tester
+sclk           input      serial clock, 10 MHz, held low in power-down
+cs_n           input      frame select, active low
+sdi            input      serial data, sampled on the rising edge of sclk
+sdo            output     readback, shifted out on the rising edge of sclk
+rst_n          input      asynchronous reset, active low, held low while VDD ramps
+vdd            supply     1.62 V to 1.98 V
+vss            supply     ground
+=============  =========  ==========================================================
+
+3 Register protocol
+===================
+
+The tester shifts 4-bit frames, MSB first, into sdi on rising sclk edges while cs_n is low. A frame is {enable, channel[2:0]}. The first rising edge that samples cs_n high after exactly four bits is the select edge. A frame of any other length is ignored and changes nothing.
+
+At the select edge every sel line falls. Two sclk cycles later the sel line of the new channel rises if enable is set. A frame with enable clear powers the buffer and the reference down and leaves every channel open. A frame that leaves power-down keeps every channel open for 32 sclk edges, so that the reference starts and the buffer settles before a node is connected.
+
+The timing that the tester must give is listed below.
+
+=================================================  ============================
+Rule                                               Value
+=================================================  ============================
+sclk frequency                                     10 MHz or less
+sclk edges with cs_n high after a frame            3 or more
+the same, after a frame that leaves power-down     35 or more
+sclk in power-down                                 held low
+rst_n while VDD ramps                              held low
+=================================================  ============================
+
+During a frame sdo shifts out {connected, channel[2:0]} of the state before it, where connected is set once the open interval has ended and the channel is closed. A frame of five bits reads the state back without changing it. rst_n clears every flop asynchronously, and its release is synchronised to sclk by two flops. A frame may follow the release of rst_n with sclk stopped in between.
+
+4 Electrical characteristics
+============================
+
+4.1 Conditions and sources
+--------------------------
+
+Every figure below is the worst over the corners that the table names: tt (1.80 V, 27 C), ss (1.62 V, 0 C, high R and C) and ff (1.98 V, 85 C, low R and C). Rows that name a temperature also run at 0 C and at 85 C on every corner. Figures of the specification's rows come from one CI run, `signoff run signoff/mural.toml` in .ci/run, called the CI run below. In that run the drawn mux and buffer core is simulated as its extracted netlist with capacitance only (source "extracted"), and the bias reference, the pad network and the rail clamp as their schematics with estimated wire loads. Rows with samples give the worst of ten fixed-seed mismatch samples. Other figures come from recorded runs, each named by its make target, with its results under doc/records.
+
+4.2 Specification rows
+----------------------
+
+The rows of the specification and of the project are listed below with their figures.
+
+=================================  ==========  =====  =====  =====  ================  ====================
+Row                                Limit       tt     ss     ff     Source            Run
+=================================  ==========  =====  =====  =====  ================  ====================
+function_typical                   5 mV max    0.261                extracted         CI run
+function                           5 mV max    0.261  0.154  0.434  extracted         CI run
+inl, 100 kohm, 10 samples          3 mV max    0.75   0.73   0.78   extracted         CI run
+thd, 10 kHz 1.4 Vpp, 10 samples    -55 dB max  -62.1  -61.8  -62.7  extracted         CI run
+isolation, 1 MHz                   60 dB min   87.9   88.1   87.7   extracted         CI run
+settling to 1 mV, 0 C and 85 C     2 us max    0.91   1.02   0.89   extracted         CI run
+phase_margin, 0 C and 85 C         55 deg min  70.0   72.3   67.0   extracted         CI run
+leakage, 85 C                      500 pA max  343    302    418    extracted         CI run
+test_current                       150 uA max  102.6                extracted         CI run
+powerdown_current                  100 nA max  11.4                 extracted         CI run
+startup, 0 C and 85 C              10 us max   0.65   0.94   0.81   extracted         CI run
+model_settling                     15 % max    6.3    12.5   9.3    model, extracted  CI run
+logic_bench                        0 max       0                    RTL               CI run
+logic_reset                        0 max       0                    RTL               CI run
+flow_violations                    0 max       0                    routed            CI run
+flow_slack, 5 % derate             0 ns min    0.18                 routed            CI run
+unpowered_leakage (project), 85 C  500 pA max  42.2   37.3   52.3   extracted         CI run
+buffer_operating_point (project)   41 min      41     41     41     schematic         CI run
+buffer_open_loop_gain (project)    80 dB min   80.4   84.7   69.8   schematic         CI run
+register_sel_glitches (project)    0 max       0                    routed            CI run
+esd_clamp (stretch)                3.3 V max   2.61   2.72   2.52   schematic         .ci/run, signoff sim
+=================================  ==========  =====  =====  =====  ================  ====================
+
+The row buffer_open_loop_gain misses its limit at ff, 85 C and 1.88 V, where the output device leaves saturation within about 0.12 V of a rail. It stands in signoff/pending with its best figure and four recorded attempts (doc/records/buffer_open_loop_gain.rst). The inl row, which this gain feeds, is met at every corner. Units are those of the limit, and the register's rows and flow_slack are judged once, at their own corners.
+
+The power-down figure contains about 7 nA from the 1 Tohm simulator shunts of its bench. The esd_clamp row is a stretch row that gates nothing. Its bench strikes the unpowered macro and never uses the corner's VDD, so `signoff run` leaves it unjudged, and .ci/run runs it at each corner with `signoff sim`.
+
+4.3 Buffered path
+-----------------
+
+The figures of the path from a selected node to the pad are listed below. Offset is that of the whole path, which is not trimmed.
+
+===================================  ===============  ===============  ===============  ====================================
+Figure                               tt               ss               ff               Source, run
+===================================  ===============  ===============  ===============  ====================================
+offset, sigma of 300 samples, VDD/2  1.46 mV                                            schematic, make record-r2
+offset, sigma of 300 samples, 0.3 V  2.39 mV                                            schematic, make record-r2
+systematic offset over the range     0.18 to 0.34 mV  0.11 to 0.19 mV  0.29 to 0.91 mV  extracted, model bench in the CI run
+unity-gain frequency, least          3.24 MHz         2.56 MHz         3.74 MHz         extracted, model bench in the CI run
+slew rate up, down                   3.58, 3.46 V/us  2.40, 2.44 V/us  4.96, 5.33 V/us  extracted, model bench in the CI run
+THD from 1 ohm, nominal              -70.8 dB         -70.1 dB         -72.2 dB         extracted, make record-r6
+THD from 100 kohm, 64 periods        -68.3 dB         -67.0 dB         -69.1 dB         model, make record-model-thd
+input capacitance of the buffer      0.53 to 0.93 pF  0.56 to 0.93 pF  0.52 to 0.93 pF  schematic, make record-r6
+===================================  ===============  ===============  ===============  ====================================
+
+.. figure:: inl.png
+
+   INL of the buffered path against level, 100 kohm source, nominal sample at tt (make plots, linearity bench, extracted core).
+
+.. figure:: thd_spectrum.png
+
+   Spectrum of the pad for 10 kHz, 1.4 Vpp from 100 kohm into 10 pF over 64 coherent periods at tt (make record-model-thd and make plots, Verilog-A model).
+
+.. figure:: settling.png
+
+   Pad settling after the select edge for 1 V channel-to-channel steps from 10 kohm sources into 10 pF, tt at 27 C (make plots, settling bench, extracted core).
+
+.. figure:: loop_gain.png
+
+   Loop gain of the buffer with the selected channel and 10 pF at the pad, eight cases of source and level at tt and 27 C (make plots, stability bench, extracted core).
+
+Noise is an estimate from .noise at the operating point of test mode, because ngspice devices are silent in transient and the register is not clocked while the pad is measured. It is mostly 1/f noise of the input pairs. The densities at the pad are listed below for channel 0 at mid-rail (make record-datasheet, extracted core).
+
+=====================================  ============  ============  ============
+Figure                                 tt            ss            ff
+=====================================  ============  ============  ============
+density at 1 kHz, 100 kohm source      261 nV/rtHz   260 nV/rtHz   264 nV/rtHz
+density at 10 kHz, 100 kohm source     114 nV/rtHz   113 nV/rtHz   116 nV/rtHz
+density at 100 kHz, 100 kohm source    71.5 nV/rtHz  71.0 nV/rtHz  74.5 nV/rtHz
+macro alone at 100 kHz, source silent  58.9 nV/rtHz  59.6 nV/rtHz  60.0 nV/rtHz
+10 Hz to 1 MHz, 100 kohm source        70.6 uV rms   70.3 uV rms   73.6 uV rms
+10 Hz to 1 MHz, 10 kohm source         57.7 uV rms   58.1 uV rms   59.0 uV rms
+=====================================  ============  ============  ============
+
+The power-supply rejection from VDD to the pad, with channel 0 at mid-rail, is listed below (make record-datasheet, extracted core). It falls by about 20 dB a decade above about 2 kHz, so the tester's supply must be quiet above that frequency during a measurement.
+
+==================  =======  =======  =======
+Frequency           tt       ss       ff
+==================  =======  =======  =======
+DC                  71.1 dB  71.6 dB  70.6 dB
+1 kHz               67.0 dB  66.6 dB  67.1 dB
+100 kHz             29.2 dB  28.4 dB  29.8 dB
+1 MHz               12.7 dB  11.7 dB  13.6 dB
+least up to 10 MHz  6.2 dB   6.4 dB   6.1 dB
+==================  =======  =======  =======
+
+4.4 The pad as the tester sees it
+---------------------------------
+
+The buffer's loop is closed at the core side of the pad network, so the tester sees the network's series resistor behind a low output impedance. The figures below come from make record-datasheet (extracted core). In power-down the pad is a capacitance with a leakage of about a nanoampere or less, except at 85 C on the ff corner, where up to 234 nA flows out of the pad. With VDD at 0 V the pad's upper diodes conduct from about 0.2 V, so the tester must not force the pad while VDD is absent.
+
+========================================================  ===============  =========================  =============
+Figure                                                    tt               ss                         ff
+========================================================  ===============  =========================  =============
+output resistance, test mode, DC                          266 ohm          298 ohm                    235 ohm
+output impedance, test mode, 1 MHz                        349 ohm          464 ohm                    275 ohm
+output impedance, test mode, 10 MHz                       1.10 kohm        1.42 kohm                  0.89 kohm
+capacitance, power-down                                   4.3 to 4.5 pF    4.7 to 4.8 pF              3.9 to 4.2 pF
+current out of the pad, power-down, 0.1 V to VDD - 0.1 V  0.37 to 0.86 nA  0.04 nA out to 0.01 nA in  112 to 234 nA
+capacitance, VDD at 0 V                                   2.0 to 2.3 pF    2.0 to 2.1 pF              2.0 to 2.6 pF
+current into the pad, VDD at 0 V, pad at 0.1 V            13.2 nA          0.15 nA                    1.36 uA
+current into the pad, VDD at 0 V, pad at 0.3 V            4.8 uA           0.29 uA                    59 uA
+========================================================  ===============  =========================  =============
+
+4.5 Loading of the monitored nodes
+----------------------------------
+
+A selected node sees the leakage of its own channel, of the seven open channels through the mux node, and of the buffer input. An open node sees the leakage of its first gate and of its shunt. The curve below gives the current drawn from node0 against its voltage (make record-datasheet, leakage_sweep bench, extracted core), with the other nodes at their nominal levels.
+
+.. figure:: leakage.png
+
+   Leakage into node0 against its voltage, selected and open, at 85 C on every corner and at 27 C at tt (make record-datasheet, extracted core).
+
+=====================================  ========  ========  ========  ========
+Figure                                 tt, 27 C  tt, 85 C  ss, 85 C  ff, 85 C
+=====================================  ========  ========  ========  ========
+node0 selected, worst from vss to VDD  3.9 pA    343 pA    302 pA    418 pA
+node0 open, worst from vss to VDD      0.9 pA    42.2 pA   36.4 pA   52.8 pA
+=====================================  ========  ========  ========  ========
+
+A selection moves charge between the mux node and the new node. The net charge at the first selection after power-down, and on a change from one channel to another, is listed below for 10 pF nodes fed by 10 nA (make record-r13, tt, extracted core). Recovery time is the net charge over 10 nA. The mux node rests near vss while every channel is open, so a node far above vss gives up most charge.
+
+=======  =============  ============================================  ==============  =================  ======================  ===========
+Channel  Nominal level  Net charge, first selection after power-down  Node excursion  Recovery at 10 nA  Net charge on a change  Change from
+=======  =============  ============================================  ==============  =================  ======================  ===========
+0        1.2 V          1.24 pC                                       -142 mV         124 us             1.06 pC                 channel 1
+1        0.4 V          -0.79 pC                                      +88 mV          79 us              -1.09 pC                channel 7
+2        0.4 V          0.10 pC                                       -8 mV           10 us              -1.23 pC                channel 7
+3        0.6 V          0.33 pC                                       -33 mV          33 us              -0.94 pC                channel 7
+4        0.4 V          -0.12 pC                                      +15 mV          12 us              -1.14 pC                channel 7
+5        VDD - 0.65 V   1.00 pC                                       -109 mV         100 us             0.94 pC                 channel 1
+6        0.5 V          -0.65 pC                                      +72 mV          65 us              -1.00 pC                channel 7
+7        VDD - 0.2 V    1.43 pC                                       -151 mV         143 us             1.55 pC                 channel 1
+=======  =============  ============================================  ==============  =================  ======================  ===========
+
+A positive charge is drawn from the node, a negative one pushed into it. The node excursion is the largest change of a 10 pF node. The recorded run ends 100 us after each selection, before the slowest nodes have recovered, so the record prints their checks as failed.
+
+With VDD at 0 V node0 sources at most 52.3 pA at 85 C (unpowered_leakage row, ff, CI run). During a 10 us VDD ramp a live node can source up to 2.2 uA for a moment (make record-r7, schematic blocks).
+
+4.6 Supply
+----------
+
+The supply current in each mode is listed below with sclk stopped (make record-datasheet, extracted core, register as its gate netlist on the kit's standard cells). The power-down current rises steeply with temperature. At ff and 85 C it is close to the current that flows out of the pad in power-down, which points to the low-threshold output PMOS (200 um wide) as its main source. The share of each device was not simulated. With sclk running at 10 MHz in power-down the register draws 2.52 uA at tt (make record-r8), which is why sclk must stay low.
+
+===========================  =======  =======  ========
+Mode                         tt       ss       ff
+===========================  =======  =======  ========
+test mode, channel selected  97.4 uA  72.7 uA  139.0 uA
+power-down                   12.1 nA  8.9 nA   208.5 nA
+power-down, sclk at 10 MHz   2.52 uA
+===========================  =======  =======  ========
+
+The bias reference starts within 10 us after a VDD ramp of 10 us or 1 ms and after an enable edge (startup row). The rail clamp holds VDD at 2.72 V or less while 1.33 A flows for 150 ns into the unpowered macro (esd_clamp row), and draws at most 1.8 uA on 10 us ramps (make record-r12).
+
+5 Test register
+===============
+
+The register is synthesised and routed by the stock OpenROAD flow on the sky130_fd_sc_hd cells (`make flow`, scripts/flow_register.sh). The routed design is timed in OpenSTA with its extracted parasitics at a slow corner (ss, 100 C, 1.60 V, maximum RC) and a fast corner (ff, -40 C, 1.95 V, minimum RC), with a derate of 5% on every path, and simulated in Icarus with each corner's SDF. The figures below come from the CI run (flow bench).
+
+============================================================  ========  ========
+Figure                                                        Slow      Fast
+============================================================  ========  ========
+worst setup slack, 100 ns sclk period                         7.45 ns   9.06 ns
+worst hold, recovery or removal slack                         0.352 ns  0.182 ns
+latest sel change after the sclk edge, routed gate-level run  2.30 ns   0.83 ns
+sel glitches in the routed gate-level run, 26 frames          0         0
+============================================================  ========  ========
+
+The routed register has 141 cells in 1599 um2 and no routing, antenna, slew or capacitance violation. The timing assumes that the tester changes sdi, cs_n and rst_n on the falling edge of sclk and reads sdo on the falling edge, and that sel and en settle within 10 ns of the rising edge.
+
+6 Model
+=======
+
+The Verilog-A model of the buffered path (model/mural_path.va, described in doc/model.rst) is compiled by OpenVAF and holds one channel's on-resistance against level, the mux node's capacitance, the buffer's offset and gain against level, slew in each direction, two poles, a slow recovery branch of the input pairs, and the pad network. Its command bench extracts every parameter at the corner of the run from the drawn core (extracted), the bias reference and the pad network, then runs the settling case on the model and on the whole circuit. The agreement is listed below (CI run, model bench).
+
+=====================================  ===============  ===============  ===============
+Figure                                 tt               ss               ff
+=====================================  ===============  ===============  ===============
+model settling, step up and down       0.938, 0.936 us  1.086, 1.077 us  0.884, 0.869 us
+transistor settling, step up and down  0.883, 0.880 us  0.966, 1.018 us  0.886, 0.795 us
+settle_error_pct                       6.3 %            12.5 %           9.3 %
+=====================================  ===============  ===============  ===============
+
+The model leaves out the charge that an opening channel injects into the mux node, the channels' off-leakage, mismatch and noise. Its THD figures therefore compare with nominal transistor runs, not with the worst of ten samples.
+
+7 Operating rules
+=================
+
+The macro meets the figures of section 4 only under the rules below.
+
+* VDD is present whenever a monitored node is live, and ramps in 10 us or more. rst_n is held low while VDD ramps.
+* The tester follows the frame rules of section 3, runs sclk at 10 MHz or less until the readback reads connected, and holds sclk low in power-down.
+* The pad is loaded by the tester's 10 pF or less and is never forced while VDD is absent.
+* A node's source must supply the selection charge of section 4.5, or the tester waits for the node to recover before it measures.
+* Every node stays between vss and VDD.
+
+8 Layout
+========
+
+The mux and buffer core measures 334 um by 226 um. It is drawn by layout/mural_core.py from the device lines of the channel and buffer netlists, with the input pairs in common-centroid units and the node wires crossing the shielded mux bus at right angles. `signoff run signoff/mural_core.toml` finds no DRC error in the KLayout deck or in Magic and an LVS match.
+
+.. figure:: layout.png
+
+   The drawn core (make layout-png).

@@ -15,9 +15,11 @@ The buffer steers each input tail between its pair and a switch pair whose gates
 
 The mux and buffer core (mural_core, 334 um by 226 um) is drawn by layout/mural_core.py with gdstk from the device lines of cells/mural_tswitch.spice and cells/mural_buffer.spice, so a changed size or an added device only needs `make layout`. The script also writes cells/mural_core.spice, the device-only netlist that LVS compares with, and mural_core_wells, the n-well junctions that extraction leaves out. The input pairs are interdigitated in common-centroid units with shorted end dummies, and every NMOS whose body is not vss sits in its own p-well in deep n-well. Eight channels face outwards from one shielded mux bus, so node wires cross it at right angles. doc/layout.png shows the drawn core (`make layout-png`).
 
+The test register is placed and routed by the stock OpenROAD flow on sky130_fd_sc_hd (scripts/flow_register.sh), 141 cells and 1599 um2. Its routed netlist is timed in OpenSTA with its own extracted parasitics at a slow and a fast corner with a 5 % derate, and then simulated in Icarus with each corner's SDF, where any sel transition outside its window counts as a glitch. A Verilog-A model of the buffered path (model/mural_path.va, doc/model.rst) takes its parameters from simulations of the drawn core, the bias reference and the pad network at each corner, and gives the long THD spectra.
+
 ## 1 Results
 
-The table below gives the worst figure of each row of the specification at each corner from one `signoff run signoff/mural.toml` (tt 1.80 V 27 C, ss 1.62 V 0 C, ff 1.98 V 85 C, and both 0 C and 85 C where a row names a temperature). In that run the drawn core (the eight channels, the mux node and the buffer) is simulated as its extracted netlist with capacitance only, and the bias reference, the pad network and the rail clamp as their schematics with estimated wire loads. Rows with samples give the worst of ten fixed-seed mismatch samples. No figure comes from a Verilog-A model yet.
+The table below gives the worst figure of each row of the specification at each corner from one `signoff run signoff/mural.toml` (tt 1.80 V 27 C, ss 1.62 V 0 C, ff 1.98 V 85 C, and both 0 C and 85 C where a row names a temperature). In that run the drawn core (the eight channels, the mux node and the buffer) is simulated as its extracted netlist with capacitance only, and the bias reference, the pad network and the rail clamp as their schematics with estimated wire loads. Rows with samples give the worst of ten fixed-seed mismatch samples. The row model_settling compares the Verilog-A model of the buffered path (doc/model.rst) with the whole circuit, and the register's rows come from Icarus and from the stock OpenROAD flow. doc/datasheet.rst gives these figures with the others that a user of the macro needs.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
@@ -35,6 +37,12 @@ The table below gives the worst figure of each row of the specification at each 
 | unpowered_leakage (project row), node0 at 0.6 V and 1.2 V with VDD at 0 V, 85 C | 500 pA | 42.2 pA | 37.3 pA | 52.3 pA | met |
 | buffer_operating_point (project row), levels of 41 whose operating point Newton finds alone, schematic buffer | 41 | 41 | 41 | 41 | met |
 | buffer_open_loop_gain (project row), least over the 41 levels, schematic buffer | 80 dB | 80.4 dB | 84.7 dB | 69.8 dB | unmet at ff, pending |
+| model_settling, Verilog-A model against the whole circuit, worse settling-time error of the two steps | 15 % | 6.3 % | 12.5 % | 9.3 % | met |
+| logic_bench, failures in the register testbench (Icarus, RTL) | 0 | 0 | | | met |
+| logic_reset, unknown outputs in the same testbench | 0 | 0 | | | met |
+| flow_violations, routing DRC, antenna, unrouted nets, slew and capacitance of the routed register | 0 | 0 | | | met |
+| flow_slack, worst setup, hold, recovery and removal slack at the flow's slow and fast corners, 5 % derate | 0 ns | 0.18 ns | | | met |
+| register_sel_glitches (project row), sel transitions outside their windows in the routed gate-level runs at the slow and fast corners | 0 | 0 | | | met |
 | esd_clamp (stretch), 1.33 A for 150 ns into the unpowered macro | 3.3 V | 2.61 V | 2.72 V | 2.52 V | under the limit, printed by .ci/run |
 
 The power-down figure includes about 7 nA from the 1 Tohm simulator shunts that the supply bench needs (benches/supply.sp). `signoff run` does not judge the stretch row esd_clamp, because its bench strikes the unpowered macro and so never uses the corner's VDD, and the locked row gives no reason for that. The row stands in signoff/pending with a reason that starts with 'tool:', and .ci/run runs the same bench with `signoff sim signoff/mural.toml clamp --corner CORNER` at each corner, which gave the figures above.
@@ -47,16 +55,20 @@ The recorded runs below are kept outside CI (make targets named in the table, re
 |---|---|---|---|
 | channel resistance peak, 0.1 V to VDD - 0.1 V | record-r1, schematic | ss | 18.9 kohm at 0.97 V (budget 20 kohm) |
 | channel off-leakage, selected and open node | record-r1, schematic | ff | 387 pA, 49 pA |
-| offset of the buffered path, 300 samples | record-r2, schematic | tt | sigma 1.56 mV at VDD/2 to 2.54 mV at 0.3 V |
+| offset of the buffered path, 300 samples | record-r2, schematic | tt | sigma 1.46 mV at VDD/2 to 2.39 mV at 0.3 V, pair step 1.17 mV sigma |
 | buffer open-loop gain with the common mode moving (offset slope) | record-r3, schematic | ss, ff | 67.7 dB, 60.7 dB |
 | buffer alone phase margin, least over four levels | record-r5, schematic | tt, ss, ff | 76.4, 79.1, 71.4 deg (budget 65 deg) |
-| thd from 1 ohm and from 100 kohm, nominal | record-r6, schematic | ss | -70.2 dB, -67.4 dB |
+| thd from 1 ohm and from 100 kohm, nominal | record-r6, drawn core extracted | ss | -70.1 dB, -67.5 dB |
 | live nodes with VDD held at 0, worst node current | record-r7, schematic | ff, 85 C | 61.5 pA |
 | power-down current with sclk running at 10 MHz | record-r8, schematic | tt | 2.52 uA |
 | rail clamp current on 10 us and 1 us ramps | record-r12, schematic | worst corner | 1.8 uA, 712 mA |
 | selection charge, first selection after power-down and worst channel change, 10 nA into 10 pF | record-r13, extracted core | tt | 1.24 pC net into node0 after power-down, up to 1.55 pC on a change (channel 1 to 7), about 155 us to recover at 10 nA (the run's 100 us window ends first) |
 | isolation over all 56 pairs of selected and aggressor channel | record-isolation-pairs, extracted core | ss | 86.7 dB (channel 5 selected, aggressor on channel 1) |
 | each block's shortest bench at the crossings of the ranges (ss 85 C, ff 0 C, ff 1.62 V 85 C, ss with low R and C, ff with high R and C) | record-crossings, drawn core extracted in select | five crossings | all met: channel 18.9 kohm and buffer alone 67.0 deg at ss with low R and C, leakage 387 pA at ff with high R and C, startup 1.11 us, function 0.47 mV, clamp 2.72 V |
+| datasheet figures: noise (estimate from .noise), PSRR, pad impedance, pad in power-down and unpowered, leakage against node voltage, supply current in each mode | record-datasheet, drawn core extracted | tt, ss, ff | doc/records/datasheet_figures.txt, summarised in doc/datasheet.rst |
+| long THD spectra, 64 coherent periods | record-model-thd, Verilog-A model | tt, ss, ff | -68.3 dB, -67.0 dB, -69.1 dB |
+| model bench with half-area Miller capacitors | record-model-fault, model and extracted core | tt | unity-gain frequency 5.76 MHz to 8.79 MHz, settle_error_pct 6.3 % to 24.1 % |
+| routed register with three planted sel decoders | record-register-gatesim, routed netlist with SDF | slow, fast | 0 glitches on the design, 66 at each corner with sel decoded from the next channel |
 
 ## 2 Use
 
@@ -67,17 +79,22 @@ make sequence
 bash .ci/run
 ```
 
-The project needs `signoff`, the sign-off command installed on this machine. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending. It also needs ngspice with XSPICE d_cosim, Icarus Verilog, Yosys and the SKY130 PDK under $PDK_ROOT, which this kind of machine provides. .ci/run installs pytest and numpy from PyPI.
+`make plots` runs the benches behind the datasheet's curves and writes the PNG files of doc/ with tools/plot_datasheet.py, `make flow` takes the register through the stock flow, and `make model` compiles the Verilog-A model.
+
+The project needs `signoff`, the sign-off command installed on this machine. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending. It also needs ngspice with XSPICE d_cosim, Icarus Verilog, Yosys, OpenVAF, OpenROAD with OpenSTA, OpenROAD-flow-scripts under $FLOW_HOME and the SKY130 PDK under $PDK_ROOT, which this kind of machine provides. .ci/run installs pytest, numpy, gdstk and matplotlib from PyPI.
 
 ## 3 Layout of the project
 
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block, and mural_analog, the level above |
-| rtl/, tb/ | the test register and its self-checking testbench |
+| rtl/, tb/ | the test register, its self-checking testbench and the routed gate-level testbench |
+| flow/ | stock-flow settings, SDC, extraction and OpenSTA scripts of the test register |
+| model/ | Verilog-A model of the buffered path, compiled by OpenVAF |
 | benches/ | ngspice decks that signoff runs, block benches, and benches/records.toml for the recorded runs |
-| tools/ | sizing tables, measures, stimulus generator, gate-netlist converter |
+| tools/ | sizing tables, measures, stimulus generator, gate-netlist converter, model bench and fit, flow report, datasheet plots |
+| scripts/ | register synthesis for the gate netlist, the stock-flow script |
 | signoff/ | the configuration, the locked limits and the pending list |
 | layout/ | the gdstk script of the drawn core and its picture script |
-| doc/ | design review, failure notes, recorded runs, doc/layout.png |
+| doc/ | datasheet, model description, design review, failure notes, recorded runs, plots |
 | tests/ | pytest cases of the measures and the netlist converter, planted faults |
