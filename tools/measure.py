@@ -205,6 +205,23 @@ def settled_value(t, v, start, until, tolerance):
 # Phase margin
 # ----------------------------------------------------------------------
 
+def gain_response(frequency, gain, what, name):
+    """Frequencies, complex gain and magnitude of a response that starts above 1.
+
+    what names the caller and name the gain in the messages.
+    """
+    frequency = numpy.asarray(frequency, float)
+    gain = numpy.asarray(gain, complex)
+    if frequency.shape != gain.shape or len(frequency) < 3 or numpy.any(numpy.diff(frequency) <= 0):
+        raise MeasureError(f"{what} needs rising frequencies and a gain at each")
+    if not numpy.all(numpy.isfinite(gain)):
+        raise MeasureError(f"the {name} holds a value that is not finite")
+    magnitude = numpy.abs(gain)
+    if magnitude[0] <= 1:
+        raise MeasureError(f"the {name} is below 1 at the lowest frequency")
+    return frequency, gain, magnitude
+
+
 def phase_margin(frequency, gain):
     """Phase margin in degrees and crossover in Hz of a return ratio.
 
@@ -212,16 +229,8 @@ def phase_margin(frequency, gain):
     positive and real well below crossover. PM = 180 deg + arg T where |T|
     first falls through 1.
     """
-    frequency = numpy.asarray(frequency, float)
-    gain = numpy.asarray(gain, complex)
-    if frequency.shape != gain.shape or len(frequency) < 3 or numpy.any(numpy.diff(frequency) <= 0):
-        raise MeasureError("phase_margin needs rising frequencies and a gain at each")
-    if not numpy.all(numpy.isfinite(gain)):
-        raise MeasureError("the loop gain holds a value that is not finite")
-    magnitude = numpy.abs(gain)
+    frequency, gain, magnitude = gain_response(frequency, gain, "phase_margin", "loop gain")
     phase = numpy.degrees(numpy.unwrap(numpy.angle(gain)))
-    if magnitude[0] <= 1:
-        raise MeasureError("the loop gain is below 1 at the lowest frequency")
     if abs(phase[0]) > 45:
         raise MeasureError(f"the loop gain starts at {phase[0]:.0f} deg, so its sign looks swapped")
     below = numpy.nonzero(magnitude < 1)[0]

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy
 
-from measure import MeasureError, worst
+from measure import MeasureError, gain_response, worst
 
 LEVELS = 9
 
@@ -85,15 +85,7 @@ def loop_figures(frequency, gain):
     of the unity-gain frequency, which is where a two-pole amplifier with a
     far dominant pole puts it.
     """
-    frequency = numpy.asarray(frequency, float)
-    gain = numpy.asarray(gain, complex)
-    if frequency.shape != gain.shape or len(frequency) < 3 or numpy.any(numpy.diff(frequency) <= 0):
-        raise MeasureError("loop_figures needs rising frequencies and a gain at each")
-    if not numpy.all(numpy.isfinite(gain)):
-        raise MeasureError("the open-loop gain holds a value that is not finite")
-    magnitude = numpy.abs(gain)
-    if magnitude[0] <= 1:
-        raise MeasureError("the open-loop gain is below 1 at the lowest frequency")
+    frequency, gain, magnitude = gain_response(frequency, gain, "loop_figures", "open-loop gain")
     if gain[0].real <= 0:
         raise MeasureError("the open-loop gain is not positive at the lowest frequency, so its sign looks swapped")
     unity = _log_crossing(frequency, numpy.log10(magnitude), 0.0, 0)
