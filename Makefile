@@ -6,7 +6,7 @@ PYTHON_EXE ?= python3
 REGISTER_CELLS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 REGISTER_PORTS = sclk rst_n cs_n sdi sdo sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 en
 
-.PHONY: all register layout model layout-png tables stimulus test register-bench sequence signoff clean record-r1 record-r3 record-r5 record-r8 \
+.PHONY: all packages register layout model layout-png tables stimulus test register-bench sequence signoff clean record-r1 record-r3 record-r5 record-r8 \
         record-r2 record-r6 record-op
 .PHONY: record-r7 record-r12 record-r13 record-crossings record-isolation-pairs
 .PHONY: record-model-thd record-model-fault
@@ -80,7 +80,12 @@ stimulus:
 # ----------------------------------------------------------------------
 # Main job and tests
 # ----------------------------------------------------------------------
-sequence: register layout model
+# Python packages from PyPI, the same list that the CI job installs
+packages:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+sequence: packages
+	$(MAKE) register layout model
 	signoff sim signoff/mural.toml sequence --corner tt
 
 test: register build/register/mural_test_register_tb.vvp

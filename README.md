@@ -81,7 +81,7 @@ bash .ci/run
 
 `make plots` runs the benches behind the datasheet's curves and writes the PNG files of doc/ with tools/plot_datasheet.py, `make flow` takes the register through the stock flow, and `make model` compiles the Verilog-A model.
 
-The project needs `signoff`, the sign-off command installed on this machine. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending. It also needs ngspice with XSPICE d_cosim, Icarus Verilog, Yosys, OpenVAF, OpenROAD with OpenSTA, OpenROAD-flow-scripts under $FLOW_HOME and the SKY130 PDK under $PDK_ROOT, which this kind of machine provides. .ci/run installs pytest, numpy, gdstk and matplotlib from PyPI.
+The project needs `signoff`, the sign-off command installed on this machine. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending. It also needs ngspice with XSPICE d_cosim, Icarus Verilog, Yosys, OpenVAF, OpenROAD with OpenSTA, OpenROAD-flow-scripts under $FLOW_HOME and the SKY130 PDK under $PDK_ROOT, which this kind of machine provides. Both commands install pytest, numpy, gdstk and matplotlib from PyPI (requirements.txt, `make packages`).
 
 ## 3 Layout of the project
 
