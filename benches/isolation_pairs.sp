@@ -25,6 +25,7 @@ vsel5 drive5 0 0
 vsel6 drive6 0 0
 vsel7 drive7 0 0
 ven   drive_en 0 {vdd}
+vlow  logic_low 0 0
 rsel0 drive0 sel0 50
 rsel1 drive1 sel1 50
 rsel2 drive2 sel2 50
@@ -34,6 +35,9 @@ rsel5 drive5 sel5 50
 rsel6 drive6 sel6 50
 rsel7 drive7 sel7 50
 ren   drive_en en 50
+rconnect drive_en connect 50
+rforce logic_low force 50
+rmute logic_low mute 50
 
 * ----------------------------------------------------------------------
 * Monitored nodes, nominal levels behind 100 kohm
@@ -68,7 +72,7 @@ cnode7 node7 0 1p
 * Macro and tester input
 * ----------------------------------------------------------------------
 xmacro node0 node1 node2 node3 node4 node5 node6 node7
-+ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 en pad vdd 0 mural_analog
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 connect force mute en pad vdd 0 mural_analog
 ctester pad 0 10p
 
 * ----------------------------------------------------------------------

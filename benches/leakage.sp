@@ -31,6 +31,9 @@ rsel5 logic_low  sel5 50
 rsel6 logic_low  sel6 50
 rsel7 logic_low  sel7 50
 ren   logic_high en   50
+rconnect logic_high connect 50
+rforce logic_low force 50
+rmute logic_low  mute 50
 
 * ----------------------------------------------------------------------
 * Node sources
@@ -56,7 +59,7 @@ rnode7 level7 node7 1k
 * Macro and tester input
 * ----------------------------------------------------------------------
 xmacro node0 node1 node2 node3 node4 node5 node6 node7
-+ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 en pad vdd vss mural_analog
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 connect force mute en pad vdd vss mural_analog
 ctester pad 0 10p
 
 * ----------------------------------------------------------------------

@@ -18,6 +18,9 @@ vsupply    supply     0          {rail * vdd}
 rsupply    supply     vdd        0.5
 vlogic_low logic_low  0          0
 renable    logic_low  en         50
+rconnect   logic_low  connect    50
+rforce     logic_low  force      50
+rmute      logic_low  mute       50
 rsel0      logic_low  sel0       50
 rsel1      logic_low  sel1       50
 rsel2      logic_low  sel2       50
@@ -53,7 +56,7 @@ rnode7     source7    node7      100k
 * ----------------------------------------------------------------------
 * The tester forces the pad. Its current gives the leakage, and at 1 MHz the capacitance.
 xmacro     node0 node1 node2 node3 node4 node5 node6 node7
-+          sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 en pad vdd 0 mural_analog
++          sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 connect force mute en pad vdd 0 mural_analog
 vpad       force      0          dc {level} ac 1
 rforce     force      pad        1
 

@@ -14,6 +14,9 @@ vsupply    supply     0          {vdd}
 rsupply    supply     vdd        0.5
 venable    en_src     0          {vdd}
 renable    en_src     en         50
+rconnect   en_src     connect    50
+rforce     sel_off    force      50
+rmute      sel_off    mute       50
 vselect    sel_on     0          {vdd}
 vdeselect  sel_off    0          0
 rsel0      sel_on     sel0       50
@@ -51,7 +54,7 @@ rnode7     source7    node7      100k
 * The tester's own 10 pF is left out, because the figure is what the tester looks into.
 * The test current is the only AC source, so v(pad) is the impedance in ohms.
 xmacro     node0 node1 node2 node3 node4 node5 node6 node7
-+          sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 en pad vdd 0 mural_analog
++          sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 connect force mute en pad vdd 0 mural_analog
 itest      0          pad        dc 0 ac 1
 
 * ----------------------------------------------------------------------

@@ -14,6 +14,9 @@ vsupply    supply     0          dc {vdd} ac 1
 rsupply    supply     vdd        0.5
 vdeselect  sel_off    0          0
 renable    supply     en         50
+rconnect   supply     connect    50
+rforce     sel_off    force      50
+rmute      sel_off    mute       50
 rsel0      supply     sel0       50
 rsel1      sel_off    sel1       50
 rsel2      sel_off    sel2       50
@@ -48,7 +51,7 @@ rnode7     source7    node7      100k
 * Macro and tester input
 * ----------------------------------------------------------------------
 xmacro     node0 node1 node2 node3 node4 node5 node6 node7
-+          sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 en pad vdd 0 mural_analog
++          sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 connect force mute en pad vdd 0 mural_analog
 
 ctester    pad        0          10p
 

@@ -46,10 +46,10 @@ cnode7 node7 0 1p
 * ----------------------------------------------------------------------
 * Register and macro
 * ----------------------------------------------------------------------
-xregister sclk rst_n cs_n sdi sdo sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 en vdd 0 mural_register_rtl
+xregister sclk rst_n cs_n sdi sdo sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 en connect force mute vdd 0 mural_register_rtl
 csdo sdo 0 5p
 xmacro node0 node1 node2 node3 node4 node5 node6 node7
-+ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 en pad vdd 0 mural_analog
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 connect force mute en pad vdd 0 mural_analog
 
 * Tester input, 10 pF
 ctester pad 0 10p

@@ -15,11 +15,12 @@ vsupply_fast supply_fast 0 pwl(0 0 10u {vdd})
 rsupply_fast supply_fast vdd_fast 0.5
 vdrive_fast  drive_fast  0 pwl(0 0 10u {vdd})
 ren_fast     drive_fast  en_fast   50
+rconnect_fast drive_fast connect_fast 50
 rsel_fast    drive_fast  sel_fast  50
 vnode_fast   source_fast 0 pwl(0 0 10u {level0})
 rnode_fast   source_fast node_fast 100k
 xfast node_fast open1_fast open2_fast open3_fast open4_fast open5_fast open6_fast open7_fast
-+ sel_fast 0 0 0 0 0 0 0 en_fast pad_fast vdd_fast 0 mural_analog
++ sel_fast 0 0 0 0 0 0 0 connect_fast 0 0 en_fast pad_fast vdd_fast 0 mural_analog
 ropen1_fast open1_fast 0 100k
 ropen2_fast open2_fast 0 100k
 ropen3_fast open3_fast 0 100k
@@ -36,11 +37,12 @@ vsupply_slow supply_slow 0 pwl(0 0 1m {vdd})
 rsupply_slow supply_slow vdd_slow 0.5
 vdrive_slow  drive_slow  0 pwl(0 0 1m {vdd})
 ren_slow     drive_slow  en_slow   50
+rconnect_slow drive_slow connect_slow 50
 rsel_slow    drive_slow  sel_slow  50
 vnode_slow   source_slow 0 pwl(0 0 1m {level0})
 rnode_slow   source_slow node_slow 100k
 xslow node_slow open1_slow open2_slow open3_slow open4_slow open5_slow open6_slow open7_slow
-+ sel_slow 0 0 0 0 0 0 0 en_slow pad_slow vdd_slow 0 mural_analog
++ sel_slow 0 0 0 0 0 0 0 connect_slow 0 0 en_slow pad_slow vdd_slow 0 mural_analog
 ropen1_slow open1_slow 0 100k
 ropen2_slow open2_slow 0 100k
 ropen3_slow open3_slow 0 100k
@@ -57,12 +59,13 @@ vsupply_enable supply_enable 0 {vdd}
 rsupply_enable supply_enable vdd_enable 0.5
 venable_enable drive_enable  0 pwl(0 0 5u 0 5.001u {vdd})
 ren_enable     drive_enable  en_enable  50
+rconnect_enable select_enable connect_enable 50
 vsel_enable    select_enable 0 {vdd}
 rsel_enable    select_enable sel_enable 50
 vnode_enable   source_enable 0 {level0}
 rnode_enable   source_enable node_enable 100k
 xenable node_enable open1_enable open2_enable open3_enable open4_enable open5_enable open6_enable open7_enable
-+ sel_enable 0 0 0 0 0 0 0 en_enable pad_enable vdd_enable 0 mural_analog
++ sel_enable 0 0 0 0 0 0 0 connect_enable 0 0 en_enable pad_enable vdd_enable 0 mural_analog
 ropen1_enable open1_enable 0 100k
 ropen2_enable open2_enable 0 100k
 ropen3_enable open3_enable 0 100k

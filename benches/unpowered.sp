@@ -29,6 +29,9 @@ rsel5 logic sel5 1k
 rsel6 logic sel6 1k
 rsel7 logic sel7 1k
 ren   logic en   1k
+rconnect logic connect 1k
+rforce logic force 1k
+rmute logic mute 1k
 
 * ----------------------------------------------------------------------
 * Nodes
@@ -49,7 +52,7 @@ rnode7 node7 0 100k
 * Macro and tester input
 * ----------------------------------------------------------------------
 xmacro node0 node1 node2 node3 node4 node5 node6 node7
-+ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 en pad vdd 0 mural_analog
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 connect force mute en pad vdd 0 mural_analog
 ctester pad 0 10p
 
 .control

@@ -39,6 +39,9 @@ rsel5_held logic_held sel5_held 1k
 rsel6_held logic_held sel6_held 1k
 rsel7_held logic_held sel7_held 1k
 ren_held logic_held en_held 1k
+rconnect_held logic_held connect_held 1k
+rforce_held logic_held force_held 1k
+rmute_held logic_held mute_held 1k
 vprobe0_held level0 source0_held 0
 vprobe1_held level1 source1_held 0
 vprobe2_held level2 source2_held 0
@@ -56,7 +59,7 @@ rnode5_held source5_held node5_held 100k
 rnode6_held source6_held node6_held 100k
 rnode7_held source7_held node7_held 100k
 xheld node0_held node1_held node2_held node3_held node4_held node5_held node6_held node7_held
-+ sel0_held sel1_held sel2_held sel3_held sel4_held sel5_held sel6_held sel7_held en_held pad_held vdd_held 0 mural_analog
++ sel0_held sel1_held sel2_held sel3_held sel4_held sel5_held sel6_held sel7_held connect_held force_held mute_held en_held pad_held vdd_held 0 mural_analog
 ctester_held pad_held 0 10p
 
 * ----------------------------------------------------------------------
@@ -76,6 +79,9 @@ rsel5_ramp logic_ramp sel5_ramp 1k
 rsel6_ramp logic_ramp sel6_ramp 1k
 rsel7_ramp logic_ramp sel7_ramp 1k
 ren_ramp logic_ramp en_ramp 1k
+rconnect_ramp logic_ramp connect_ramp 1k
+rforce_ramp logic_ramp force_ramp 1k
+rmute_ramp logic_ramp mute_ramp 1k
 vprobe0_ramp level0 source0_ramp 0
 vprobe1_ramp level1 source1_ramp 0
 vprobe2_ramp level2 source2_ramp 0
@@ -93,7 +99,7 @@ rnode5_ramp source5_ramp node5_ramp 100k
 rnode6_ramp source6_ramp node6_ramp 100k
 rnode7_ramp source7_ramp node7_ramp 100k
 xramp node0_ramp node1_ramp node2_ramp node3_ramp node4_ramp node5_ramp node6_ramp node7_ramp
-+ sel0_ramp sel1_ramp sel2_ramp sel3_ramp sel4_ramp sel5_ramp sel6_ramp sel7_ramp en_ramp pad_ramp vdd_ramp 0 mural_analog
++ sel0_ramp sel1_ramp sel2_ramp sel3_ramp sel4_ramp sel5_ramp sel6_ramp sel7_ramp connect_ramp force_ramp mute_ramp en_ramp pad_ramp vdd_ramp 0 mural_analog
 ctester_ramp pad_ramp 0 10p
 
 * ----------------------------------------------------------------------

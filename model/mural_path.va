@@ -7,9 +7,9 @@
 // ----------------------------------------------------------------------
 // T-switch channel
 // ----------------------------------------------------------------------
-module mural_channel_model(in, mux, sel, vdd, vss);
-    inout in, mux, sel, vdd, vss;
-    electrical in, mux, sel, vdd, vss;
+module mural_channel_model(in, mux, sel, link, vdd, vss);
+    inout in, mux, sel, link, vdd, vss;
+    electrical in, mux, sel, link, vdd, vss;
 
     // table levels, V
     parameter real level_low  = 0.1;
@@ -36,7 +36,7 @@ module mural_channel_model(in, mux, sel, vdd, vss);
     // real off-leakage is picoamperes and is not modelled.
     parameter real g_off = 1e-12 from [0:inf);
 
-    real level, on, resistance;
+    real level, on, resistance, threshold;
 
 `include "mural_table.vams"
 
@@ -48,8 +48,10 @@ module mural_channel_model(in, mux, sel, vdd, vss);
         resistance = table9(level, level_low, level_high,
                             r_0, r_1, r_2, r_3, r_4, r_5, r_6, r_7, r_8);
 
-        // on = 1 when sel is high, smooth about VDD/2
-        on = 0.5 * (1.0 + tanh((V(sel, vss) - 0.5 * V(vdd, vss)) / sel_width));
+        // on = 1 when sel and link are high, each smooth about VDD/2
+        threshold = 0.5 * V(vdd, vss);
+        on = 0.25 * (1.0 + tanh((V(sel, vss) - threshold) / sel_width))
+                  * (1.0 + tanh((V(link, vss) - threshold) / sel_width));
 
         // i = v (on / R + g_off)
         I(in, mux) <+ V(in, mux) * (on / resistance + g_off);
@@ -62,9 +64,9 @@ endmodule
 // ----------------------------------------------------------------------
 // Unity-gain buffer and mux node
 // ----------------------------------------------------------------------
-module mural_buffer_model(inp, inn, out, en, vss);
-    inout inp, inn, out, en, vss;
-    electrical inp, inn, out, en, vss;
+module mural_buffer_model(inp, inn, out, en, force_on, mute, vdd, vss);
+    inout inp, inn, out, en, force_on, mute, vdd, vss;
+    electrical inp, inn, out, en, force_on, mute, vdd, vss;
     electrical dominant, second, lag;
 
     // table levels, V
@@ -140,11 +142,19 @@ module mural_buffer_model(inp, inn, out, en, vss);
     // enable input capacitance, F
     parameter real c_en = 30e-15 from [0:inf);
 
+    // output resistance while the output stage drives, ohm
+    parameter real r_out = 1 from (0:inf);
+
+    // force switch on-resistance, ohm, and control transition width, V
+    parameter real r_force     = 10e3 from (0:inf);
+    parameter real force_width = 0.1 from (0:inf);
+
     // Internal nodes only, so any value gives the same response.
     parameter real c_stage = 1e-12 from (0:inf);
 
     real level, charge, offset, gain, gbw, f_second;
     real gm, differential, limit, current;
+    real threshold, drive, forced;
 
 `include "mural_table.vams"
 
@@ -195,9 +205,15 @@ module mural_buffer_model(inp, inn, out, en, vss);
         I(second, vss) <+ V(second, dominant) * `M_TWO_PI * f_second * c_stage;
         I(second, vss) <+ c_stage * ddt(V(second, vss));
 
-        // The output is stiff. The load of the pad and tester is inside the
-        // measured second pole, so it is not seen a second time here.
-        V(out, vss) <+ V(second, vss);
+        // mute turns the output stage off, force_on closes the force switch
+        threshold = 0.5 * V(vdd, vss);
+        drive  = 0.5 * (1.0 - tanh((V(mute, vss) - threshold) / force_width));
+        forced = 0.5 * (1.0 + tanh((V(force_on, vss) - threshold) / force_width));
+
+        // The driving output is stiff. The load of the pad and tester is inside
+        // the measured second pole, so it is not seen a second time here.
+        I(out, vss) <+ V(out, second) * drive / r_out;
+        I(inp, out) <+ V(inp, out) * forced / r_force;
     end
 endmodule
 

@@ -219,7 +219,7 @@ def model_card(parameters):
     """The .model lines and the subcircuit mural_analog_model, with the ports of mural_analog."""
     p = parameters
     levels = f"level_low={card_value(p['level_low'])} level_high={card_value(p['level_high'])}"
-    channels = "\n".join(f"nchannel{k} node{k} mux sel{k} vdd vss channel_card" for k in range(8))
+    channels = "\n".join(f"nchannel{k} node{k} mux sel{k} connect vdd vss channel_card" for k in range(8))
     return f"""* Model card, written by tools/model_bench.py from the block simulations of this run
 .model channel_card mural_channel_model {levels} c_sel={card_value(p['c_sel'])}
 + {table_parameters('r', p['r'])}
@@ -235,9 +235,9 @@ def model_card(parameters):
 + c_core={card_value(p['c_core'])} c_pad={card_value(p['c_pad'])}
 
 .subckt mural_analog_model node0 node1 node2 node3 node4 node5 node6 node7
-+ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 en pad vdd vss
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 connect force mute en pad vdd vss
 {channels}
-nbuffer mux core core en vss buffer_card
+nbuffer mux core core en force mute vdd vss buffer_card
 npad core pad vss pad_card
 
 * The rail clamp stays as transistors, because the run stalls under the
