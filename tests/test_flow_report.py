@@ -51,7 +51,7 @@ def write_run(folder, drc=0, antenna_nets=0, antenna_pins=0, unrouted=0, slew=0,
     for corner, found, delay, missed in zip(("slow", "fast"), glitches, delays, misses):
         files[corner].write_text(
             "SDF WARNING: slow.sdf:1856: TIMINGCHECK not supported.\n"
-            f"frames = 26\nedges = 320\nrises = 24\nsel_delay_ns = {delay}\n"
+            f"frames = 26\nedges = 320\nrises = 24\ndelay_ns = {delay}\n"
             f"misses = {missed}\nglitches = {found}\n")
     return files
 
@@ -80,8 +80,8 @@ def test_clean_run(tmp_path, capsys):
     assert found["worst_slack_ns"] == pytest.approx(0.18)
     assert found["cell_count"] == 141
     assert found["cell_area_um2"] == pytest.approx(1599.0)
-    assert found["sel_glitches"] == 0
-    assert found["sel_delay_slow_ns"] == pytest.approx(2.25)
+    assert found["glitches"] == 0
+    assert found["delay_slow_ns"] == pytest.approx(2.25)
 
 
 def test_violations_add_up(tmp_path, capsys):
@@ -107,9 +107,9 @@ def test_worst_slack_in_any_place(tmp_path, capsys, slacks, worst):
 @pytest.mark.parametrize("glitches", [(2, 0), (0, 3), (2, 3)])
 def test_glitches_add_over_corners(tmp_path, capsys, glitches):
     found = figures(write_run(tmp_path, glitches=glitches), capsys)
-    assert found["sel_glitches_slow"] == glitches[0]
-    assert found["sel_glitches_fast"] == glitches[1]
-    assert found["sel_glitches"] == sum(glitches)
+    assert found["glitches_slow"] == glitches[0]
+    assert found["glitches_fast"] == glitches[1]
+    assert found["glitches"] == sum(glitches)
 
 
 # ----------------------------------------------------------------------
@@ -164,7 +164,7 @@ def test_gate_run_with_error_fails(tmp_path, line):
 
 def test_gate_run_that_stopped_fails(tmp_path):
     files = write_run(tmp_path)
-    files["fast"].write_text("frames = 26\nedges = 320\nrises = 24\nsel_delay_ns = 0.8\n")
+    files["fast"].write_text("frames = 26\nedges = 320\nrises = 24\ndelay_ns = 0.8\n")
     assert flow_report.main(arguments(files)) == 1
 
 

@@ -125,19 +125,19 @@ def cells(metrics):
 
 def gate_run(log):
     """Glitches of one annotated run. The run must have ended, selected channels,
-    annotated its delays and met every expected change of sel."""
+    annotated its delays and met every expected change of the switch lines."""
     text = read_text(log)
     errors = [line for line in text.splitlines() if "SDF ERROR" in line or "FATAL" in line]
     if errors:
         raise FlowReportError(f"{log}: {errors[0]}")
-    figures = read_figures(log, ["frames", "rises", "sel_delay_ns", "misses", "glitches"])
+    figures = read_figures(log, ["frames", "rises", "delay_ns", "misses", "glitches"])
     if figures["frames"] < 1 or figures["rises"] < 1:
         raise FlowReportError(f"{log}: no channel was selected")
-    if figures["sel_delay_ns"] <= 0:
-        raise FlowReportError(f"{log}: sel changed with no delay, so the SDF did not take")
+    if figures["delay_ns"] <= 0:
+        raise FlowReportError(f"{log}: the switch lines changed with no delay, so the SDF did not take")
     if figures["misses"] > 0:
-        raise FlowReportError(f"{log}: sel missed {int(figures['misses'])} expected changes")
-    return int(figures["glitches"]), figures["sel_delay_ns"]
+        raise FlowReportError(f"{log}: the switch lines missed {int(figures['misses'])} expected changes")
+    return int(figures["glitches"]), figures["delay_ns"]
 
 
 # ----------------------------------------------------------------------
@@ -183,8 +183,8 @@ def report(args):
     for corner, log in corner_logs(args.gatesim).items():
         found, delay = gate_run(log)
         glitches += found
-        lines += [(f"sel_glitches_{corner}", found), (f"sel_delay_{corner}_ns", f"{delay:.3f}")]
-    lines.append(("sel_glitches", glitches))
+        lines += [(f"glitches_{corner}", found), (f"delay_{corner}_ns", f"{delay:.3f}")]
+    lines.append(("glitches", glitches))
 
     return [f"{name} = {value}" for name, value in lines]
 
