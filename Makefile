@@ -4,7 +4,7 @@
 PYTHON   ?= python3
 PYTHON_EXE ?= python3
 REGISTER_CELLS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-REGISTER_PORTS = sclk rst_n cs_n sdi sdo sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 en connect force mute
+REGISTER_PORTS = sclk rst_n cs_n sdi sdo sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 en connect force_on mute
 
 .PHONY: all packages register layout model layout-png tables stimulus test register-bench sequence signoff clean record-r1 record-r3 record-r5 record-r8 \
         record-r2 record-r6 record-op

@@ -7,7 +7,7 @@
 # on the rising edge. 10 ns is allowed for skew between the tester's sclk and
 # its data at the macro pins, which leaves 40 ns of each half period to the
 # register, and the tester needs sdo held for 5 ns after it. sel, en,
-# connect, force and mute must settle within 10 ns of the rising edge, so
+# connect, force_on and mute must settle within 10 ns of the rising edge, so
 # that the two open cycles end within 210 ns of the select edge.
 
 set period         100.0
@@ -29,7 +29,7 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 # ----------------------------------------------------------------------
 
 set tester_inputs  [get_ports {sdi cs_n rst_n}]
-set switch_outputs [get_ports {sel[*] en connect force mute}]
+set switch_outputs [get_ports {sel[*] en connect force_on mute}]
 
 # A sel line crosses up to 300 um of the core to its channel's inverter,
 # about 50 fF with the gates, and every output gets the same load.

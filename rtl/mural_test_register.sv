@@ -3,7 +3,6 @@
 // mural_test_register.sv   serial channel and mode select, break-before-make
 // ----------------------------------------------------------------------
 
-// force is a Verilog keyword, so the port carries the escaped name \force
 module mural_test_register (
     input  logic       sclk,
     input  logic       rst_n,
@@ -13,7 +12,7 @@ module mural_test_register (
     output logic [7:0] sel,
     output logic       en,
     output logic       connect,
-    output logic       \force ,
+    output logic       force_on,
     output logic       mute
 );
 
@@ -123,7 +122,7 @@ module mural_test_register (
         target_connect_next = target_connect;
         sel_next            = sel;
         connect_next        = connect;
-        force_next          = \force ;
+        force_next          = force_on;
         mute_next           = mute;
 
         if (select && !frame_enable) begin
@@ -184,7 +183,7 @@ module mural_test_register (
             target_connect <= 1'b0;
             sel            <= '0;
             connect        <= 1'b0;
-            \force         <= 1'b0;
+            force_on       <= 1'b0;
             mute           <= 1'b0;
         end else begin
             en             <= en_next;
@@ -195,7 +194,7 @@ module mural_test_register (
             target_connect <= target_connect_next;
             sel            <= sel_next;
             connect        <= connect_next;
-            \force         <= force_next;
+            force_on       <= force_next;
             mute           <= mute_next;
         end
 

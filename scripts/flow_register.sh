@@ -66,15 +66,10 @@ MURAL_RESULTS=$results openroad -no_init -exit "$root/flow/routed_nets.tcl" > "$
 # Routed gate-level runs
 # ----------------------------------------------------------------------
 
-# OpenROAD writes the port force without the escape that a Verilog keyword
-# needs, so Icarus gets a copy with the port written as \force.
-sed -E 's/(^|[^\\A-Za-z0-9_$])force([^A-Za-z0-9_$]|$)/\1\\force \2/g' \
-    "$results/6_final.v" > "$out/6_final_icarus.v"
-
 # The cell models are read as libraries, so that only the cells in the
 # netlist are elaborated. One unused model (lpflow_bleeder) does not compile.
 iverilog -g2012 -gspecify -ginterconnect -o "$out/gatesim.vvp" \
-    "$root/tb/mural_register_gatesim_tb.sv" "$out/6_final_icarus.v" \
+    "$root/tb/mural_register_gatesim_tb.sv" "$results/6_final.v" \
     -l "$models/primitives.v" -l "$models/sky130_fd_sc_hd.v" > "$out/gatesim_build.log" 2>&1 \
     || fail "the gate netlist does not compile, see $out/gatesim_build.log"
 

@@ -32,7 +32,7 @@ module mural_register_gatesim_tb;
         .sel     (sel),
         .en      (en),
         .connect (connect),
-        .\force  (force_line),
+        .force_on (force_line),
         .mute    (mute)
     );
 

@@ -32,7 +32,7 @@ module mural_test_register_tb;
         .sel     (sel),
         .en      (en),
         .connect (connect),
-        .\force  (force_line),
+        .force_on (force_line),
         .mute    (mute)
     );
 

@@ -17,7 +17,7 @@ timed the run, and Icarus rejects it.
 Fix
 ---
 
-scripts/flow_register.sh compiles a copy of 6_final.v in which every whole
-word force is written as ``\force``. The flow's own files are left as
-OpenROAD wrote them. With the copy, both gate-level runs annotated their
-SDF, including the interconnect delay to the port.
+The port is named force_on in the RTL, the gate netlist and the flow's
+constraints, so no tool needs an escaped name. The analog side calls the
+same line force. A first fix that compiled an edited copy of 6_final.v for
+Icarus worked, but left every user of the RTL with the escaped name.
