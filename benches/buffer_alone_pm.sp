@@ -40,7 +40,7 @@ xmux_cap   mux        0          sky130_fd_pr__cap_mim_m3_1  w=22 l=22
 * Buffer, probe and pad load
 * ----------------------------------------------------------------------
 
-xdut       mux        feedback   out        ibias      en         vdd        0          mural_buffer
+xdut       mux        feedback   out        ibias      en         0          0          vdd        0          mural_buffer
 
 * loop broken by a 0 V source with AC injection, in the out-to-inn wire
 vprobe     feedback   out        dc 0 ac 1

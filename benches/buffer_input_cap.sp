@@ -55,8 +55,8 @@ rnode7     source7    node7      100k
 * Macro level, wired as in mural_analog
 * ----------------------------------------------------------------------
 xmux       node0 node1 node2 node3 node4 node5 node6 node7
-+          sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 mux vdd 0 mural_mux
-xbuffer    inp        core       core       ibias      en         vdd        0          mural_buffer
++          sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 vdd mux vdd 0 mural_mux
+xbuffer    inp        core       core       ibias      en         0          0          vdd        0          mural_buffer
 xpad       core       pad        vdd        0          mural_pad_esd
 xbias      ibias      en         vdd        0          mural_bias
 xclamp     vdd        0          mural_rail_clamp

@@ -38,7 +38,7 @@ xmux_cap   mux        0          sky130_fd_pr__cap_mim_m3_1  w=22 l=22
 * Buffer, DC feedback and pad load
 * ----------------------------------------------------------------------
 
-xdut       mux        feedback   out        ibias      en         vdd        0          mural_buffer
+xdut       mux        feedback   out        ibias      en         0          0          vdd        0          mural_buffer
 
 * 1 Mohm and 20 pF close the loop as in buffer_operating_point.sp
 vinject    out        inject     0

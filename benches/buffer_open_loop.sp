@@ -37,7 +37,7 @@ xmux_cap   mux        0          sky130_fd_pr__cap_mim_m3_1  w=22 l=22
 * Buffer, DC feedback and pad load
 * ----------------------------------------------------------------------
 
-xdut       mux        feedback   out        ibias      en         vdd        0          mural_buffer
+xdut       mux        feedback   out        ibias      en         0          0          vdd        0          mural_buffer
 
 * 1 Mohm and 20 pF close the loop at DC only
 xfeedback  out        feedback   0          sky130_fd_pr__res_high_po  w=1 l=3000

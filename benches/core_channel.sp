@@ -40,7 +40,8 @@ ridle5 idle node5 10k
 ridle6 idle node6 10k
 ridle7 idle node7 10k
 xcore node0 node1 node2 node3 node4 node5 node6 node7
-+ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 mux pad pad ibias en vdd 0 mural_core
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 middle0 middle1 middle2 middle3 middle4 middle5 middle6 middle7
++ vdd 0 0 mux pad pad ibias en vdd 0 mural_core
 cmux mux 0 10p
 cpad pad 0 10p
 

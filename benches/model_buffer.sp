@@ -56,8 +56,10 @@ vprobe     core       inn        dc 0 ac 1
 * Macro level, wired as in mural_analog
 * ----------------------------------------------------------------------
 xcore      node0 node1 node2 node3 node4 node5 node6 node7
-+          sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 mux inn core ibias en vdd 0 mural_core
-xwells     node0 node1 node2 node3 node4 node5 node6 node7 mux vdd 0 mural_core_wells
++          sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 middle0 middle1 middle2 middle3 middle4 middle5 middle6 middle7
++          vdd 0 0 mux inn core ibias en vdd 0 mural_core
+xwells     node0 node1 node2 node3 node4 node5 node6 node7
++          middle0 middle1 middle2 middle3 middle4 middle5 middle6 middle7 mux vdd 0 mural_core_wells
 xpad       core       pad        vdd        0          mural_pad_esd
 xbias      ibias      en         vdd        0          mural_bias
 xclamp     vdd        0          mural_rail_clamp

@@ -53,7 +53,7 @@ rnode7 level7 node7 1k
 * Mux and buffer input
 * ----------------------------------------------------------------------
 xmux node0 node1 node2 node3 node4 node5 node6 node7
-+ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 out vdd 0 mural_mux
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 vdd out vdd 0 mural_mux
 cmux    out 0 1p
 cbuffer out 0 3p
 

@@ -20,7 +20,7 @@ rselect select sel 1k
 * millivolts is below the operating-point tolerance.
 vlevel level 0 0.9 ac 1
 rsource level in 1k
-xchannel in out sel vdd 0 mural_tswitch
+xchannel in out sel vdd vdd 0 mural_tswitch
 vprobe out load 0
 cmux load 0 1p
 cbuffer load 0 3p

@@ -29,6 +29,7 @@ rsel4 select sel4 1k
 rsel5 select sel5 1k
 rsel6 select sel6 1k
 rsel7 select sel7 1k
+rconnect select connect 1k
 
 * ----------------------------------------------------------------------
 * Nodes
@@ -49,7 +50,7 @@ rnode7 node7 0 100k
 * Mux and buffer input
 * ----------------------------------------------------------------------
 xmux node0 node1 node2 node3 node4 node5 node6 node7
-+ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 out vdd 0 mural_mux
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 connect out vdd 0 mural_mux
 cmux    out 0 1p
 cbuffer out 0 3p
 

@@ -2,7 +2,7 @@
 * mural_buffer.spice   rail-to-rail unity-gain buffer amplifier
 * ----------------------------------------------------------------------
 
-.subckt mural_buffer inp inn out ibias en vdd vss
+.subckt mural_buffer inp inn out ibias en force mute vdd vss
 
 * ----------------------------------------------------------------------
 * Bias from ibias
@@ -97,6 +97,31 @@ xoff_pbias     pbias      en         vdd        vdd        sky130_fd_pr__pfet_01
 xoff_pcasc     pcasc      en         vdd        vdd        sky130_fd_pr__pfet_01v8      w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 xoff_gate_p    gate_p     en         vdd        vdd        sky130_fd_pr__pfet_01v8      w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 xoff_ab_p      ab_p       en         vdd        vdd        sky130_fd_pr__pfet_01v8      w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+
+* ----------------------------------------------------------------------
+* Mute
+* ----------------------------------------------------------------------
+
+* The bias, the input pairs and the summing stage keep running. The class-AB pair sits between
+* gate_p and gate_n, so its gates are pulled off as well. With only gate_p and gate_n pulled, it
+* held gate_p at 0.36 V and the buffer drew 321 uA against 46 uA (tt).
+xmute_inv_p    muteb      mute       vdd        vdd        sky130_fd_pr__pfet_01v8      w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ as xen_inv_p
+xmute_inv_n    muteb      mute       vss        vss        sky130_fd_pr__nfet_01v8      w=0.5   l=0.15 nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58   $ as xen_inv_n
+xmute_gate_p   gate_p     muteb      vdd        vdd        sky130_fd_pr__pfet_01v8      w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ as xoff_gate_p
+xmute_ab_p     ab_p       muteb      vdd        vdd        sky130_fd_pr__pfet_01v8      w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ as xoff_ab_p, carries the 4 uA of xstack_p_snk
+xmute_gate_n   gate_n     mute       vss        vss        sky130_fd_pr__nfet_01v8      w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ as xoff_gate_n
+xmute_ab_n     ab_n       mute       vss        vss        sky130_fd_pr__nfet_01v8      w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ as xoff_ab_n, carries the 4 uA of xstack_n_src
+
+* ----------------------------------------------------------------------
+* Force switch
+* ----------------------------------------------------------------------
+
+* Both bodies are tied to out, the NMOS in its own p-well in deep n-well, so neither device has
+* body effect once the mux node and out agree, and the well junctions load out, not the mux node.
+xforce_inv_p   forceb     force      vdd        vdd        sky130_fd_pr__pfet_01v8      w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ as xen_inv_p
+xforce_inv_n   forceb     force      vss        vss        sky130_fd_pr__nfet_01v8      w=0.5   l=0.15 nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58   $ as xen_inv_n
+xforce_n       inp        force      out        out        sky130_fd_pr__nfet_01v8      w=1     l=0.3  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ 35 kohm peak with xforce_p at ss, so the 10 kohm tester and its 10 pF set the 1.3 us to 1 mV
+xforce_p       inp        forceb     out        out        sky130_fd_pr__pfet_01v8      w=2     l=0.25 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ regular, 0.3 pA with xforce_n into the mux node at ff, 85 C with 3 mV across
 
 * ----------------------------------------------------------------------
 * Wiring

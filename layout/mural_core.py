@@ -531,7 +531,7 @@ class Block:
         channel_top = snap(lower_top + channel)
 
         straps_lower, straps_upper = [], []
-        self.wells = []
+        self.wells, self.pwells = [], []
         for item, x in zip(self.lower, lower_x):
             straps_lower.append(item.draw(Frame(self.shapes, x, lower_top - item.top, False)))
             if item.kind == "pocket":
@@ -539,6 +539,7 @@ class Block:
                 dy = lower_top - item.top
                 self.wells.append((item.well, x + x0 - Pocket.RING, dy + y0 - Pocket.RING,
                                    x + x1 + Pocket.RING, dy + y1 + Pocket.RING))
+                self.pwells.append((item.members[0].body, x + x0, dy + y0, x + x1, dy + y1))
         for item, x in zip(self.upper, upper_x):
             straps_upper.append(item.draw(Frame(self.shapes, x, channel_top + item.top, True)))
             if item.kind == "pmos":
@@ -759,10 +760,14 @@ def mosfet(device, slots=0):
 # ----------------------------------------------------------------------
 # Placement hints: the series gates sit west (in) and east (out) of the channel, the
 # gate NMOS share one pocket on middle, and in and out tracks are kept apart by vss.
-CHANNEL_LOWER = [("xgate1_n", "xgate2_n"), "xshunt", "xinv_n", "xsense_n"]
-CHANNEL_UPPER = ["xgate1_p", "xsupply_node", "xsupply_vdd", "xsense_p", "xinv_p", "xgate2_p"]
+# middle leaves the cell only for the well junction beside the extracted core.
+CHANNEL_LOWER = [("xgate1_n", "xgate2_n"), "xshunt", "xinv_n", "xsense_n",
+                 "xnand_n_sel", "xnand_n_connect", "xdrive_n"]
+CHANNEL_UPPER = ["xgate1_p", "xsupply_node", "xsupply_vdd", "xsense_p", "xinv_p",
+                 "xnand_p_sel", "xnand_p_connect", "xdrive_p", "xgate2_p"]
 CHANNEL_TRACKS = ["in", "vss", "*", "vss", "out"]
-CHANNEL_PORTS = {"in": "w", "sel": "w", "out": "e", "vdd": "we", "vss": "we"}
+CHANNEL_PORTS = {"in": "w", "sel": "w", "connect": "w", "middle": "w", "out": "e", "vdd": "we", "vss": "we"}
+CHANNEL_MIDDLE = "middle"
 TSWITCH = ("cells/mural_tswitch.spice", "mural_tswitch")
 
 
@@ -800,7 +805,7 @@ def channel_cell():
     lower, upper = build_rows(devices, CHANNEL_LOWER, CHANNEL_UPPER, "vdd")
     block = Block("mural_channel", lower, upper, CHANNEL_TRACKS, CHANNEL_PORTS,
                   channel_min=DNWELL_CLEAR + RING_OUTSIDE + 0.4).build()
-    return block, ports, devices
+    return block, ports + [CHANNEL_MIDDLE], devices
 
 
 # ----------------------------------------------------------------------
@@ -916,13 +921,16 @@ def buffer_cell():
 # ----------------------------------------------------------------------
 # Channels 0 to 3 face west and 4 to 7 face east around one vertical mux bus on met3 with
 # a vss shield on each side. Node and select wires leave outwards, so none runs beside
-# the bus, and only vss and vdd lines cross it.
+# the bus, and only vss and vdd lines cross it. The connect line runs down the outer side
+# of each column, where node wires cross it at right angles, and joins the other column
+# over the top.
 MUX_ROWS      = 4
 BUS_SHIELD    = 1.40    # bus to each shield
 BUS_CLEAR     = 2.40    # bus to the channel cells
 RAIL_VDD      = 1.20    # cell edge to the vdd rail
 RAIL_VSS      = 2.60    # cell edge to the vss rail
-PORT_END      = 4.00    # cell edge to the node and select port ends
+RAIL_CONNECT  = 3.80    # cell edge to the connect line
+PORT_END      = 5.00    # cell edge to the node, select and middle port ends
 CHANNEL_GAP   = 5.00    # pocket to the next channel's n-wells, with a vss line between
 BUFFER_GAP    = 6.00
 METAL3        = 0.40
@@ -961,6 +969,8 @@ class Core:
         level = channel.net_track
         vss_west, vdd_west = west - RAIL_VSS, west - RAIL_VDD
         vss_east, vdd_east = east + RAIL_VSS, east + RAIL_VDD
+        connect_west, connect_east = west - RAIL_CONNECT, east + RAIL_CONNECT
+        connect_points = []
         shield_west, shield_east = bus - BUS_SHIELD, bus + BUS_SHIELD
 
         # channels
@@ -992,10 +1002,16 @@ class Core:
                 self.via2(bus, yt)
                 bus_points.append(yt)
                 end = outer + sign * PORT_END
-                for name, port in (("in", f"node{index}"), ("sel", f"sel{index}")):
+                for name, port in (("in", f"node{index}"), ("sel", f"sel{index}"),
+                                   (CHANNEL_MIDDLE, f"middle{index}")):
                     yt = snap(y + channel.track_y[level[name]])
                     self.horizontal(yt, outer, end)
                     self.label("met2", port, end - sign * 0.3, yt)
+                connect = connect_west if side == 0 else connect_east
+                yt = snap(y + channel.track_y[level["connect"]])
+                self.horizontal(yt, outer, connect)
+                self.via2(connect, yt)
+                connect_points.append((connect, yt))
 
         # vss lines between channels, one vdd line over the top
         lines = [snap(rows[0] + channel.y0 - CHANNEL_GAP / 2)] + \
@@ -1011,6 +1027,15 @@ class Core:
         top = vdd_line
         for xc in (vdd_east, vss_east):
             self.vertical(xc, rows[0] + channel.y0 - CHANNEL_GAP / 2, top)
+
+        # connect down each column and over the top
+        connect_line = snap(vdd_line + TRACK_PITCH + 0.5)
+        self.horizontal(connect_line, connect_west, connect_east)
+        for xc in (connect_west, connect_east):
+            low = min(yt for x, yt in connect_points if x == xc)
+            self.vertical(xc, low, connect_line)
+            self.via2(xc, connect_line)
+        self.label("met2", "connect", connect_west + 0.5, connect_line)
 
         # buffer: bus onto inp, shields and rails onto its vss and vdd tracks
         blevel = buffer.net_track
@@ -1034,14 +1059,12 @@ class Core:
         self.vertical(vdd_west, y_vdd, top, 0.6)
         self.label("met3", "vdd", vdd_west, top - 1.0)
         self.label("met3", "vss", vss_west, lines[-1] - 1.0)
-        for name in ("inn", "out", "ibias", "en"):
+        for name in ("inn", "out", "ibias", "en", "force", "mute"):
             yt = buffer.track_y[blevel[name]]
             x1 = buffer.track_span[blevel[name]][1]
             self.horizontal(yt, x1 - 1.0, x1)
             self.label("met2", name, x1 - 0.3, yt)
-        self.x0 = vss_west - PORT_END
-        self.x1 = max(buffer.x1, east + PORT_END)
-        self.y0, self.y1 = buffer.y0, top + 1.0
+        (self.x0, self.y0), (self.x1, self.y1) = self.cell.bounding_box()
         self.bus_length = max(bus_points) - y_inp
         return self
 
@@ -1049,6 +1072,13 @@ class Core:
 # ----------------------------------------------------------------------
 # Schematic for LVS and well junctions
 # ----------------------------------------------------------------------
+# p-well to deep n-well junction of the kit's parasitic pw2dn diode at tt, bottom and side
+# walls: zero-bias capacitance (fF/um2, fF/um), grading coefficient and built-in voltage
+PWELL_BOTTOM = (0.3824, 0.33982, 0.58758)
+PWELL_SIDE   = (0.3743, 0.23357, 0.5348)
+PWELL_SWING  = 1.8
+
+
 def well_junctions(block):
     """Area (um2) and perimeter (um) of the merged n-well of each net."""
     result = {}
@@ -1061,41 +1091,70 @@ def well_junctions(block):
     return result
 
 
+def pwell_junctions(block, net):
+    """Area (um2) and perimeter (um) of the merged p-wells on one net."""
+    rects = [gdstk.rectangle((x0, y0), (x1, y1)) for name, x0, y0, x1, y1 in block.pwells if name == net]
+    merged = gdstk.boolean(rects, [], "or")
+    return sum(polygon.area() for polygon in merged), sum(polygon.perimeter() for polygon in merged)
+
+
+def junction_capacitance(area, perimeter):
+    """Linear capacitance (fF) that holds the p-well junction's charge over PWELL_SWING of reverse bias."""
+    total = 0.0
+    for size, (zero_bias, grading, builtin) in ((area, PWELL_BOTTOM), (perimeter, PWELL_SIDE)):
+        charge = zero_bias * builtin / (1 - grading) * ((1 + PWELL_SWING / builtin) ** (1 - grading) - 1)
+        total += size * charge / PWELL_SWING
+    return total
+
+
 def write_schematic(path, channel, channel_ports, channel_devices, buffer_ports, buffer_devices):
     rule = "* " + "-" * 70
     nodes = " ".join(f"node{i}" for i in range(2 * MUX_ROWS))
     sels = " ".join(f"sel{i}" for i in range(2 * MUX_ROWS))
+    middles = " ".join(f"middle{i}" for i in range(2 * MUX_ROWS))
     lines = [rule, "* mural_core.spice   mux and buffer core, devices only", rule,
              f"* Generated by layout/mural_core.py from {TSWITCH[0]} and {BUFFER[0]}; do not edit.",
              "* Devices and sizes are copied unchanged, without the estimated wire loads and well",
-             "* diodes: the extracted layout carries its own wiring, and mural_core_wells holds the",
-             "* drawn n-well junctions that extraction leaves out.", ""]
+             "* junctions: the extracted layout carries its own wiring, and mural_core_wells holds the",
+             "* drawn well junctions that extraction leaves out. The middle ports exist for them alone.", ""]
     for name, ports, devices in (("mural_channel", channel_ports, channel_devices),
                                  ("mural_buffer_core", buffer_ports, buffer_devices)):
         lines.append(f".subckt {name} {' '.join(ports)}")
         lines += [device.line() for device in devices]
         lines += [f".ends {name}", ""]
     lines.append(f".subckt mural_core {nodes}")
-    lines.append(f"+ {sels} mux inn out ibias en vdd vss")
+    lines.append(f"+ {sels}")
+    lines.append(f"+ {middles}")
+    lines.append("+ connect force mute mux inn out ibias en vdd vss")
     for i in range(2 * MUX_ROWS):
-        nets = {"in": f"node{i}", "out": "mux", "sel": f"sel{i}", "vdd": "vdd", "vss": "vss"}
+        nets = {"in": f"node{i}", "out": "mux", "sel": f"sel{i}", "connect": "connect",
+                CHANNEL_MIDDLE: f"middle{i}", "vdd": "vdd", "vss": "vss"}
         lines.append(f"xchannel{i} {' '.join(nets[port] for port in channel_ports)} mural_channel")
-    nets = {"inp": "mux", "inn": "inn", "out": "out", "ibias": "ibias", "en": "en", "vdd": "vdd", "vss": "vss"}
+    nets = {"inp": "mux", "inn": "inn", "out": "out", "ibias": "ibias", "en": "en", "force": "force",
+            "mute": "mute", "vdd": "vdd", "vss": "vss"}
     lines.append(f"xbuffer {' '.join(nets[port] for port in buffer_ports)} mural_buffer_core")
     lines += [".ends mural_core", ""]
 
-    # n-well junctions of the drawn channel, which Magic does not extract
+    # well junctions of the drawn channel, which Magic does not extract
     wells = well_junctions(channel)
-    lines += [rule, "* n-well junctions to substrate, areas in um2 and perimeters in um as drawn", rule,
+    area, perimeter = pwell_junctions(channel, CHANNEL_MIDDLE)
+    capacitance = junction_capacitance(area, perimeter)
+    lines += [rule, "* Well junctions of the channels, areas in um2 and perimeters in um as drawn", rule,
               "* The kit has no n-well to substrate model, so the deep n-well diode stands in. The",
               "* n-well on each channel's local supply is internal to the core and is left out.",
-              f".subckt mural_core_wells {nodes} mux vdd vss"]
+              f"* The p-well on middle ({area:.1f} um2, {perimeter:.1f} um) sits in deep n-well on vdd and is an",
+              "* estimated capacitor that holds the charge of the kit's pw2dn junction at tt over 0 V to",
+              f"* {PWELL_SWING} V of reverse bias. The pw2dn diode's fixed series resistance breaks KCL on a",
+              "* high-impedance node, and a pw2nd stand-in of the same charge leaks far more than the junction.",
+              f".subckt mural_core_wells {nodes}",
+              f"+ {middles} mux vdd vss"]
     for i in range(2 * MUX_ROWS):
         for net, node in (("in", f"node{i}"), ("out", "mux"), ("vdd", "vdd")):
             if net in wells:
                 area, perimeter = wells[net]
                 lines.append(f"xwell_{net}{i} vss {node} sky130_fd_pr__model__parasitic__diode_ps2dn "
                              f"area={area:.1f} perim={perimeter:.1f}")
+        lines.append(f"Cwell_middle{i} middle{i} vdd {capacitance:.1f}f")
     lines += [".ends mural_core_wells", ""]
     Path(path).write_text("\n".join(lines))
 

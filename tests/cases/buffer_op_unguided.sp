@@ -40,7 +40,7 @@ xmux_cap   mux        0          sky130_fd_pr__cap_mim_m3_1  w=22 l=22
 * Buffer, DC feedback and pad load
 * ----------------------------------------------------------------------
 
-xdut       mux        feedback   out        ibias      en         vdd        0          mural_buffer
+xdut       mux        feedback   out        ibias      en         0          0          vdd        0          mural_buffer
 
 * 1 Mohm and 20 pF close the loop at DC only. The AC drive sits in series
 * with the feedback resistor, so the input common mode stays put and out
