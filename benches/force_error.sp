@@ -54,14 +54,14 @@ xmacro node0 node1 node2 node3 node4 node5 node6 node7
 * ----------------------------------------------------------------------
 * Tester, 10 kohm source and 10 pF
 * ----------------------------------------------------------------------
-* The tester moves its level 0.1 us after each force frame's select edge.
-.param high={vdd - 0.1} middle={vdd / 2}
+* The tester forces the level of the selected channel's node, as a quiet selection does, and
+* moves 0.1 us after each force frame's select edge.
 vtester tester 0 pwl(0 0
-+ 1.75u  0        1.76u  {high}
-+ 8.75u  {high}   8.76u  0.1
-+ 15.75u 0.1      15.76u {middle}
-+ 22.0u  {middle} 22.01u {level0}
-+ 25.75u {level0} 25.76u 0.3)
++ 1.75u  0        1.76u  {level7}
++ 8.75u  {level7} 8.76u  {level1}
++ 15.75u {level1} 15.76u {level5}
++ 22.0u  {level5} 22.01u {level0}
++ 25.75u {level0} 25.76u {level3})
 rtester tester pad 10k
 ctester pad 0 10p
 
@@ -71,15 +71,14 @@ ctester pad 0 10p
 * ----------------------------------------------------------------------
 * Run
 * ----------------------------------------------------------------------
-* Force frames {1,0,1,k} at 1 us (channel 3, leaving power-down, to VDD - 0.1 V), 8 us
-* (channel 5, to 0.1 V), 15 us (channel 6, to VDD/2), and at 25 us (channel 0, to 0.3 V) after
-* a plain selection of channel 0 at 22 us. Each is read 5 us after its select edge, which
-* comes 0.65 us after the frame starts.
+* Force frames {1,0,1,k} at 1 us (channel 7, leaving power-down), 8 us (channel 1), 15 us
+* (channel 5), and at 25 us (channel 3) after a plain selection of channel 0 at 22 us. Each is
+* read 5 us after its select edge, which comes 0.65 us after the frame starts.
 .control
-save v(vdd) v(pad) v(connect) v(force) v(mute) v(sel0) v(sel3) v(sel5) v(sel6) xmacro.mux
+save v(vdd) v(pad) v(connect) v(force) v(mute) v(sel1) v(sel3) v(sel5) v(sel7) xmacro.mux
 tran 5n 31u 0 5n
 
-compose channels values 3 5 6 0
+compose channels values 7 1 5 3
 compose starts values 1 8 15 25
 let errors = vector(4) * 0
 let failed = 0

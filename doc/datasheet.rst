@@ -44,9 +44,25 @@ vss            supply     ground
 3 Register protocol
 ===================
 
-The tester shifts 4-bit frames, MSB first, into sdi on rising sclk edges while cs_n is low. A frame is {enable, channel[2:0]}. The first rising edge that samples cs_n high after exactly four bits is the select edge. A frame of any other length is ignored and changes nothing.
+The tester shifts frames, MSB first, into sdi on rising sclk edges while cs_n is low. The first rising edge that samples cs_n high after a frame is its select edge. A frame of four bits is {enable, channel[2:0]} and selects a channel in sense mode, where the buffer drives the pad. A frame of six bits is {force, connect, enable, channel[2:0]} and also sets the mode and the connect line. The frames are listed below.
 
-At the select edge every sel line falls. Two sclk cycles later the sel line of the new channel rises if enable is set. A frame with enable clear powers the buffer and the reference down and leaves every channel open. A frame that leaves power-down keeps every channel open for 32 sclk edges, so that the reference starts and the buffer settles before a node is connected.
+===============================  ==========================================================
+Frame                            Result at the select edge and after the open interval
+===============================  ==========================================================
+4 bits {0, channel}              power-down, every channel open
+4 bits {1, channel}              sense mode, channel connected
+6 bits {force, connect, 0, ...}  power-down, every channel open
+6 bits {0, 0, 1, channel}        sense mode, mux-side gate of the channel closed, node open
+6 bits {0, 1, 1, channel}        sense mode, channel connected
+6 bits {1, 0, 1, channel}        force mode, mux-side gate of the channel closed, node open
+6 bits {1, 1, 1, channel}        force mode, channel connected to the forced pad
+5 bits, 7 bits or more           read-back only, nothing changes
+1 to 3 bits                      ignored
+===============================  ==========================================================
+
+Each channel has its select line, which closes its mux-side gate and releases its shunt, and a connect line common to all channels, which closes the node-side gate of the selected channel. In force mode the buffer's output stage is off with its bias on, and a force switch joins the core side of the pad network to the mux node, so the tester drives the mux node through the pad.
+
+At the select edge of a frame that selects another channel, or of any 4-bit frame, every sel line and the connect line fall. Two sclk cycles later (the open interval) the new channel's sel line rises, and the connect line follows the frame. A 6-bit frame for the channel that is already selected keeps its sel line, so its mux-side gate stays closed, and the connect line falls at once only if the frame clears it. The force switch opens at the select edge of any frame that leaves force mode, and the output stage turns off at the select edge of any frame that enters it. The other one of the two follows at the end of the open interval, so the output stage and the force switch are never on together, and both are off for two sclk cycles at every change of mode. A frame that leaves power-down keeps every channel open and the force switch off for 32 sclk edges, so that the reference starts and the buffer settles before a node is connected.
 
 The timing that the tester must give is listed below.
 
@@ -60,7 +76,7 @@ sclk in power-down                                 held low
 rst_n while VDD ramps                              held low
 =================================================  ============================
 
-During a frame sdo shifts out {connected, channel[2:0]} of the state before it, where connected is set once the open interval has ended and the channel is closed. A frame of five bits reads the state back without changing it. rst_n clears every flop asynchronously, and its release is synchronised to sclk by two flops. A frame may follow the release of rst_n with sclk stopped in between.
+During a frame sdo shifts out {ready, channel[2:0], force, connect} of the state before it, where ready is set once the open interval has ended and the lines hold the last frame's state, and force and connect give the state of those lines. A 4-bit reader sees {ready, channel[2:0]}, which is the same as before force mode was added. A frame of seven bits reads all six bits without changing anything. rst_n clears every flop asynchronously and leaves sense mode with nothing selected, and its release is synchronised to sclk by two flops. A frame may follow the release of rst_n with sclk stopped in between.
 
 4 Electrical characteristics
 ============================

@@ -197,3 +197,42 @@ The model and the register's flow were built after the steered buffer. The table
      - minor
      - Pins on the top and bottom edges in met2, and at most 20 router passes (doc/failures/flow_pin_spacing.rst).
      - flow_violations row, 0.
+
+5 Review of the later work
+==========================
+
+The later work (force mode and quiet selection, the pad variant tolerant of 5.5 V, and the remaining blocks drawn) was reviewed before it was built by one reviewer who had no part in it, with the requirement, the plan and the design as built. L1 was checked by one simulation with the kit's models (nfet_05v0_nvt of 10 um by 1 um with Vgs = 0 and 1.98 V across it conducts 92 nA at tt, 27 C and 1.1 uA at ff, 85 C), the others by hand from the figures given. The table below keeps its five findings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - L1
+     - The native NMOS of the pad variant's switch leaks in power-down and unpowered. At ff, 85 C nfet_05v0_nvt has a threshold near -0.04 V, so with the pad at 0 V in power-down it passes the output PMOS's off-current (112 nA to 234 nA) to the pad, against 100 nA. Unpowered, with the pad between 0.2 V and 5.5 V, it lifts the core side until about 1.4 uA flows and charges a floating VDD.
+     - serious
+     - The native branch gets a series device that is off whenever en is low or VDD is 0.
+     - Pad-current bench of the variant with the pad at 0 V in power-down and from 0.2 V to 5.5 V unpowered, at ff, 85 C. Not built yet: the variant stands as mural_hv in signoff/pending.
+   * - L2
+     - A whole channel's switching uses up the quiet-selection budget. On channel 7 (1.78 V) at ff, the two PMOS gates swinging 1.98 V draw about 55 fC to 60 fC, the middle node's p-well junction charging from vss 27 fC to 45 fC, and with the tester 20 mV off on 1.2 pF the node gives 95 fC to 115 fC against 0.1 pC.
+     - serious
+     - The force frame closes the channel's mux-side gate and releases its shunt with its node-side gate open, so the tester charges the middle node too, and the sense frame switches only the node-side gate. The middle node's p-well junction is modelled.
+     - QUIET_STATUS
+   * - L3
+     - A slope-triggered clamp on the pad variant's ESD rail fires on tester edges. A 5.5 V edge of 1 us lags a 1 us trigger by about 3.5 V, so the 1.33 A clamp conducts for about a microsecond.
+     - serious
+     - The clamp is triggered by the rail's level, silent at 5.5 V and 85 C and conducting near 7 V.
+     - A 0 V to 5.5 V pad edge of 100 ns in the variant's pad-current bench. Not built yet (mural_hv in signoff/pending).
+   * - L4
+     - Gate tracking leaves a band above VDD where the variant's switch still conducts. With the pad at 2.7 V in test mode at ff, 85 C the switch PMOS keeps its gate at vss and passes the pad to the core side, which overstresses the output NMOS and the input gates, and in power-down it passes microamperes.
+     - serious
+     - The switch is off for every pad level above VDD, for example by a nanoamp comparator on VDD that moves gate and n-well to the pad about 0.1 V above VDD.
+     - Stress and pad-current benches of the variant with the pad from VDD to VDD + 1.2 V in 50 mV steps, test mode and power-down, at ss, 0 C and ff, 85 C. Not built yet (mural_hv in signoff/pending).
+   * - L5
+     - A sense port on the pad side would put 5.5 V on thin oxide, because the input gates would see the overdriven pad behind only the series resistor.
+     - serious
+     - The loop stays closed on the core side, where 1 kohm of switch and resistor outside the loop costs under 0.5 mV of drop and leaves THD near -61 dB.
+     - phase_margin, thd and settling rows of signoff/mural_hv.toml. Not built yet (mural_hv in signoff/pending).
