@@ -41,18 +41,19 @@ xdut       mux        out        out        ibias      en         force      mut
 * ----------------------------------------------------------------------
 * Buffer in sense mode, closed through the pad network
 * ----------------------------------------------------------------------
-vsupply_loop vdd_loop 0          {vdd}
-venable_loop en_loop  0          {vdd}
-vforce_loop  force_loop 0        0
-vmute_loop   mute_loop 0         pwl(0 0 20u 0 20.01u {vdd} 40u {vdd} 40.01u 0)
-xbias_loop   ibias_loop en_loop  vdd_loop   0          mural_bias
+* The second DUT has its own supply, so that its current is read alone.
+vsupply_l  vdd_l      0          {vdd}
+venable_l  en_l       0          {vdd}
+vforce_l   force_l    0          0
+vmute_l    mute_l     0          pwl(0 0 20u 0 20.01u {vdd} 40u {vdd} 40.01u 0)
+xbias_l    ibias_l    en_l       vdd_l      0          mural_bias
 
-vsource_loop source_loop 0       {vdd/2}
-rsource_loop source_loop mux_loop 10k
-cmux_loop    mux_loop 0          1p
-xloop      mux_loop   core_loop  core_loop  ibias_loop en_loop    force_loop mute_loop  vdd_loop   0          mural_buffer
-xpad_loop  core_loop  pad_loop   vdd_loop   0          mural_pad_esd
-ctester_loop pad_loop 0          10p
+vsource_l  source_l   0          {vdd/2}
+rsource_l  source_l   mux_l      10k
+cmux_l     mux_l      0          1p
+xloop      mux_l      core_l     core_l     ibias_l    en_l       force_l    mute_l     vdd_l      0          mural_buffer
+xpad_l     core_l     pad_l      vdd_l      0          mural_pad_esd
+ctester_l  pad_l      0          10p
 
 * ----------------------------------------------------------------------
 * Analysis
@@ -60,7 +61,7 @@ ctester_loop pad_loop 0          10p
 
 .control
 set num_threads=1
-save v(vdd) v(out) v(mux) v(level) i(vprobe) i(vsupply_loop) v(core_loop)
+save v(vdd) v(out) v(mux) v(level) i(vprobe) i(vsupply_l) v(core_l)
 op
 let supply_v = v(vdd)
 setplot const
@@ -138,9 +139,9 @@ tran 10n 60u 0 20n
 let sense_a = 1
 let mute_a = 1
 let core_before_v = -1
-meas tran sense_a avg i(vsupply_loop) from=15u to=20u
-meas tran mute_a avg i(vsupply_loop) from=35u to=40u
-meas tran core_before_v find v(core_loop) at=20u
+meas tran sense_a avg i(vsupply_l) from=15u to=20u
+meas tran mute_a avg i(vsupply_l) from=35u to=40u
+meas tran core_before_v find v(core_l) at=20u
 let up_end_v = -1
 let down_end_v = -1
 meas tran up_end_v find v(mux) at=20.9u
@@ -151,8 +152,9 @@ let outside_up = (abs(v(mux) - up_end_v) gt 1m) * (time ge 1u) * (time lt 21u)
 let outside_down = (abs(v(mux) - down_end_v) gt 1m) * (time ge 21u) * (time lt 41u)
 let up_s = vecmax(outside_up * time)
 let down_s = vecmax(outside_down * time)
-if up_end_v < 0 or down_end_v < 0 or up_s > 20u or down_s > 40u
-  echo "the mux node had not settled to 1 mV by the end of a step"
+let moved = (up_s ge 1u) * (down_s ge 21u)
+if up_end_v < 0 or down_end_v < 0 or up_s > 20u or down_s > 40u or moved = 0
+  echo "the mux node did not settle to 1 mV within a step"
 else
   let follow_us = (up_s - 1u) * 1e6
   if down_s - 21u > up_s - 1u
@@ -165,17 +167,9 @@ else
   echo "follow_us = $&follow_us"
   echo "follow_offset_mv = $&follow_offset_mv"
 end
-let outside = (abs(v(core_loop) - core_before_v) gt 1m) * (time ge 40u)
+
+let outside = (abs(v(core_l) - core_before_v) gt 1m) * (time ge 40u)
 let back_s = vecmax(outside * time)
-if up_s > 20u or down_s > 40u
-  echo "the mux node had not come within 1 mV of the tester by the end of a step"
-else
-  let follow_us = (up_s - 1u) * 1e6
-  if down_s - 21u > up_s - 1u
-    let follow_us = (down_s - 21u) * 1e6
-  end
-  echo "follow_us = $&follow_us"
-end
 if sense_a > 0 or mute_a > 0
   echo "a supply measure failed, so no supply figure is printed"
 else

@@ -27,10 +27,10 @@ xbias ibias en vdd vss mural_bias
 xclamp vdd vss mural_rail_clamp
 
 * estimated wire loads
-Cwire_core  core  vss 20f
-Cwire_ibias ibias vss 10f
-Cwire_en    en    vss 15f
+Cwire_core    core    vss 20f
+Cwire_ibias   ibias   vss 10f
+Cwire_en      en      vss 15f
 Cwire_connect connect vss 15f
-Cwire_force force vss 15f
-Cwire_mute  mute  vss 15f
+Cwire_force   force   vss 15f
+Cwire_mute    mute    vss 15f
 .ends mural_analog

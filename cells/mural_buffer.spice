@@ -107,9 +107,9 @@ xoff_ab_p      ab_p       en         vdd        vdd        sky130_fd_pr__pfet_01
 * held gate_p at 0.36 V and the buffer drew 321 uA against 46 uA (tt).
 xmute_inv_p    muteb      mute       vdd        vdd        sky130_fd_pr__pfet_01v8      w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ as xen_inv_p
 xmute_inv_n    muteb      mute       vss        vss        sky130_fd_pr__nfet_01v8      w=0.5   l=0.15 nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58   $ as xen_inv_n
-xmute_gate_p   gate_p     muteb      vdd        vdd        sky130_fd_pr__pfet_01v8      w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ as xoff_gate_p
+xmute_gate_p   gate_p     muteb      vdd        vdd        sky130_fd_pr__pfet_01v8      w=1     l=0.5  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ L = 0.5, because at L = 0.15 the two gate switches cost 0.4 dB of open-loop gain at ff
 xmute_ab_p     ab_p       muteb      vdd        vdd        sky130_fd_pr__pfet_01v8      w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ as xoff_ab_p, carries the 4 uA of xstack_p_snk
-xmute_gate_n   gate_n     mute       vss        vss        sky130_fd_pr__nfet_01v8      w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ as xoff_gate_n
+xmute_gate_n   gate_n     mute       vss        vss        sky130_fd_pr__nfet_01v8      w=1     l=0.5  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ as xmute_gate_p
 xmute_ab_n     ab_n       mute       vss        vss        sky130_fd_pr__nfet_01v8      w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ as xoff_ab_n, carries the 4 uA of xstack_n_src
 
 * ----------------------------------------------------------------------

@@ -20,17 +20,17 @@ xchannel7 node7 out sel7 connect vdd vss mural_tswitch
 * Wire loads
 * ----------------------------------------------------------------------
 * Mux bus, about 60 um past eight channels
-Cwire_out   out   vss 12f  $ estimated wire load
+Cwire_out     out     vss 12f  $ estimated wire load
 * Node wires, about 20 um each from the channel to the block edge
-Cwire_node0 node0 vss 4f   $ estimated wire load
-Cwire_node1 node1 vss 4f   $ estimated wire load
-Cwire_node2 node2 vss 4f   $ estimated wire load
-Cwire_node3 node3 vss 4f   $ estimated wire load
-Cwire_node4 node4 vss 4f   $ estimated wire load
-Cwire_node5 node5 vss 4f   $ estimated wire load
-Cwire_node6 node6 vss 4f   $ estimated wire load
-Cwire_node7 node7 vss 4f   $ estimated wire load
-* Connect line, down each column of channels and across the top
-Cwire_connect connect vss 30f $ estimated wire load
+Cwire_node0   node0   vss 4f   $ estimated wire load
+Cwire_node1   node1   vss 4f   $ estimated wire load
+Cwire_node2   node2   vss 4f   $ estimated wire load
+Cwire_node3   node3   vss 4f   $ estimated wire load
+Cwire_node4   node4   vss 4f   $ estimated wire load
+Cwire_node5   node5   vss 4f   $ estimated wire load
+Cwire_node6   node6   vss 4f   $ estimated wire load
+Cwire_node7   node7   vss 4f   $ estimated wire load
+* Connect line, down the outer side of each column and over the top (134 fF extracted)
+Cwire_connect connect vss 130f $ estimated wire load
 
 .ends mural_mux

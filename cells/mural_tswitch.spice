@@ -18,7 +18,7 @@ xsense_n     vdd_b vdd   vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 nf=1 
 * ----------------------------------------------------------------------
 * Select inverter
 * ----------------------------------------------------------------------
-* Drives about 40 fF of gate
+* Drives about 20 fF of gate, xgate2_p and the shunt
 xinv_p       sel_b sel   local local sky130_fd_pr__pfet_01v8 w=1    l=0.25 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58
 xinv_n       sel_b sel   vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -42,7 +42,7 @@ xdrive_n        gate1   gate1_b  vss      vss   sky130_fd_pr__nfet_01v8 w=0.42 l
 * Regular PMOS, not pfet_01v8_lvt: the low-threshold device leaks 205 nA/um at Vgs = 0 (ff, 85 C),
 * which an off gate sees whenever its node or the mux node sits at vdd.
 * Each PMOS well is tied to its outer side and each NMOS sits in a p-well on middle inside a deep
-* n-well on vdd, so neither has body effect when selected. The channel then peaks at 18.9 kohm
+* n-well on vdd, so neither has body effect when selected. The channel then peaks at 19.0 kohm
 * near 0.97 V at ss, 0 C, 1.62 V.
 * NMOS at L = 0.3 conducts best near 0.9 V in this bin (34 kohm um against 53 kohm um at L = 0.18)
 * and leaks 6.8 pA/um at ff, 85 C, 1.98 V. Width is set by the 40 pA budget of an open second gate.

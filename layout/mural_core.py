@@ -67,6 +67,7 @@ POCKET_MARGIN = 0.50   # devices to the n-well hole
 RING_INSIDE   = 1.03   # n-well over deep n-well, inside its edge
 RING_OUTSIDE  = 0.40   # n-well beyond deep n-well edge
 DNWELL_CLEAR  = 4.60   # deep n-well to an unrelated n-well
+DNWELL_SPACE  = 6.40   # deep n-well to deep n-well
 DEVICE_GAP    = 0.60
 WELL_GAP      = 1.40
 
@@ -482,6 +483,8 @@ class Block:
             return 0.0
         if left.kind == "pmos" and right.kind == "pmos":
             return DEVICE_GAP if left.body == right.body else WELL_GAP + 2 * WELL
+        if left.kind == "pocket" and right.kind == "pocket":
+            return DNWELL_SPACE - 2 * RING_OUTSIDE
         if "pocket" in (left.kind, right.kind):
             return 1.0
         return DEVICE_GAP
@@ -759,14 +762,17 @@ def mosfet(device, slots=0):
 # T-switch channel
 # ----------------------------------------------------------------------
 # Placement hints: the series gates sit west (in) and east (out) of the channel, the
-# gate NMOS share one pocket on middle, and in and out tracks are kept apart by vss.
-# middle leaves the cell only for the well junction beside the extracted core.
+# gate NMOS share one pocket on middle, in and out tracks are kept apart by vss, connect
+# has sel between it and the node track, and middle runs between gate1 and gate1_b, whose
+# edges then couple into it with opposite signs.
+# middle is labelled where its track ends, with no wire of its own, because it leaves the
+# cell only for the well junction beside the extracted core.
 CHANNEL_LOWER = [("xgate1_n", "xgate2_n"), "xshunt", "xinv_n", "xsense_n",
                  "xnand_n_sel", "xnand_n_connect", "xdrive_n"]
 CHANNEL_UPPER = ["xgate1_p", "xsupply_node", "xsupply_vdd", "xsense_p", "xinv_p",
                  "xnand_p_sel", "xnand_p_connect", "xdrive_p", "xgate2_p"]
-CHANNEL_TRACKS = ["in", "vss", "*", "vss", "out"]
-CHANNEL_PORTS = {"in": "w", "sel": "w", "connect": "w", "middle": "w", "out": "e", "vdd": "we", "vss": "we"}
+CHANNEL_TRACKS = ["in", "vss", "sel", "connect", "nand_mid", "sel_b", "gate1", "middle", "gate1_b", "*", "vss", "out"]
+CHANNEL_PORTS = {"in": "w", "sel": "w", "connect": "w", "out": "e", "vdd": "we", "vss": "we"}
 CHANNEL_MIDDLE = "middle"
 TSWITCH = ("cells/mural_tswitch.spice", "mural_tswitch")
 
@@ -863,18 +869,21 @@ def mim(shapes, x0, y0, x1, y1):
 # ----------------------------------------------------------------------
 # Placement hints. Each tuple of the lower row is a pocket and each tuple of the upper row
 # one n-well, each pair is drawn common-centroid, a steering switch stands on each side of
-# its pair, and devices not named here go to the end of their row.
+# its pair, and devices not named here go to the end of their row. The force switch stands
+# beside the input pairs, so that the inp track stays short and out runs to it instead.
 BUFFER = ("cells/mural_buffer.spice", "mural_buffer")
 BUFFER_PAIRS = [("xin_n_plus", "xin_n_minus"), ("xin_p_plus", "xin_p_minus")]
-BUFFER_LOWER = [("xswitch_n_l", "xin_n_plus+xin_n_minus", "xswitch_n_r"), "xtail_n", "xmirror_l",
-                "xcasc_nl", "xcasc_nr", "xmirror_r", "xbias_diode", "xbias_pref_n", "xbias_pcasc_n",
+BUFFER_LOWER = [("xswitch_n_l", "xin_n_plus+xin_n_minus", "xswitch_n_r"), "xforce_inv_n", "xforce_n", "xtail_n",
+                "xmirror_l", "xcasc_nl", "xcasc_nr", "xmirror_r", "xbias_diode", "xbias_pref_n", "xbias_pcasc_n",
                 "xbias_ncasc", "xstack_p_snk", "xab_n", "xstack_n_top", "xstack_n_bot", "xout_n",
                 "xnull_p", "xnull_n", "xref_enable", "xref_bottom", "xref_top"]
-BUFFER_UPPER = [("xswitch_p_l", "xin_p_plus+xin_p_minus", "xswitch_p_r"), "xtail_p", "xsrc_l",
-                "xcasc_pl", "xcasc_pr", "xsrc_r", "xbias_pref", "xbias_pcasc", "xbias_ncasc_p",
+BUFFER_UPPER = [("xswitch_p_l", "xin_p_plus+xin_p_minus", "xswitch_p_r"), "xforce_p", "xforce_inv_p", "xtail_p",
+                "xsrc_l", "xcasc_pl", "xcasc_pr", "xsrc_r", "xbias_pref", "xbias_pcasc", "xbias_ncasc_p",
                 "xstack_n_src", "xab_p", "xstack_p_bot", "xstack_p_top", "xout_p"]
-BUFFER_TRACKS = ["vss", "*", "comp_n", "gate_n", "out", "gate_p", "comp_p", "vss", "inp", "vdd"]
-BUFFER_PORTS = {"inp": "w", "inn": "e", "out": "e", "ibias": "e", "en": "e", "vdd": "we", "vss": "we"}
+BUFFER_TRACKS = ["vss", "force", "mute", "forceb", "muteb", "*", "comp_n", "gate_n", "out", "gate_p", "comp_p",
+                 "vss", "inp", "vdd"]
+BUFFER_PORTS = {"inp": "w", "inn": "e", "out": "e", "ibias": "e", "en": "e", "force": "e", "mute": "e",
+                "vdd": "we", "vss": "we"}
 
 
 def buffer_cell():
@@ -930,7 +939,7 @@ BUS_CLEAR     = 2.40    # bus to the channel cells
 RAIL_VDD      = 1.20    # cell edge to the vdd rail
 RAIL_VSS      = 2.60    # cell edge to the vss rail
 RAIL_CONNECT  = 3.80    # cell edge to the connect line
-PORT_END      = 5.00    # cell edge to the node, select and middle port ends
+PORT_END      = 5.00    # cell edge to the node and select port ends
 CHANNEL_GAP   = 5.00    # pocket to the next channel's n-wells, with a vss line between
 BUFFER_GAP    = 6.00
 METAL3        = 0.40
@@ -1002,11 +1011,14 @@ class Core:
                 self.via2(bus, yt)
                 bus_points.append(yt)
                 end = outer + sign * PORT_END
-                for name, port in (("in", f"node{index}"), ("sel", f"sel{index}"),
-                                   (CHANNEL_MIDDLE, f"middle{index}")):
+                for name, port in (("in", f"node{index}"), ("sel", f"sel{index}")):
                     yt = snap(y + channel.track_y[level[name]])
                     self.horizontal(yt, outer, end)
                     self.label("met2", port, end - sign * 0.3, yt)
+                yt = snap(y + channel.track_y[level[CHANNEL_MIDDLE]])
+                xt = outer - sign * (channel.track_span[level[CHANNEL_MIDDLE]][0] + 0.5)
+                self.shapes.rect("met2", xt - 0.3, yt - TRACK / 2, xt + 0.3, yt + TRACK / 2)
+                self.label("met2", f"middle{index}", xt, yt)
                 connect = connect_west if side == 0 else connect_east
                 yt = snap(y + channel.track_y[level["connect"]])
                 self.horizontal(yt, outer, connect)

@@ -13,7 +13,7 @@ MURAL is an analog test-access macro on SKY130. It brings any of eight nanoamp n
 
 The buffer steers each input tail between its pair and a switch pair whose gates sit at VDD/2, so exactly one pair conducts away from mid-rail, the input gm stays flat and the input capacitance changes once across the swing. A 0.24 pF MIM capacitor on the mux node holds the phase margin from 10 kohm and 100 kohm sources.
 
-The mux and buffer core (mural_core, 334 um by 226 um) is drawn by layout/mural_core.py with gdstk from the device lines of cells/mural_tswitch.spice and cells/mural_buffer.spice, so a changed size or an added device only needs `make layout`. The script also writes cells/mural_core.spice, the device-only netlist that LVS compares with, and mural_core_wells, the n-well junctions that extraction leaves out. The input pairs are interdigitated in common-centroid units with shorted end dummies, and every NMOS whose body is not vss sits in its own p-well in deep n-well. Eight channels face outwards from one shielded mux bus, so node wires cross it at right angles. doc/layout.png shows the drawn core (`make layout-png`).
+The mux and buffer core (mural_core, 374 um by 240 um) is drawn by layout/mural_core.py with gdstk from the device lines of cells/mural_tswitch.spice and cells/mural_buffer.spice, so a changed size or an added device only needs `make layout`. The script also writes cells/mural_core.spice, the device-only netlist that LVS compares with, and mural_core_wells, the well junctions that extraction leaves out (the n-wells on signal nets and each channel's p-well on its middle node). The input pairs are interdigitated in common-centroid units with shorted end dummies, and every NMOS whose body is not vss sits in its own p-well in deep n-well. Eight channels face outwards from one shielded mux bus, so node wires cross it at right angles, and the connect line runs down the outer side of each column of channels, where node wires cross it at right angles too. doc/layout.png shows the drawn core (`make layout-png`).
 
 The test register is placed and routed by the stock OpenROAD flow on sky130_fd_sc_hd (scripts/flow_register.sh), 141 cells and 1599 um2. Its routed netlist is timed in OpenSTA with its own extracted parasitics at a slow and a fast corner with a 5 % derate, and then simulated in Icarus with each corner's SDF, where any sel transition outside its window counts as a glitch. A Verilog-A model of the buffered path (model/mural_path.va, doc/model.rst) takes its parameters from simulations of the drawn core, the bias reference and the pad network at each corner, and gives the long THD spectra.
 
@@ -47,7 +47,7 @@ The table below gives the worst figure of each row of the specification at each 
 
 The power-down figure includes about 7 nA from the 1 Tohm simulator shunts that the supply bench needs (benches/supply.sp). `signoff run` does not judge the stretch row esd_clamp, because its bench strikes the unpowered macro and so never uses the corner's VDD, and the locked row gives no reason for that. The row stands in signoff/pending with a reason that starts with 'tool:', and .ci/run runs the same bench with `signoff sim signoff/mural.toml clamp --corner CORNER` at each corner, which gave the figures above.
 
-The drawn core is judged on its own by `signoff run signoff/mural_core.toml`: zero DRC errors in the KLayout deck and in Magic, an LVS match, and its row core_channel_resistance, the worst series resistance of channel 0 from 0.1 V to VDD - 0.1 V on the extracted core (3.69 kohm at tt, 18.6 kohm at ss, 1.79 kohm at ff, limit 20 kohm).
+The drawn core is judged on its own by `signoff run signoff/mural_core.toml`: zero DRC errors in the KLayout deck and in Magic, an LVS match, and its row core_channel_resistance, the worst series resistance of channel 0 from 0.1 V to VDD - 0.1 V on the extracted core (3.69 kohm at tt, 18.6 kohm at ss, 2.11 kohm at ff, limit 20 kohm).
 
 The recorded runs below are kept outside CI (make targets named in the table, results under doc/records).
 
