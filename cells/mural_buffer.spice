@@ -116,12 +116,18 @@ xmute_ab_n     ab_n       mute       vss        vss        sky130_fd_pr__nfet_01
 * Force switch
 * ----------------------------------------------------------------------
 
-* Both bodies are tied to out, the NMOS in its own p-well in deep n-well, so neither device has
-* body effect once the mux node and out agree, and the well junctions load out, not the mux node.
+* A T-switch, as in the channels. Each NMOS sits in a p-well on force_middle and each PMOS well
+* is tied to its outer side, so neither gate has body effect once the mux node and out agree.
+* While it is open the shunt holds force_middle at vss, so no well junction lies between the mux
+* node and out: with both bodies on out, a single gate forward-biased them whenever the output
+* slewed 0.6 V away from the mux node, and the mux node drew current from out.
 xforce_inv_p   forceb     force      vdd        vdd        sky130_fd_pr__pfet_01v8      w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ as xen_inv_p
 xforce_inv_n   forceb     force      vss        vss        sky130_fd_pr__nfet_01v8      w=0.5   l=0.15 nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58   $ as xen_inv_n
-xforce_n       inp        force      out        out        sky130_fd_pr__nfet_01v8      w=1     l=0.3  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ 35 kohm peak with xforce_p at ss, so the 10 kohm tester and its 10 pF set the 1.3 us to 1 mV
-xforce_p       inp        forceb     out        out        sky130_fd_pr__pfet_01v8      w=2     l=0.25 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ regular, 0.3 pA with xforce_n into the mux node at ff, 85 C with 3 mV across
+xforce_out_n   out        force      force_middle force_middle sky130_fd_pr__nfet_01v8  w=1     l=0.3  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ minimum width at the channel's length, the tester's 10 kohm and 10 pF set the follow time
+xforce_out_p   out        forceb     force_middle out        sky130_fd_pr__pfet_01v8      w=2     l=0.25 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ twice the NMOS width, as in the channels
+xforce_mux_n   inp        force      force_middle force_middle sky130_fd_pr__nfet_01v8  w=1     l=0.3  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ as xforce_out_n, its off-leakage into the mux node is about 7 pA at ff, 85 C
+xforce_mux_p   inp        forceb     force_middle inp        sky130_fd_pr__pfet_01v8      w=2     l=0.25 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ as xforce_out_p
+xforce_shunt   force_middle forceb   vss        vss        sky130_fd_pr__nfet_01v8      w=1     l=0.18 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ as the channel shunt
 
 * ----------------------------------------------------------------------
 * Wiring

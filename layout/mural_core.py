@@ -873,11 +873,13 @@ def mim(shapes, x0, y0, x1, y1):
 # beside the input pairs, so that the inp track stays short and out runs to it instead.
 BUFFER = ("cells/mural_buffer.spice", "mural_buffer")
 BUFFER_PAIRS = [("xin_n_plus", "xin_n_minus"), ("xin_p_plus", "xin_p_minus")]
-BUFFER_LOWER = [("xswitch_n_l", "xin_n_plus+xin_n_minus", "xswitch_n_r"), "xforce_inv_n", "xforce_n", "xtail_n",
+BUFFER_LOWER = [("xswitch_n_l", "xin_n_plus+xin_n_minus", "xswitch_n_r"), "xforce_inv_n",
+                ("xforce_out_n", "xforce_mux_n"), "xforce_shunt", "xtail_n",
                 "xmirror_l", "xcasc_nl", "xcasc_nr", "xmirror_r", "xbias_diode", "xbias_pref_n", "xbias_pcasc_n",
                 "xbias_ncasc", "xstack_p_snk", "xab_n", "xstack_n_top", "xstack_n_bot", "xout_n",
                 "xnull_p", "xnull_n", "xref_enable", "xref_bottom", "xref_top"]
-BUFFER_UPPER = [("xswitch_p_l", "xin_p_plus+xin_p_minus", "xswitch_p_r"), "xforce_p", "xforce_inv_p", "xtail_p",
+BUFFER_UPPER = [("xswitch_p_l", "xin_p_plus+xin_p_minus", "xswitch_p_r"), "xforce_mux_p", "xforce_out_p", "xforce_inv_p",
+                "xtail_p",
                 "xsrc_l", "xcasc_pl", "xcasc_pr", "xsrc_r", "xbias_pref", "xbias_pcasc", "xbias_ncasc_p",
                 "xstack_n_src", "xab_p", "xstack_p_bot", "xstack_p_top", "xout_p"]
 BUFFER_TRACKS = ["vss", "force", "mute", "forceb", "muteb", "*", "comp_n", "gate_n", "out", "gate_p", "comp_p",

@@ -18,9 +18,9 @@ tester's 10 kohm and 10 pF.
 
 The same leakage shows in benches/core_channel.sp, where the buffer is
 powered down with its core side floating. At ff the core side rises to about
-1.9 V, the force NMOS's p-well (tied to out) conducts into the mux node, and
-the reading of channel 0 at ff moves from 1.79 kohm to 2.11 kohm. Its reading
-at ss, the row's worst corner, is unchanged at 18.6 kohm.
+1.9 V. With the first force switch, whose bodies were tied to out, the force
+NMOS's p-well then conducted into the mux node and the reading of channel 0
+at ff moved from 1.79 kohm to 2.11 kohm (doc/failures/force_switch_body.rst).
 
 Fix
 ---
