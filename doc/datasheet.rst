@@ -248,7 +248,55 @@ power-down, sclk at 10 MHz   2.52 uA
 
 The bias reference starts within 10 us after a VDD ramp of 10 us or 1 ms and after an enable edge (startup row). The rail clamp holds VDD at 2.72 V or less while 1.33 A flows for 150 ns into the unpowered macro (esd_clamp row), and draws at most 1.8 uA on 10 us ramps (make record-r12).
 
-5 Test register
+5 Force mode and quiet selection
+================================
+
+A plain selection moves charge between the mux node and the new node, up to about 1.5 pC (section 4.5), because the mux node keeps the level of the last node or rests near vss after power-down. A node of high impedance and little capacitance, such as the comparator divider, is then pulled towards the mux node's level. A quiet selection lets the tester charge the mux node and the channel's middle node to the node's level first, with the node still isolated, so that only the node-side gate switches when the node is connected.
+
+The two frames and the tester's part are listed below for channel k. Times count from each frame's select edge, at 10 MHz.
+
+======================  ====================================  ==================================================  ====================================================
+Step                    Frame, lines                          Time                                                Tester
+======================  ====================================  ==================================================  ====================================================
+1 force                 {1, 0, 1, k}: output stage off        at the select edge                                  holds its level until the select edge
+                        sel k high, force switch closed       after 2 sclk cycles (32 edges from power-down)      forces the pad to the expected level of node k, within 20 mV, through 10 kohm or less
+                        mux node within 1 mV of the pad       5 us after the select edge (force_error row)
+2 sense                 {0, 1, 1, k}: force switch open       at the select edge, 5 us or more after step 1       keeps its level or releases the pad
+                        output stage on, connect high         after 2 sclk cycles                                 reads the pad once the buffer has settled
+======================  ====================================  ==================================================  ====================================================
+
+Each frame needs 3 or more trailing sclk edges with cs_n high, and 35 or more when it leaves power-down. The force level must stay within 0.3 V above the level of node k, because the p-well of the channel's node-side NMOS sits on its middle node and forward-biases into node k once the middle node is driven 0.6 V above it. The forced level may be any distance below node k.
+
+The quiet-selection and force-mode figures are listed below (CI run, extracted core).
+
+==========================================================================  ==========  =====  =====  =====
+Figure                                                                      Limit       tt     ss     ff
+==========================================================================  ==========  =====  =====  =====
+quiet_charge, net charge into a 10 nA, 10 pF node, tester within 20 mV, pC  0.1 max     QC_TT  QC_SS  QC_FF
+force_error, mux node against the pad 5 us after the select edge, mV        1 max       FE_TT  FE_SS  FE_FF
+==========================================================================  ==========  =====  =====  =====
+
+The quiet_charge row takes the worst of four quiet selections: channel 0 after power-down and channel 7 after a plain selection of channel 1, each with the tester 20 mV above and 20 mV below the node. With the tester above the node, about 50 fC flows into the node, most of it the tester's error on the mux and middle capacitance. With the tester below, the gate's own injection and the error nearly cancel.
+
+In force mode the pad sees the force switch, a T-switch of two gates with a grounded middle when open, in series with the pad network. The figures below come from benches/force_switch.sp (signoff sim benches/records.toml force_switch, schematic buffer with the bias reference and the pad network).
+
+=================================================================  =========  =========  =========
+Figure                                                             tt         ss         ff
+=================================================================  =========  =========  =========
+force switch resistance, most from 0.1 V to VDD - 0.1 V            14.7 kohm  69.4 kohm  7.34 kohm
+mux node within 1 mV after a 1.6 V tester step through 10 kohm     1.31 us    1.34 us    1.28 us
+pad offset from the tester's 10 kohm source, muted output leakage  0.01 mV    0.00 mV    3.03 mV
+supply current, sense mode, buffer and bias                        97.7 uA    73.4 uA    138.6 uA
+supply current, force mode, buffer and bias                        46.3 uA    36.7 uA    57.7 uA
+=================================================================  =========  =========  =========
+
+At ff and 85 C the muted output PMOS still leaks about 300 nA into the core side, which the tester must sink. Through a 10 kohm source this moves the pad and the mux node 3 mV from the tester's setting, which the 20 mV allowance of a quiet selection covers. In sense mode the open force switch sees only the buffer's offset, and its off-leakage into the mux node is part of the leakage row.
+
+The net charge of every channel on a plain and on a quiet selection is listed below (make record-r13, extracted core, 10 pF nodes fed by 10 nA, quiet selections with the tester 20 mV above each node, each channel after the one before it in the order 7, 2, 3, 4, 6, 1, 0, 5). A positive charge is drawn from the node and a negative one pushed into it.
+
+CHARGE_TABLE
+
+6 Test register
 ===============
 
 The register is synthesised and routed by the stock OpenROAD flow on the sky130_fd_sc_hd cells (`make flow`, scripts/flow_register.sh). The routed design is timed in OpenSTA with its extracted parasitics at a slow corner (ss, 100 C, 1.60 V, maximum RC) and a fast corner (ff, -40 C, 1.95 V, minimum RC), with a derate of 5% on every path, and simulated in Icarus with each corner's SDF. The figures below come from the CI run (flow bench).
@@ -264,7 +312,7 @@ sel glitches in the routed gate-level run, 26 frames          0         0
 
 The routed register has 141 cells in 1599 um2 and no routing, antenna, slew or capacitance violation. The timing assumes that the tester changes sdi, cs_n and rst_n on the falling edge of sclk and reads sdo on the falling edge, and that sel and en settle within 10 ns of the rising edge.
 
-6 Model
+7 Model
 =======
 
 The Verilog-A model of the buffered path (model/mural_path.va, described in doc/model.rst) is compiled by OpenVAF and holds one channel's on-resistance against level, the mux node's capacitance, the buffer's offset and gain against level, slew in each direction, two poles, a slow recovery branch of the input pairs, and the pad network. Its command bench extracts every parameter at the corner of the run from the drawn core (extracted), the bias reference and the pad network, then runs the settling case on the model and on the whole circuit. The agreement is listed below (CI run, model bench).
@@ -279,7 +327,7 @@ settle_error_pct                       6.3 %            12.5 %           9.3 %
 
 The model leaves out the charge that an opening channel injects into the mux node, the channels' off-leakage, mismatch and noise. Its THD figures therefore compare with nominal transistor runs, not with the worst of ten samples.
 
-7 Operating rules
+8 Operating rules
 =================
 
 The macro meets the figures of section 4 only under the rules below.
@@ -290,7 +338,7 @@ The macro meets the figures of section 4 only under the rules below.
 * A node's source must supply the selection charge of section 4.5, or the tester waits for the node to recover before it measures.
 * Every node stays between vss and VDD.
 
-8 Layout
+9 Layout
 ========
 
 The mux and buffer core measures 374 um by 240 um. It is drawn by layout/mural_core.py from the device lines of the channel and buffer netlists, with the input pairs in common-centroid units and the node wires crossing the shielded mux bus at right angles. `signoff run signoff/mural_core.toml` finds no DRC error in the KLayout deck or in Magic and an LVS match.

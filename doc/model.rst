@@ -21,20 +21,27 @@ tables from 0.1 V to VDD - 0.1 V, joined by straight lines.
 ::
 
     channel   i = (Vin - Vmux) (s / R(Vch) + g_off),   Vch = (Vin + Vmux) / 2
-              s = (1 + tanh((Vsel - VDD/2) / 0.1 V)) / 2
+              s = (1 + tanh((Vsel - VDD/2) / 0.1 V)) (1 + tanh((Vconnect - VDD/2) / 0.1 V)) / 4
     mux node  i = dq/dt + c_diff d(Vinp - Vinn)/dt + c_slow (Vout - Vlag) / tau_slow
               q = integral of C(v) dv,   tau_slow dVlag/dt = Vout - Vlag
     buffer    vd = Vinp - Vinn + Vos(Vinp)
               i1 = Imax tanh(gm vd / Imax),   Imax = SR C (SR up or down by the sign of vd)
               C dV1/dt = i1 - V1 gm / A(Vinp),   gm = 2 pi GBW(Vinp) C
-              dV2/dt = 2 pi f2(Vinp) (V1 - V2),   Vout = V2
+              dV2/dt = 2 pi f2(Vinp) (V1 - V2)
+              i_out = (V2 - Vout) d / r_out,   d = (1 - tanh((Vmute - VDD/2) / 0.1 V)) / 2
+    force     i = (Vinp - Vout) f / r_force,   f = (1 + tanh((Vforce - VDD/2) / 0.1 V)) / 2
     pad       i = (Vcore - Vpad) / R_series,   C_core and C_pad to vss
 
 The offset table is chosen so that the follower reproduces the measured DC
 error (Vout - Vin) at each level with the gain table in place. GBW puts the
-two-pole crossover at the measured unity-gain frequency. The output is
-stiff, because the second pole is measured with the pad network and 10 pF
-in place. The recovery branch (c_slow, tau_slow) stands for the handover
+two-pole crossover at the measured unity-gain frequency. The driving output
+is stiff (r_out = 1 ohm), because the second pole is measured with the pad
+network and 10 pF in place. mute turns it off, and force closes a switch of
+r_force (10 kohm by default, not extracted) from the mux node to the output,
+so a deck can run force mode and a quiet selection on the model. The
+channel's resistance applies only while its sel and connect lines are both
+high, which leaves out the mux-side gate that sel alone closes. The model
+bench runs sense mode only. The recovery branch (c_slow, tau_slow) stands for the handover
 node of the steered input pairs, which relaxes after a large step
 (doc/failures/model_settling_tail.rst).
 
