@@ -3,13 +3,16 @@
 MURAL is an analog test-access macro on SKY130. It brings any of eight nanoamp nodes of a battery-less sensor radio to one ESD-protected pad for the production tester. Each node reaches a shared mux node through a T-switch channel, two complementary transmission gates in series with a grounded NMOS shunt between them, the complementary switch of the low-voltage passive mixers in "Research on Battery-less Wireless Communication IC Systems" (Tokyo Institute of Technology doctoral thesis, 2015), Section 4.1.4. A rail-to-rail unity-gain buffer copies the mux node to the pad. A serial SystemVerilog test register selects the channel and keeps every channel open for two sclk cycles between selections, and for 32 sclk edges after a frame that leaves power-down, so that the bias and the buffer have settled before a node is connected. The tester therefore gives at least 35 sclk edges with cs_n high after such a frame.
 
 ```
- node0 ─┤ T-switch 0 ├─┐
-   ...                 ├── mux ──┤+ buffer ├──┬── core ──┤ pad ESD ├── PAD ── tester, 10 pF
- node7 ─┤ T-switch 7 ├─┘         ┤-        │  │
-              ▲ sel[7:0]          └─────────┼──┘
- sclk, sdi, cs_n, rst_n ─┤ test register ├── en ──┤ bias reference ├── ibias
+ node0 ─┤ T-switch 0 ├─┐                   ┌──┤ force switch ├──┐
+   ...                 ├── mux ──┬─────────┘                    │
+ node7 ─┤ T-switch 7 ├─┘         └─┤+ buffer ├──┬───────────────┴── core ──┤ pad ESD ├── PAD ── tester, 10 pF
+              ▲ sel[7:0], connect  ┤-  mute   │  │
+                                   └──────────┼──┘
+ sclk, sdi, cs_n, rst_n ─┤ test register ├── en, force, mute ──┤ bias reference ├── ibias
  vdd ──┤ RC rail clamp ├── vss
 ```
+
+Selection moves charge between the mux node and a nanoamp node. For a quiet selection the register also has a force mode and a connect line. Each channel's select line closes its mux-side gate and releases its shunt, and its node-side gate closes only while the global connect line is high too. In force mode the buffer's output stage is off with its bias on, and a force switch, itself a T-switch, joins the core side of the pad network to the mux node. A 6-bit force frame {1, 0, 1, k} lets the tester charge the mux node and channel k's middle node to node k's level while node k stays isolated, and a 6-bit sense frame {0, 1, 1, k} then switches only the node-side gate. The output stage and the force switch are never on together, and both are off for two sclk cycles at every change of mode. The 4-bit frames keep their meaning. doc/datasheet.rst gives the frames, the procedure and its figures.
 
 The buffer steers each input tail between its pair and a switch pair whose gates sit at VDD/2, so exactly one pair conducts away from mid-rail, the input gm stays flat and the input capacitance changes once across the swing. A 0.24 pF MIM capacitor on the mux node holds the phase margin from 10 kohm and 100 kohm sources.
 
