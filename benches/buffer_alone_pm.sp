@@ -64,10 +64,18 @@ set sweep_top = "$&sweep_top"
 dc vlevel 0.4 $sweep_top 0.01
 let pair_n = @m.xdut.xin_n_plus.msky130_fd_pr__nfet_01v8_lvt[id]
 let pair_p = @m.xdut.xin_p_plus.msky130_fd_pr__pfet_01v8_lvt[id]
+
+* A failed meas keeps the value that its vector had, so each starts at 1e99
+let handover_v = 1e99
 meas dc handover_v when pair_n=pair_p
-echo "handover_v = $&handover_v"
-let top = v(vdd)[0] - 0.3
-set levels = ( 0.3 "$&handover_v" "$&top" )
+if handover_v > 1e98
+  echo "the pair currents never became equal, so no level is run and no figure is printed"
+  set levels = ( )
+else
+  echo "handover_v = $&handover_v"
+  let top = v(vdd)[0] - 0.3
+  set levels = ( 0.3 "$&handover_v" "$&top" )
+end
 
 * loop gain at each level
 foreach level $levels
@@ -76,12 +84,18 @@ foreach level $levels
   let loop = -v(out)/v(feedback)
   let loop_db = db(loop)
   let loop_phase = 180/pi*cph(loop)
+  let ugb_hz = 1e99
+  let phase_at_ugb = 1e99
   meas ac ugb_hz when loop_db=0 fall=1
   meas ac phase_at_ugb find loop_phase at=ugb_hz
-  let margin = 180 + phase_at_ugb
   echo "level_v = $level"
-  echo "ugb_hz = $&ugb_hz"
-  echo "phase_margin_deg = $&margin"
+  if ugb_hz > 1e98 | phase_at_ugb > 1e98
+    echo "the loop gain never fell through 0 dB, so no margin is printed at this level"
+  else
+    let margin = 180 + phase_at_ugb
+    echo "ugb_hz = $&ugb_hz"
+    echo "phase_margin_deg = $&margin"
+  end
   destroy all
 end
 .endc

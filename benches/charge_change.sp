@@ -92,10 +92,16 @@ compose ends values 111 211 321 431 541 651 751 861
 let nets = vector(8) * 0
 let recoveries = vector(8) * 0
 let failed = 0
+
+* Each channel's measures reuse one set of vectors, which a failed meas would leave at the last channel's value
+set measures = ( q_out q_in level sel_end supply_end )
 let k = 0
 while k < 8
   let channel = channels[k]
   set c = "$&channel"
+  foreach name $measures
+    let $name = 1e99
+  end
   let t_edge = (starts[k] + 0.45) * 1e-6
   let t_end = (ends[k] - 0.1) * 1e-6
   let window = (time ge t_edge) * (time le t_end)
@@ -125,6 +131,16 @@ while k < 8
   * the channel must be selected at the end of its window
   meas tran sel_end find v(sel$c) at=$&t_end
   meas tran supply_end find v(vdd) at=$&t_end
+  let missed = 0
+  foreach name $measures
+    if $name > 1e98
+      echo "the measure $name found nothing for channel $c"
+      let missed = missed + 1
+    end
+  end
+  if missed > 0
+    let failed = failed + 1
+  end
   if sel_end < 0.9 * supply_end
     echo "channel $c was not selected at the end of its window"
     let failed = failed + 1
@@ -134,12 +150,14 @@ while k < 8
     let failed = failed + 1
   end
 
-  echo "channel{$c}_out_pc = $&out_pc"
-  echo "channel{$c}_in_pc = $&in_pc"
-  echo "channel{$c}_net_pc = $&net_pc"
-  echo "channel{$c}_low_mv = $&low_mv"
-  echo "channel{$c}_high_mv = $&high_mv"
-  echo "channel{$c}_recovery_us = $&recovery_us"
+  if missed = 0
+    echo "channel{$c}_out_pc = $&out_pc"
+    echo "channel{$c}_in_pc = $&in_pc"
+    echo "channel{$c}_net_pc = $&net_pc"
+    echo "channel{$c}_low_mv = $&low_mv"
+    echo "channel{$c}_high_mv = $&high_mv"
+    echo "channel{$c}_recovery_us = $&recovery_us"
+  end
   let nets[k] = abs(net_pc)
   let recoveries[k] = recovery_us
   let k = k + 1

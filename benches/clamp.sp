@@ -45,10 +45,33 @@ xmacro node0 node1 node2 node3 node4 node5 node6 node7
 set num_threads=1
 save vdd xmacro.xclamp.gate
 tran 0.5n 400n 0 1n
-meas tran vdd_peak_v max v(vdd) from=0 to=400n
-meas tran vdd_plateau_v avg v(vdd) from=100n to=150n
-meas tran gate_peak_v max v(xmacro.xclamp.gate) from=0 to=400n
-meas tran vdd_end_v find v(vdd) at=400n
-print vdd_peak_v vdd_plateau_v gate_peak_v vdd_end_v
+
+* A failed meas keeps the value that its vector had, so each starts at 1e99
+set measures = ( vdd_peak vdd_plateau gate_peak vdd_end )
+foreach name $measures
+  let $name = 1e99
+end
+meas tran vdd_peak max v(vdd) from=0 to=400n
+meas tran vdd_plateau avg v(vdd) from=100n to=150n
+meas tran gate_peak max v(xmacro.xclamp.gate) from=0 to=400n
+meas tran vdd_end find v(vdd) at=400n
+let missed = 0
+foreach name $measures
+  if $name > 1e98
+    echo "the measure $name found nothing"
+    let missed = missed + 1
+  end
+end
+
+* Figures
+if missed > 0
+  echo "a measure found nothing, so no figure is printed"
+else
+  let vdd_peak_v = vdd_peak
+  let vdd_plateau_v = vdd_plateau
+  let gate_peak_v = gate_peak
+  let vdd_end_v = vdd_end
+  print vdd_peak_v vdd_plateau_v gate_peak_v vdd_end_v
+end
 .endc
 .end

@@ -87,11 +87,28 @@ reset
 save v(pad)
 ac dec 20 1 20meg
 let zout = abs(v(pad))
+
+* A failed meas keeps the value that its vector had, so each starts at 1e99
+set measures = ( z_100k z_1meg z_10meg )
+foreach name $measures
+  let $name = 1e99
+end
 meas ac z_100k find zout at=100k
 meas ac z_1meg find zout at=1meg
 meas ac z_10meg find zout at=10meg
-echo "zout_100khz_ohm = $&z_100k"
-echo "zout_1mhz_ohm = $&z_1meg"
-echo "zout_10mhz_ohm = $&z_10meg"
+let missed = 0
+foreach name $measures
+  if $name > 1e98
+    echo "the measure $name found nothing"
+    let missed = missed + 1
+  end
+end
+if missed > 0
+  echo "a measure found nothing, so no impedance against frequency is printed"
+else
+  echo "zout_100khz_ohm = $&z_100k"
+  echo "zout_1mhz_ohm = $&z_1meg"
+  echo "zout_10mhz_ohm = $&z_10meg"
+end
 .endc
 .end

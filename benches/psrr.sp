@@ -67,17 +67,34 @@ echo "psrr_dc_db = $&psrr_dc_db"
 save v(pad)
 ac dec 20 1 10meg
 let ripple = abs(v(pad))
+
+* A failed meas keeps the value that its vector had, so each starts at 1e99
+set measures = ( gain_1k gain_100k gain_1meg gain_worst )
+foreach name $measures
+  let $name = 1e99
+end
 meas ac gain_1k find ripple at=1k
 meas ac gain_100k find ripple at=100k
 meas ac gain_1meg find ripple at=1meg
 meas ac gain_worst max ripple from=1 to=10meg
-let psrr_1khz_db = -20 * log10(gain_1k)
-let psrr_100khz_db = -20 * log10(gain_100k)
-let psrr_1mhz_db = -20 * log10(gain_1meg)
-let psrr_least_db = -20 * log10(gain_worst)
-echo "psrr_1khz_db = $&psrr_1khz_db"
-echo "psrr_100khz_db = $&psrr_100khz_db"
-echo "psrr_1mhz_db = $&psrr_1mhz_db"
-echo "psrr_least_db = $&psrr_least_db"
+let missed = 0
+foreach name $measures
+  if $name > 1e98
+    echo "the measure $name found nothing"
+    let missed = missed + 1
+  end
+end
+if missed > 0
+  echo "a measure found nothing, so no figure against frequency is printed"
+else
+  let psrr_1khz_db = -20 * log10(gain_1k)
+  let psrr_100khz_db = -20 * log10(gain_100k)
+  let psrr_1mhz_db = -20 * log10(gain_1meg)
+  let psrr_least_db = -20 * log10(gain_worst)
+  echo "psrr_1khz_db = $&psrr_1khz_db"
+  echo "psrr_100khz_db = $&psrr_100khz_db"
+  echo "psrr_1mhz_db = $&psrr_1mhz_db"
+  echo "psrr_least_db = $&psrr_least_db"
+end
 .endc
 .end

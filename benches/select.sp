@@ -68,6 +68,13 @@ ctester pad 0 10p
 save v(pad) v(vdd) v(node7) v(node2) v(node0) v(sel7) v(sel2) v(sel0)
 tran 5n 31u 0 5n
 
+* A failed meas keeps the value that its vector had, so each starts at 1e99
+set measures = ( pad7 pad2 pad0 src7 src2 src0 )
+set measures = ( $measures sel7_on sel2_on sel7_off sel0_on sel2_off supply_v )
+foreach name $measures
+  let $name = 1e99
+end
+
 meas tran pad7 avg v(pad)   from=10.5u to=11u
 meas tran pad2 avg v(pad)   from=20.5u to=21u
 meas tran pad0 avg v(pad)   from=30.5u to=31u
@@ -83,7 +90,17 @@ meas tran sel7_off find v(sel7) at=20.9u
 meas tran sel0_on  find v(sel0) at=30.9u
 meas tran sel2_off find v(sel2) at=30.9u
 meas tran supply_v find v(vdd)  at=30.9u
+let missed = 0
+foreach name $measures
+  if $name > 1e98
+    echo "the measure $name found nothing"
+    let missed = missed + 1
+  end
+end
 let selected = 1
+if missed > 0
+  let selected = 0
+end
 if sel7_on < 0.9 * supply_v
   let selected = 0
 end
@@ -105,9 +122,11 @@ echo "selections_ok = $&selected"
 let error7_mv = abs(pad7 - src7) * 1000
 let error2_mv = abs(pad2 - src2) * 1000
 let error0_mv = abs(pad0 - src0) * 1000
-echo "channel7_error_mv = $&error7_mv"
-echo "channel2_error_mv = $&error2_mv"
-echo "channel0_error_mv = $&error0_mv"
+if missed = 0
+  echo "channel7_error_mv = $&error7_mv"
+  echo "channel2_error_mv = $&error2_mv"
+  echo "channel0_error_mv = $&error0_mv"
+end
 let error_mv = error7_mv
 if error2_mv > error_mv
   let error_mv = error2_mv
@@ -116,7 +135,7 @@ if error0_mv > error_mv
   let error_mv = error0_mv
 end
 if selected < 1
-  echo "a select line was wrong at the end of a slot, so no figure is printed"
+  echo "a measure found nothing or a select line was wrong at the end of a slot, so no figure is printed"
 else
   echo "error_mv = $&error_mv"
 end

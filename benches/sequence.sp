@@ -67,6 +67,13 @@ ctester pad 0 10p
 save v(pad) v(node0) v(node1) v(node2) v(node3) v(node4) v(node5) v(node6) v(node7)
 tran 5n 101u 0 5n
 
+* A failed meas keeps the value that its vector had, so each starts at 1e99
+set measures = ( pad0 pad1 pad2 pad3 pad4 pad5 pad6 pad7 pad_back )
+set measures = ( $measures src0 src1 src2 src3 src4 src5 src6 src7 src_back )
+foreach name $measures
+  let $name = 1e99
+end
+
 * pad and node in each window
 meas tran pad0 avg v(pad) from=10.5u to=11u
 meas tran pad1 avg v(pad) from=20.5u to=21u
@@ -86,6 +93,13 @@ meas tran src5 avg v(node5) from=60.5u to=61u
 meas tran src6 avg v(node6) from=70.5u to=71u
 meas tran src7 avg v(node7) from=80.5u to=81u
 meas tran src_back avg v(node5) from=100.5u to=101u
+let missed = 0
+foreach name $measures
+  if $name > 1e98
+    echo "the measure $name found nothing"
+    let missed = missed + 1
+  end
+end
 
 * pad error against the node
 let errors = vector(9)
@@ -110,8 +124,12 @@ let channel6_error_mv = errors[6] * 1000
 let channel7_error_mv = errors[7] * 1000
 let return_error_mv = errors[8] * 1000
 let error_mv = vecmax(errors) * 1000
-print channel0_error_mv channel1_error_mv channel2_error_mv channel3_error_mv
-print channel4_error_mv channel5_error_mv channel6_error_mv channel7_error_mv
-print return_error_mv error_mv
+if missed > 0
+  echo "a measure found nothing, so no figure is printed"
+else
+  print channel0_error_mv channel1_error_mv channel2_error_mv channel3_error_mv
+  print channel4_error_mv channel5_error_mv channel6_error_mv channel7_error_mv
+  print return_error_mv error_mv
+end
 .endc
 .end

@@ -74,6 +74,12 @@ ctester pad 0 10p
 save v(pad) v(sclk) v(vdd) v(sel1) v(sel6)
 tran 2n 30u 0 2n
 
+* A failed meas keeps the value that its vector had, so each starts at 1e99
+set measures = ( supply_v up_edge_s down_edge_s sel6_on sel1_on sel6_off )
+foreach name $measures
+  let $name = 1e99
+end
+
 * Select edges
 meas tran supply_v find v(vdd) at=10u
 let half_v = supply_v / 2
@@ -81,14 +87,23 @@ meas tran up_edge_s   when v(sclk)=half_v rise=44
 meas tran down_edge_s when v(sclk)=half_v rise=53
 let up_edge_us = up_edge_s * 1e6
 let down_edge_us = down_edge_s * 1e6
-echo "up_edge_us = $&up_edge_us"
-echo "down_edge_us = $&down_edge_us"
 
 * Selection check
 * The post script takes the select edges at 11.45 us and 21.45 us, so they are checked here too.
 meas tran sel6_on  find v(sel6) at=20u
 meas tran sel1_on  find v(sel1) at=29.9u
 meas tran sel6_off find v(sel6) at=29.9u
+let missed = 0
+foreach name $measures
+  if $name > 1e98
+    echo "the measure $name found nothing"
+    let missed = missed + 1
+  end
+end
+if missed = 0
+  echo "up_edge_us = $&up_edge_us"
+  echo "down_edge_us = $&down_edge_us"
+end
 let selected = 1
 if sel6_on < 0.9 * supply_v
   let selected = 0
@@ -102,13 +117,16 @@ end
 if abs(up_edge_us - 11.45) > 0.005 | abs(down_edge_us - 21.45) > 0.005
   let selected = 0
 end
+if missed > 0
+  let selected = 0
+end
 echo "selections_ok = $&selected"
 
 * Pad record for the post script
 if selected > 0
   wrdata settling.dat v(pad)
 else
-  echo "a select edge or a select line was not where the post script expects it, so no record is written"
+  echo "a measure failed, or a select edge or a select line was not where the post script expects it, so no record is written"
 end
 .endc
 .end

@@ -90,6 +90,13 @@ save @m.xfast.xclamp.xm3.msky130_fd_pr__nfet_01v8[id] @m.xfast.xclamp.xm4.msky13
 save @m.xfast.xclamp.xm5.msky130_fd_pr__nfet_01v8[id] @m.xfast.xclamp.xm6.msky130_fd_pr__nfet_01v8[id]
 tran 10n 1.03m 0 100n
 
+* A failed meas keeps the value that its vector had, so each starts at 1e99
+set measures = ( final_fast final_slow final_enable pad_end_fast pad_end_slow pad_end_enable )
+set measures = ( $measures node_end_fast node_end_slow node_end_enable )
+foreach name $measures
+  let $name = 1e99
+end
+
 * settled values
 meas tran final_fast avg v(xfast.ibias) from=1.02m to=1.03m
 meas tran final_slow avg v(xslow.ibias) from=1.02m to=1.03m
@@ -100,6 +107,13 @@ meas tran pad_end_enable avg v(pad_enable) from=1.02m to=1.03m
 meas tran node_end_fast avg v(node_fast) from=1.02m to=1.03m
 meas tran node_end_slow avg v(node_slow) from=1.02m to=1.03m
 meas tran node_end_enable avg v(node_enable) from=1.02m to=1.03m
+let missed = 0
+foreach name $measures
+  if $name > 1e98
+    echo "the measure $name found nothing"
+    let missed = missed + 1
+  end
+end
 
 * last time outside the 1% band
 let outside_fast = abs(v(xfast.ibias) - final_fast) gt (0.01 * final_fast)
@@ -141,7 +155,11 @@ let clamp_fast = clamp_fast + @m.xfast.xclamp.xm3.msky130_fd_pr__nfet_01v8[id] +
 let clamp_fast = clamp_fast + @m.xfast.xclamp.xm5.msky130_fd_pr__nfet_01v8[id] + @m.xfast.xclamp.xm6.msky130_fd_pr__nfet_01v8[id]
 let clamp_peak_ua = vecmax(abs(clamp_fast)) * 1e6
 
-print final_fast final_slow final_enable pad_end_fast pad_end_slow pad_end_enable
-print ramp_fast_us ramp_slow_us enable_us startup_us clamp_peak_ua
+if missed > 0
+  echo "a measure found nothing, so no figure is printed"
+else
+  print final_fast final_slow final_enable pad_end_fast pad_end_slow pad_end_enable
+  print ramp_fast_us ramp_slow_us enable_us startup_us clamp_peak_ua
+end
 .endc
 .end

@@ -76,6 +76,12 @@ ctester pad 0 10p
 set num_threads=1
 save vsupply#branch pad en sel7
 tran 5n 35u 0 50n
+
+* A failed meas keeps the value that its vector had, so each starts at 1e99
+set measures = ( supply_test supply_early supply_late en_test sel7_test pad_test en_down )
+foreach name $measures
+  let $name = 1e99
+end
 meas tran supply_test avg i(vsupply) from=5.5u to=8.5u
 meas tran supply_early avg i(vsupply) from=25u to=30u
 meas tran supply_late avg i(vsupply) from=30u to=35u
@@ -83,9 +89,20 @@ meas tran en_test find v(en) at=8u
 meas tran sel7_test find v(sel7) at=8u
 meas tran pad_test find v(pad) at=8.5u
 meas tran en_down find v(en) at=35u
-let test_ua = -supply_test * 1e6
-let powerdown_na = -supply_late * 1e9
-let powerdown_early_na = -supply_early * 1e9
-print test_ua powerdown_na powerdown_early_na en_test sel7_test pad_test en_down
+let missed = 0
+foreach name $measures
+  if $name > 1e98
+    echo "the measure $name found nothing"
+    let missed = missed + 1
+  end
+end
+if missed > 0
+  echo "a measure found nothing, so no figure is printed"
+else
+  let test_ua = -supply_test * 1e6
+  let powerdown_na = -supply_late * 1e9
+  let powerdown_early_na = -supply_early * 1e9
+  print test_ua powerdown_na powerdown_early_na en_test sel7_test pad_test en_down
+end
 .endc
 .end

@@ -82,13 +82,30 @@ ctester pad 0 10p
 set num_threads=1
 save vsupply#branch en sel0
 tran 5n 20u 0 20n
+
+* A failed meas keeps the value that its vector had, so each starts at 1e99
+set measures = ( supply_early supply_late en_test sel0_test en_down )
+foreach name $measures
+  let $name = 1e99
+end
 meas tran supply_early avg i(vsupply) from=10u to=15u
 meas tran supply_late avg i(vsupply) from=15u to=20u
 meas tran en_test find v(en) at=5u
 meas tran sel0_test find v(sel0) at=5u
 meas tran en_down find v(en) at=20u
-let powerdown_clocked_ua = -supply_late * 1e6
-let powerdown_clocked_early_ua = -supply_early * 1e6
-print powerdown_clocked_ua powerdown_clocked_early_ua en_test sel0_test en_down
+let missed = 0
+foreach name $measures
+  if $name > 1e98
+    echo "the measure $name found nothing"
+    let missed = missed + 1
+  end
+end
+if missed > 0
+  echo "a measure found nothing, so no figure is printed"
+else
+  let powerdown_clocked_ua = -supply_late * 1e6
+  let powerdown_clocked_early_ua = -supply_early * 1e6
+  print powerdown_clocked_ua powerdown_clocked_early_ua en_test sel0_test en_down
+end
 .endc
 .end

@@ -76,6 +76,12 @@ ctester pad 0 10p
 set num_threads=1
 save vsupply#branch pad en sel0
 tran 5n 40u 0 50n
+
+* A failed meas keeps the value that its vector had, so each starts at 1e99
+set measures = ( supply_test supply_down en_test sel0_test pad_test en_down sel0_down )
+foreach name $measures
+  let $name = 1e99
+end
 meas tran supply_test avg i(vsupply) from=8u to=13u
 meas tran supply_down avg i(vsupply) from=35u to=40u
 meas tran en_test find v(en) at=13u
@@ -83,8 +89,19 @@ meas tran sel0_test find v(sel0) at=13u
 meas tran pad_test find v(pad) at=13u
 meas tran en_down find v(en) at=40u
 meas tran sel0_down find v(sel0) at=40u
-let test_stopped_ua = -supply_test * 1e6
-let powerdown_stopped_na = -supply_down * 1e9
-print test_stopped_ua powerdown_stopped_na en_test sel0_test pad_test en_down sel0_down
+let missed = 0
+foreach name $measures
+  if $name > 1e98
+    echo "the measure $name found nothing"
+    let missed = missed + 1
+  end
+end
+if missed > 0
+  echo "a measure found nothing, so no figure is printed"
+else
+  let test_stopped_ua = -supply_test * 1e6
+  let powerdown_stopped_na = -supply_down * 1e9
+  print test_stopped_ua powerdown_stopped_na en_test sel0_test pad_test en_down sel0_down
+end
 .endc
 .end

@@ -55,21 +55,38 @@ ctester pad 0 10p
 .control
 save i(vnode0) v(vdd) v(pad) v(xmacro.mux) v(node1)
 tran 100n 200u 0 100n
+
+* A failed meas keeps the value that its vector had, so each starts at 1e99
+set measures = ( node0_low_a node0_high_a mux_high_v vdd_high_v pad_high_v node1_high_v )
+foreach name $measures
+  let $name = 1e99
+end
 meas tran node0_low_a  avg i(vnode0)   from=80u  to=100u
 meas tran node0_high_a avg i(vnode0)   from=180u to=199u
 meas tran mux_high_v   find v(xmacro.mux) at=199u
 meas tran vdd_high_v   find v(vdd)    at=199u
 meas tran pad_high_v   find v(pad)    at=199u
 meas tran node1_high_v find v(node1)  at=199u
+let missed = 0
+foreach name $measures
+  if $name > 1e98
+    echo "the measure $name found nothing"
+    let missed = missed + 1
+  end
+end
 let low_pa = abs(node0_low_a) * 1e12
 let high_pa = abs(node0_high_a) * 1e12
 let leak_pa = max(low_pa, high_pa)
-echo "low_pa = $&low_pa"
-echo "high_pa = $&high_pa"
-echo "mux_v = $&mux_high_v"
-echo "vdd_v = $&vdd_high_v"
-echo "pad_v = $&pad_high_v"
-echo "node1_v = $&node1_high_v"
-echo "leak_pa = $&leak_pa"
+if missed > 0
+  echo "a measure found nothing, so no figure is printed"
+else
+  echo "low_pa = $&low_pa"
+  echo "high_pa = $&high_pa"
+  echo "mux_v = $&mux_high_v"
+  echo "vdd_v = $&vdd_high_v"
+  echo "pad_v = $&pad_high_v"
+  echo "node1_v = $&node1_high_v"
+  echo "leak_pa = $&leak_pa"
+end
 .endc
 .end

@@ -105,21 +105,50 @@ save vdd_held vdd_ramp pad_held pad_ramp xheld.mux xramp.mux
 save i(vprobe0_held) i(vprobe0_ramp) i(vprobe1_held) i(vprobe1_ramp) i(vprobe2_held) i(vprobe2_ramp) i(vprobe3_held) i(vprobe3_ramp) i(vprobe4_held) i(vprobe4_ramp) i(vprobe5_held) i(vprobe5_ramp) i(vprobe6_held) i(vprobe6_ramp) i(vprobe7_held) i(vprobe7_ramp)
 tran 100n 60u 0 100n
 
+* A failed meas keeps the value that its vector had, so each starts at 1e99
+set measures = ( vdd_held_v mux_held_v pad_held_v mux_ramp_v )
+foreach name $measures
+  let $name = 1e99
+end
 meas tran vdd_held_v find v(vdd_held) at=19u
 meas tran mux_held_v find v(xheld.mux) at=19u
 meas tran pad_held_v find v(pad_held) at=19u
 meas tran mux_ramp_v find v(xramp.mux) at=59u
-let vdd_held_mv = vdd_held_v * 1000
-print vdd_held_mv mux_held_v pad_held_v mux_ramp_v
+let missed = 0
+foreach name $measures
+  if $name > 1e98
+    echo "the measure $name found nothing"
+    let missed = missed + 1
+  end
+end
+if missed > 0
+  echo "a measure found nothing, so no level is printed"
+else
+  let vdd_held_mv = vdd_held_v * 1000
+  print vdd_held_mv mux_held_v pad_held_v mux_ramp_v
+end
+
+* Each node's measures reuse one set of vectors, which a failed meas would leave at the last node's value
+set measures = ( held_a before_a after_a ramp_max ramp_min )
 
 let k = 0
 while k < 8
   set n = "$&k"
+  foreach name $measures
+    let $name = 1e99
+  end
   meas tran held_a avg i(vprobe{$n}_held) from=10u to=19u
   meas tran before_a avg i(vprobe{$n}_ramp) from=10u to=19u
   meas tran after_a avg i(vprobe{$n}_ramp) from=50u to=59u
   meas tran ramp_max max i(vprobe{$n}_ramp) from=19u to=40u
   meas tran ramp_min min i(vprobe{$n}_ramp) from=19u to=40u
+  let missed = 0
+  foreach name $measures
+    if $name > 1e98
+      echo "the measure $name found nothing for node $n"
+      let missed = missed + 1
+    end
+  end
   let held_pa = held_a * 1e12
   let after_pa = after_a * 1e12
   if abs(ramp_min) > abs(ramp_max)
@@ -127,9 +156,13 @@ while k < 8
   else
     let ramp_peak_na = ramp_max * 1e9
   end
-  echo "node{$n}_held_pa = $&held_pa"
-  echo "node{$n}_ramp_peak_na = $&ramp_peak_na"
-  echo "node{$n}_after_pa = $&after_pa"
+  if missed > 0
+    echo "a measure found nothing, so no figure of node $n is printed"
+  else
+    echo "node{$n}_held_pa = $&held_pa"
+    echo "node{$n}_ramp_peak_na = $&ramp_peak_na"
+    echo "node{$n}_after_pa = $&after_pa"
+  end
   let k = k + 1
 end
 .endc
