@@ -242,6 +242,67 @@ def test_settle_command_picks_slower_step_in_both_orders(tmp_path, capsys):
         assert float(lines["settle_us"]) == pytest.approx(0.2 * math.log(1000), rel=0.01)
 
 
+def two_steps(path, first=1.0, second=-1.0):
+    """A record of the settling bench's shape: a step at 1 us and one at 11 us, 100 ns each."""
+    t = numpy.linspace(0, 20e-6, 200001)
+    up = first * (1 - numpy.exp(-numpy.clip(t - 1e-6, 0, None) / 100e-9))
+    down = second * (1 - numpy.exp(-numpy.clip(t - 11e-6, 0, None) / 100e-9))
+    return write_columns(path, t, 0.4 + up + down)
+
+
+def settle_with_steps(path, *steps):
+    words = ["settle", str(path), "--start", "1e-6", "--until", "10e-6", "--start", "11e-6", "--until", "20e-6",
+             "--tolerance", "1e-3"]
+    for step in steps:
+        words += ["--step", str(step)]
+    return measure.main(words)
+
+
+def test_settle_command_passes_known_steps(tmp_path, capsys):
+    path = two_steps(tmp_path / "s.dat")
+    assert settle_with_steps(path, 1, -1) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
+    assert float(lines["step_1_v"]) == pytest.approx(1, abs=1e-3)
+    assert float(lines["step_2_v"]) == pytest.approx(-1, abs=1e-3)
+    assert float(lines["settle_us"]) == pytest.approx(0.1 * math.log(1000), rel=0.01)
+
+
+def test_settle_command_refuses_missing_step(tmp_path, capsys):
+    path = two_steps(tmp_path / "s.dat", second=0.0)
+    assert settle_with_steps(path, 1, -1) == 1
+    captured = capsys.readouterr()
+    assert "settle_us" not in captured.out and "the step at 1.1e-05 s" in captured.err
+
+
+@pytest.mark.parametrize("size", [0.5, 2.0])
+def test_settle_command_refuses_wrong_size(tmp_path, capsys, size):
+    path = two_steps(tmp_path / "s.dat", first=size, second=-size)
+    assert settle_with_steps(path, 1, -1) == 1
+    assert "settle_us" not in capsys.readouterr().out
+
+
+def test_settle_command_refuses_swapped_sign(tmp_path, capsys):
+    path = two_steps(tmp_path / "s.dat")
+    assert settle_with_steps(path, -1, 1) == 1
+    assert "settle_us" not in capsys.readouterr().out
+
+
+def test_settle_command_needs_a_step_for_each_start(tmp_path, capsys):
+    path = two_steps(tmp_path / "s.dat")
+    assert settle_with_steps(path, 1) == 1
+    assert "settle_us" not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_check_step_gives_signed_size(rising):
+    t, v, final = step_record(rising)
+    assert measure.check_step(t, v, 1e-6, final, 1 if rising else -1, 0.1) == pytest.approx(1 if rising else -1)
+    with pytest.raises(MeasureError):
+        measure.check_step(t, v, 1e-6, final, -1 if rising else 1, 0.1)
+    with pytest.raises(MeasureError):
+        measure.check_step(t, v, 1e-6, final, 0, 0.1)
+
+
 @pytest.mark.parametrize("rising", [True, False])
 def test_settled_value_is_the_final_level(rising):
     t, v, final = step_record(rising)

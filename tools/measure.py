@@ -187,6 +187,25 @@ def settling_time(t, v, start, tolerance, final):
     return float(crossing - start)
 
 
+def check_step(t, v, start, final, expected, share):
+    """Size of the step from the level at start to final, which must lie within share of expected.
+
+    A step that is missing, of the wrong size or of the wrong sign raises, so
+    that the settling time of a step that never happened as planned is not read.
+    """
+    t, v = _ordered(t, v, "check_step")
+    if expected == 0 or not math.isfinite(expected):
+        raise MeasureError("check_step needs a finite step of either sign")
+    if not 0 < share < 1:
+        raise MeasureError("check_step needs a share between 0 and 1")
+    if start < t[0] or start > t[-1]:
+        raise MeasureError(f"the record does not hold the level at {start:.4g} s")
+    size = final - float(numpy.interp(start, t, v))
+    if abs(size - expected) > share * abs(expected):
+        raise MeasureError(f"the step at {start:.4g} s is {size:+.4g} V, not {expected:+.4g} V within {share:.0%}")
+    return size
+
+
 def settled_value(t, v, start, until, tolerance):
     """Mean of the last 5 % of the window start to until, which must be flat to tolerance / 2."""
     t, v = _ordered(t, v, "settled_value")
@@ -325,6 +344,10 @@ def main(argv=None):
     settle.add_argument("--start", type=float, action="append", required=True)
     settle.add_argument("--until", type=float, action="append", required=True)
     settle.add_argument("--tolerance", type=float, required=True)
+    settle.add_argument("--step", type=float, action="append",
+                        help="expected step in volts, signed, once for each --start")
+    settle.add_argument("--step-share", type=float, default=0.1,
+                        help="largest error of a step, as a share of its expected size")
 
     margin = sub.add_parser("pm", help="least phase margin over Tian probe runs")
     margin.add_argument("files", nargs="+", help="one file a case: frequency, then re/im of v and i of both runs")
@@ -352,15 +375,22 @@ def main(argv=None):
         elif args.what == "settle":
             if len(args.start) != len(args.until):
                 raise MeasureError("each --start needs its --until")
+            steps = args.step or [None] * len(args.start)
+            if len(steps) != len(args.start):
+                raise MeasureError("each --start needs its --step, or no --step is given")
             t, v = read_wrdata(args.file, 1)
-            times = []
-            for start, until in zip(args.start, args.until):
+            times, sizes = [], []
+            for start, until, step in zip(args.start, args.until, steps):
                 final = settled_value(t, v, start, until, args.tolerance)
+                if step is not None:
+                    sizes.append(check_step(t, v, start, final, step, args.step_share))
                 window = (t >= start) & (t <= until)
                 times.append(settling_time(t[window], v[window], start, args.tolerance, final))
             value, index = worst(times)
             for number, time in enumerate(times, 1):
                 print(f"step_{number}_us = {time * 1e6:.6g}")
+            for number, size in enumerate(sizes, 1):
+                print(f"step_{number}_v = {size:.6g}")
             print(f"settle_us = {value * 1e6:.6g}")
         elif args.what == "pm":
             margins = []
