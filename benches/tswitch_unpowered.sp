@@ -11,9 +11,8 @@ T-switch mux with vdd held at 0 V and node0 live
 * ----------------------------------------------------------------------
 * Supply, held at 0 V on purpose
 * ----------------------------------------------------------------------
-* The rail is off while the harvester charges node0. supply_on = 1 would give the rail its {vdd}.
-.param supply_on = 0
-vsupply supply 0 {supply_on * vdd}
+* The rail is off while the harvester charges node0
+vsupply supply 0 0
 rsupply supply vdd 1k
 csupply vdd 0 1n
 
@@ -55,21 +54,38 @@ cbuffer out 0 3p
 
 .control
 tran 100n 200u 0 100n
+
+* A failed meas keeps the value that its vector had, so each starts at 1e99
+set measures = ( node0_low_a node0_high_a out_high_v vdd_high_v )
+foreach name $measures
+  let $name = 1e99
+end
 meas tran node0_low_a  avg i(vnode0) from=80u  to=100u
 meas tran node0_high_a avg i(vnode0) from=180u to=199u
 meas tran out_high_v   find v(out) at=199u
 meas tran vdd_high_v   find v(vdd) at=199u
+let missed = 0
+foreach name $measures
+  if $name > 1e98
+    echo "the measure $name found nothing"
+    let missed = missed + 1
+  end
+end
 let unpowered_low_pa = abs(node0_low_a) * 1e12
 let unpowered_high_pa = abs(node0_high_a) * 1e12
 let unpowered_leak_pa = unpowered_low_pa
 if unpowered_high_pa > unpowered_leak_pa
   let unpowered_leak_pa = unpowered_high_pa
 end
-echo "unpowered_leak_pa = $&unpowered_leak_pa"
-echo "unpowered_low_pa = $&unpowered_low_pa"
-echo "unpowered_high_pa = $&unpowered_high_pa"
-echo "unpowered_out_v = $&out_high_v"
-echo "unpowered_vdd_v = $&vdd_high_v"
+if missed > 0
+  echo "a measure found nothing, so no figure is printed"
+else
+  echo "unpowered_leak_pa = $&unpowered_leak_pa"
+  echo "unpowered_low_pa = $&unpowered_low_pa"
+  echo "unpowered_high_pa = $&unpowered_high_pa"
+  echo "unpowered_out_v = $&out_high_v"
+  echo "unpowered_vdd_v = $&vdd_high_v"
+end
 .endc
 
 .end
