@@ -78,6 +78,11 @@ ctester pad 0 10p
 * Gear damps the step-to-step ringing that trapezoidal integration gives on a 0.5 ohm supply
 .option method=gear
 
+* The first frame leaves power-down with every channel open, and the floating mux node then
+* collapses the time step with the extracted core, as in benches/supply.sp. A 1 Tohm shunt on
+* every node lets the run pass and adds about 7 nA at tt, small beside the clocked figure.
+.option rshunt=1e12
+
 .control
 set num_threads=1
 save vsupply#branch en sel0
