@@ -15,8 +15,11 @@ xdn2 vss pad sky130_fd_pr__diode_pw2nd_05v5 area=100 perim=60 rs_int=0
 * ----------------------------------------------------------------------
 * Series resistor
 * ----------------------------------------------------------------------
-* About 200 ohm of res_high_po, 4 um wide for the current of a discharge that the secondary diodes take
-xrs pad core vss sky130_fd_pr__res_high_po w=4 l=2
+* About 590 ohm of res_high_po at tt. Under a 1.33 A pad discharge the core side rises about
+* 0.7 V above the rail, where the buffer's output PMOS takes nearly all of the resistor's current
+* and the secondary diodes little of it. l = 6 um, three times the first length (270 ohm), keeps
+* the core side at 3.16 V at ss against 3.3 V (benches/pad_zap.sp). 4 um wide for that current.
+xrs pad core vss sky130_fd_pr__res_high_po w=4 l=6
 
 * ----------------------------------------------------------------------
 * Secondary diodes at the core side

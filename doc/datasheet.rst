@@ -99,11 +99,12 @@ buffer_operating_point (project)   41 min      41     41     41     schematic   
 buffer_open_loop_gain (project)    80 dB min   80.4   84.7   69.8   schematic         CI run
 register_sel_glitches (project)    0 max       0                    routed            CI run
 esd_clamp (stretch)                3.3 V max   2.61   2.72   2.52   schematic         .ci/run, signoff sim
+pad_zap (stretch, project)         3.3 V max   3.10   3.16   3.09   extracted         signoff sim
 =================================  ==========  =====  =====  =====  ================  ====================
 
 The row buffer_open_loop_gain misses its limit at ff, 85 C and 1.88 V, where the output device leaves saturation within about 0.12 V of a rail. It stands in signoff/pending with its best figure and four recorded attempts (doc/records/buffer_open_loop_gain.rst). The inl row, which this gain feeds, is met at every corner. Units are those of the limit, and the register's rows and flow_slack are judged once, at their own corners.
 
-The power-down figure contains about 7 nA from the 1 Tohm simulator shunts of its bench. The esd_clamp row is a stretch row that gates nothing. Its bench strikes the unpowered macro and never uses the corner's VDD, so `signoff run` leaves it unjudged, and .ci/run runs it at each corner with `signoff sim`.
+The pad network's series resistor was lengthened from 270 ohm to 590 ohm after the CI run. The pad_zap row, the noise, PSRR, pad and leakage figures of make record-datasheet, section 6 and the model's THD spectra come from runs with the new resistor. Single-corner runs with it gave settling 1.02 us at ss, phase_margin 67.5 deg at ff, function 0.434 mV at ff, and test_current 102.6 uA and powerdown_current 11.4 nA at tt, within 4 ns, 0.5 deg and 0.1 % of the same runs with the old resistor. The power-down figure contains about 7 nA from the 1 Tohm simulator shunts of its bench. The esd_clamp row is a stretch row that gates nothing. Its bench strikes the unpowered macro and never uses the corner's VDD, so `signoff run` leaves it unjudged, and .ci/run runs it at each corner with `signoff sim`.
 
 4.3 Buffered path
 -----------------
@@ -119,7 +120,7 @@ systematic offset over the range     0.18 to 0.34 mV  0.11 to 0.19 mV  0.29 to 0
 unity-gain frequency, least          3.24 MHz         2.56 MHz         3.74 MHz         extracted, model bench in the CI run
 slew rate up, down                   3.58, 3.46 V/us  2.40, 2.44 V/us  4.96, 5.33 V/us  extracted, model bench in the CI run
 THD from 1 ohm, nominal              -70.8 dB         -70.1 dB         -72.2 dB         extracted, make record-r6
-THD from 100 kohm, 64 periods        -68.3 dB         -67.0 dB         -69.1 dB         model, make record-model-thd
+THD from 100 kohm, 64 periods        -68.4 dB         -67.0 dB         -69.2 dB         model, make record-model-thd
 input capacitance of the buffer      0.53 to 0.93 pF  0.56 to 0.93 pF  0.52 to 0.93 pF  schematic, make record-r6
 ===================================  ===============  ===============  ===============  ====================================
 
@@ -146,10 +147,10 @@ Figure                                 tt            ss            ff
 =====================================  ============  ============  ============
 density at 1 kHz, 100 kohm source      261 nV/rtHz   260 nV/rtHz   264 nV/rtHz
 density at 10 kHz, 100 kohm source     114 nV/rtHz   113 nV/rtHz   116 nV/rtHz
-density at 100 kHz, 100 kohm source    71.5 nV/rtHz  71.0 nV/rtHz  74.5 nV/rtHz
-macro alone at 100 kHz, source silent  58.9 nV/rtHz  59.6 nV/rtHz  60.0 nV/rtHz
-10 Hz to 1 MHz, 100 kohm source        70.6 uV rms   70.3 uV rms   73.6 uV rms
-10 Hz to 1 MHz, 10 kohm source         57.7 uV rms   58.1 uV rms   59.0 uV rms
+density at 100 kHz, 100 kohm source    71.5 nV/rtHz  71.0 nV/rtHz  74.6 nV/rtHz
+macro alone at 100 kHz, source silent  59.0 nV/rtHz  59.6 nV/rtHz  60.0 nV/rtHz
+10 Hz to 1 MHz, 100 kohm source        70.7 uV rms   70.3 uV rms   73.6 uV rms
+10 Hz to 1 MHz, 10 kohm source         57.7 uV rms   58.1 uV rms   59.1 uV rms
 =====================================  ============  ============  ============
 
 The power-supply rejection from VDD to the pad, with channel 0 at mid-rail, is listed below (make record-datasheet, extracted core). It falls by about 20 dB a decade above about 2 kHz, so the tester's supply must be quiet above that frequency during a measurement.
@@ -161,7 +162,7 @@ DC                  71.1 dB  71.6 dB  70.6 dB
 1 kHz               67.0 dB  66.6 dB  67.1 dB
 100 kHz             29.2 dB  28.4 dB  29.8 dB
 1 MHz               12.7 dB  11.7 dB  13.6 dB
-least up to 10 MHz  6.2 dB   6.4 dB   6.1 dB
+least up to 10 MHz  6.8 dB   6.8 dB   6.8 dB
 ==================  =======  =======  =======
 
 4.4 The pad as the tester sees it
@@ -172,14 +173,14 @@ The buffer's loop is closed at the core side of the pad network, so the tester s
 ========================================================  ===============  =========================  =============
 Figure                                                    tt               ss                         ff
 ========================================================  ===============  =========================  =============
-output resistance, test mode, DC                          266 ohm          298 ohm                    235 ohm
-output impedance, test mode, 1 MHz                        349 ohm          464 ohm                    275 ohm
-output impedance, test mode, 10 MHz                       1.10 kohm        1.42 kohm                  0.89 kohm
-capacitance, power-down                                   4.3 to 4.5 pF    4.7 to 4.8 pF              3.9 to 4.2 pF
+output resistance, test mode, DC                          591 ohm          662 ohm                    522 ohm
+output impedance, test mode, 1 MHz                        649 ohm          785 ohm                    549 ohm
+output impedance, test mode, 10 MHz                       1.38 kohm        1.75 kohm                  1.13 kohm
+capacitance, power-down                                   4.3 to 4.4 pF    4.7 to 4.8 pF              3.9 to 4.2 pF
 current out of the pad, power-down, 0.1 V to VDD - 0.1 V  0.37 to 0.86 nA  0.04 nA out to 0.01 nA in  112 to 234 nA
-capacitance, VDD at 0 V                                   2.0 to 2.3 pF    2.0 to 2.1 pF              2.0 to 2.6 pF
-current into the pad, VDD at 0 V, pad at 0.1 V            13.2 nA          0.15 nA                    1.36 uA
-current into the pad, VDD at 0 V, pad at 0.3 V            4.8 uA           0.29 uA                    59 uA
+capacitance, VDD at 0 V                                   2.0 to 2.2 pF    2.0 to 2.1 pF              2.0 to 2.3 pF
+current into the pad, VDD at 0 V, pad at 0.1 V            13.2 nA          0.15 nA                    1.34 uA
+current into the pad, VDD at 0 V, pad at 0.3 V            4.7 uA           0.28 uA                    49 uA
 ========================================================  ===============  =========================  =============
 
 4.5 Loading of the monitored nodes
@@ -230,7 +231,7 @@ power-down                   12.1 nA  8.9 nA   208.5 nA
 power-down, sclk at 10 MHz   2.52 uA
 ===========================  =======  =======  ========
 
-The bias reference starts within 10 us after a VDD ramp of 10 us or 1 ms and after an enable edge (startup row). The rail clamp holds VDD at 2.72 V or less while 1.33 A flows for 150 ns into the unpowered macro (esd_clamp row), and draws at most 1.8 uA on 10 us ramps (make record-r12).
+The bias reference starts within 10 us after a VDD ramp of 10 us or 1 ms and after an enable edge (startup row). The rail clamp holds VDD at 2.72 V or less while 1.33 A flows for 150 ns into the unpowered macro (esd_clamp row), and draws at most 1.8 uA on 10 us ramps (make record-r12). The same pulse into or out of the pad of the unpowered macro leaves the pad at 3.54 V or less and the core side of the pad network, the buffer's output and inverting input, at 3.16 V or less (pad_zap row, after the series resistor was lengthened to 590 ohm at tt).
 
 5 Test register
 ===============
@@ -251,14 +252,14 @@ The routed register has 141 cells in 1599 um2 and no routing, antenna, slew or c
 6 Model
 =======
 
-The Verilog-A model of the buffered path (model/mural_path.va, described in doc/model.rst) is compiled by OpenVAF and holds one channel's on-resistance against level, the mux node's capacitance, the buffer's offset and gain against level, slew in each direction, two poles, a slow recovery branch of the input pairs, and the pad network. Its command bench extracts every parameter at the corner of the run from the drawn core (extracted), the bias reference and the pad network, then runs the settling case on the model and on the whole circuit. The agreement is listed below (CI run, model bench).
+The Verilog-A model of the buffered path (model/mural_path.va, described in doc/model.rst) is compiled by OpenVAF and holds one channel's on-resistance against level, the mux node's capacitance, the buffer's offset and gain against level, slew in each direction, two poles, a slow recovery branch of the input pairs, and the pad network. Its command bench extracts every parameter at the corner of the run from the drawn core (extracted), the bias reference and the pad network, then runs the settling case on the model and on the whole circuit. The agreement is listed below (model bench in make record-model-thd, with the series resistor at 590 ohm).
 
 =====================================  ===============  ===============  ===============
 Figure                                 tt               ss               ff
 =====================================  ===============  ===============  ===============
-model settling, step up and down       0.938, 0.936 us  1.086, 1.077 us  0.884, 0.869 us
-transistor settling, step up and down  0.883, 0.880 us  0.966, 1.018 us  0.886, 0.795 us
-settle_error_pct                       6.3 %            12.5 %           9.3 %
+model settling, step up and down       0.943, 0.941 us  1.094, 1.084 us  0.888, 0.872 us
+transistor settling, step up and down  0.886, 0.883 us  0.969, 1.021 us  0.889, 0.798 us
+settle_error_pct                       6.5 %            12.8 %           9.4 %
 =====================================  ===============  ===============  ===============
 
 The model leaves out the charge that an opening channel injects into the mux node, the channels' off-leakage, mismatch and noise. Its THD figures therefore compare with nominal transistor runs, not with the worst of ten samples.

@@ -44,8 +44,9 @@ The table below gives the worst figure of each row of the specification at each 
 | flow_slack, worst setup, hold, recovery and removal slack at the flow's slow and fast corners, 5 % derate | 0 ns | 0.18 ns | | | met |
 | register_sel_glitches (project row), sel transitions outside their windows in the routed gate-level runs at the slow and fast corners | 0 | 0 | | | met |
 | esd_clamp (stretch), 1.33 A for 150 ns into the unpowered macro | 3.3 V | 2.61 V | 2.72 V | 2.52 V | under the limit, printed by .ci/run |
+| pad_zap (stretch, project row), core side under 1.33 A for 150 ns into and out of the pad of the unpowered macro | 3.3 V | 3.10 V | 3.16 V | 3.09 V | under the limit |
 
-The power-down figure includes about 7 nA from the 1 Tohm simulator shunts that the supply bench needs (benches/supply.sp). `signoff run` does not judge the stretch row esd_clamp, because its bench strikes the unpowered macro and so never uses the corner's VDD, and the locked row gives no reason for that. The row stands in signoff/pending with a reason that starts with 'tool:', and .ci/run runs the same bench with `signoff sim signoff/mural.toml clamp --corner CORNER` at each corner, which gave the figures above.
+The power-down figure includes about 7 nA from the 1 Tohm simulator shunts that the supply bench needs (benches/supply.sp). The pad network's series resistor was lengthened from 270 ohm to 590 ohm after that run, so that the core side of a pad discharge stays well under 3.3 V (doc/failures/pad_zap_core_margin.rst). The row pad_zap and the figures below come from `signoff sim signoff/mural.toml BENCH --corner CORNER` with the new resistor: settling 1.02 us at ss, phase_margin 67.5 deg at ff, function 0.434 mV at ff, model_settling 6.5 %, 12.8 % and 9.4 % at tt, ss and ff, esd_clamp 2.61 V at tt, test_current 102.6 uA and powerdown_current 11.4 nA at tt, and the nominal THD at tt unchanged at -67.9 dB. `signoff run` does not judge the stretch row esd_clamp, because its bench strikes the unpowered macro and so never uses the corner's VDD, and the locked row gives no reason for that. The row stands in signoff/pending with a reason that starts with 'tool:', and .ci/run runs the same bench with `signoff sim signoff/mural.toml clamp --corner CORNER` at each corner, which gave the figures above.
 
 The drawn core is judged on its own by `signoff run signoff/mural_core.toml`: zero DRC errors in the KLayout deck and in Magic, an LVS match, and its row core_channel_resistance, the worst series resistance of channel 0 from 0.1 V to VDD - 0.1 V on the extracted core (3.69 kohm at tt, 18.6 kohm at ss, 1.79 kohm at ff, limit 20 kohm).
 
@@ -66,8 +67,8 @@ The recorded runs below are kept outside CI (make targets named in the table, re
 | isolation over all 56 pairs of selected and aggressor channel | record-isolation-pairs, extracted core | ss | 86.7 dB (channel 5 selected, aggressor on channel 1) |
 | each block's shortest bench at the crossings of the ranges (ss 85 C, ff 0 C, ff 1.62 V 85 C, ss with low R and C, ff with high R and C) | record-crossings, drawn core extracted in select | five crossings | all met: channel 18.9 kohm and buffer alone 67.0 deg at ss with low R and C, leakage 387 pA at ff with high R and C, startup 1.11 us, function 0.47 mV, clamp 2.72 V |
 | datasheet figures: noise (estimate from .noise), PSRR, pad impedance, pad in power-down and unpowered, leakage against node voltage, supply current in each mode | record-datasheet, drawn core extracted | tt, ss, ff | doc/records/datasheet_figures.txt, summarised in doc/datasheet.rst |
-| long THD spectra, 64 coherent periods | record-model-thd, Verilog-A model | tt, ss, ff | -68.3 dB, -67.0 dB, -69.1 dB |
-| model bench with half-area Miller capacitors | record-model-fault, model and extracted core | tt | unity-gain frequency 5.76 MHz to 8.79 MHz, settle_error_pct 6.3 % to 24.1 % |
+| long THD spectra, 64 coherent periods | record-model-thd, Verilog-A model | tt, ss, ff | -68.4 dB, -67.0 dB, -69.2 dB |
+| model bench with half-area Miller capacitors | record-model-fault, model and extracted core | tt | unity-gain frequency 5.53 MHz to 8.37 MHz, settle_error_pct 6.5 % to 19.8 % |
 | routed register with three planted sel decoders | record-register-gatesim, routed netlist with SDF | slow, fast | 0 glitches on the design, 66 at each corner with sel decoded from the next channel |
 
 ## 2 Use
