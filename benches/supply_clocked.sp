@@ -78,17 +78,39 @@ ctester pad 0 10p
 * Gear damps the step-to-step ringing that trapezoidal integration gives on a 0.5 ohm supply
 .option method=gear
 
+* The first frame leaves power-down with every channel open, and the floating mux node then
+* collapses the time step with the extracted core, as in benches/supply.sp. A 1 Tohm shunt on
+* every node lets the run pass and adds about 7 nA at tt, small beside the clocked figure.
+.option rshunt=1e12
+
 .control
 set num_threads=1
 save vsupply#branch en sel0
 tran 5n 20u 0 20n
+
+* A failed meas keeps the value that its vector had, so each starts at 1e99
+set measures = ( supply_early supply_late en_test sel0_test en_down )
+foreach name $measures
+  let $name = 1e99
+end
 meas tran supply_early avg i(vsupply) from=10u to=15u
 meas tran supply_late avg i(vsupply) from=15u to=20u
 meas tran en_test find v(en) at=5u
 meas tran sel0_test find v(sel0) at=5u
 meas tran en_down find v(en) at=20u
-let powerdown_clocked_ua = -supply_late * 1e6
-let powerdown_clocked_early_ua = -supply_early * 1e6
-print powerdown_clocked_ua powerdown_clocked_early_ua en_test sel0_test en_down
+let missed = 0
+foreach name $measures
+  if $name > 1e98
+    echo "the measure $name found nothing"
+    let missed = missed + 1
+  end
+end
+if missed > 0
+  echo "a measure found nothing, so no figure is printed"
+else
+  let powerdown_clocked_ua = -supply_late * 1e6
+  let powerdown_clocked_early_ua = -supply_early * 1e6
+  print powerdown_clocked_ua powerdown_clocked_early_ua en_test sel0_test en_down
+end
 .endc
 .end
