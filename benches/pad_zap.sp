@@ -37,8 +37,11 @@ rsel5  low sel5  50
 rsel6  low sel6  50
 rsel7  low sel7  50
 ren    low en    50
+rconnect low connect 50
+rforce low force 50
+rmute  low mute  50
 xmacro node0 node1 node2 node3 node4 node5 node6 node7
-+ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 en pad vdd 0 mural_analog
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 connect force mute en pad vdd 0 mural_analog
 
 * ----------------------------------------------------------------------
 * Run

@@ -72,7 +72,9 @@ xdnwell      vss vdd   sky130_fd_pr__model__parasitic__diode_ps2dn area=28 perim
 * diode has a fixed series resistance that makes the operating point miss KCL on middle, and a pw2nd
 * stand-in of the same charge leaks 29 pA at ff, 85 C where the junction leaks 1.5 pA. 34.5 fF holds
 * the pw2dn charge at tt over 0 V to 1.8 V of reverse bias for the drawn pocket (81.4 um2, 36.5 um),
-* as layout/mural_core.py computes it for mural_core_wells.
-Cwell_middle middle vdd 34.5f
+* as layout/mural_core.py computes it for mural_core_wells. It returns to vss, the same while vdd
+* is steady, because on vdd it stopped the time step at the edges of a 1.33 A pulse into the
+* unpowered macro.
+Cwell_middle middle vss 34.5f
 
 .ends mural_tswitch

@@ -1160,6 +1160,8 @@ def write_schematic(path, channel, channel_ports, channel_devices, buffer_ports,
               "* estimated capacitor that holds the charge of the kit's pw2dn junction at tt over 0 V to",
               f"* {PWELL_SWING} V of reverse bias. The pw2dn diode's fixed series resistance breaks KCL on a",
               "* high-impedance node, and a pw2nd stand-in of the same charge leaks far more than the junction.",
+              "* The capacitor returns to vss, which is the same while vdd is steady. Returned to vdd, it",
+              "* stopped the time step at the edges of a 1.33 A pulse into the unpowered macro.",
               f".subckt mural_core_wells {nodes}",
               f"+ {middles} mux vdd vss"]
     for i in range(2 * MUX_ROWS):
@@ -1168,7 +1170,7 @@ def write_schematic(path, channel, channel_ports, channel_devices, buffer_ports,
                 area, perimeter = wells[net]
                 lines.append(f"xwell_{net}{i} vss {node} sky130_fd_pr__model__parasitic__diode_ps2dn "
                              f"area={area:.1f} perim={perimeter:.1f}")
-        lines.append(f"Cwell_middle{i} middle{i} vdd {capacitance:.1f}f")
+        lines.append(f"Cwell_middle{i} middle{i} vss {capacitance:.1f}f")
     lines += [".ends mural_core_wells", ""]
     Path(path).write_text("\n".join(lines))
 
