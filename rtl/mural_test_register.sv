@@ -83,6 +83,7 @@ module mural_test_register (
 
     logic [2:0] channel,        channel_next;
     logic [1:0] pending,        pending_next;
+    logic       staged,         staged_next;
     logic [4:0] awake,          awake_next;
     logic       target_force,   target_force_next;
     logic       target_connect, target_connect_next;
@@ -113,10 +114,16 @@ module mural_test_register (
     // The output stage (mute low) and the force switch are never on
     // together. Entering force raises mute at the select edge and closes the
     // switch at the end of the open interval, and leaving force does the reverse.
+    // A force frame that does not keep its channel (staged) closes the switch
+    // first and raises sel and connect one open interval later, so that the
+    // tester can pull the mux node away from the last node's level. A mux-side
+    // gate that closes with the mux node 0.6 V above its node lets the middle
+    // p-well forward-bias into the node.
     always_comb begin
         en_next             = en;
         channel_next        = channel;
         pending_next        = pending;
+        staged_next         = staged;
         awake_next          = awake;
         target_force_next   = target_force;
         target_connect_next = target_connect;
@@ -130,6 +137,7 @@ module mural_test_register (
             en_next             = 1'b0;
             channel_next        = frame_channel;
             pending_next        = '0;
+            staged_next         = 1'b0;
             awake_next          = '0;
             target_force_next   = 1'b0;
             target_connect_next = 1'b0;
@@ -142,6 +150,7 @@ module mural_test_register (
             en_next             = 1'b1;
             channel_next        = frame_channel;
             pending_next        = 2'(OPEN_TICKS);
+            staged_next         = frame_force && !keep;
             target_force_next   = frame_force;
             target_connect_next = frame_connect;
             if (!en)
@@ -161,6 +170,10 @@ module mural_test_register (
                 awake_next = awake + 5'd1;
             if (pending > 2'd1) begin
                 pending_next = pending - 2'd1;
+            end else if (pending == 2'd1 && warm && staged) begin
+                pending_next = 2'(OPEN_TICKS);
+                staged_next  = 1'b0;
+                force_next   = 1'b1;
             end else if (pending == 2'd1 && warm) begin
                 pending_next = '0;
                 sel_next     = onehot;
@@ -178,6 +191,7 @@ module mural_test_register (
             en             <= 1'b0;
             channel        <= '0;
             pending        <= '0;
+            staged         <= 1'b0;
             awake          <= '0;
             target_force   <= 1'b0;
             target_connect <= 1'b0;
@@ -189,6 +203,7 @@ module mural_test_register (
             en             <= en_next;
             channel        <= channel_next;
             pending        <= pending_next;
+            staged         <= staged_next;
             awake          <= awake_next;
             target_force   <= target_force_next;
             target_connect <= target_connect_next;

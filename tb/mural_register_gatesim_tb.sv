@@ -143,7 +143,9 @@ module mural_register_gatesim_tb;
         logic             target_connect;
         logic             keep;
         logic [LINES-1:0] opened;
+        logic [LINES-1:0] forced;
         logic [LINES-1:0] closed;
+        logic             staged;
         int               open;
 
         bits           = {2'b11, force_bit, connect_bit, enable, channel};
@@ -151,6 +153,7 @@ module mural_register_gatesim_tb;
         target_force   = long_frame && force_bit;
         target_connect = !long_frame || connect_bit;
         keep           = long_frame && enabled && expected[7:0] != 0 && channel == held;
+        staged         = enable && target_force && !keep;
 
         for (int b = length - 1; b >= 0; b--)
             cycle(1'b0, bits[b], expected);
@@ -161,6 +164,7 @@ module mural_register_gatesim_tb;
                 opened[8]   = keep && expected[8] && target_connect;
                 opened[9]   = expected[9] && target_force;
                 opened[10]  = expected[10] || target_force;
+                forced      = {2'b11, opened[8:0]};
                 closed      = {target_force, target_force, target_connect, 8'd1 << channel};
             end else begin
                 opened = '0;
@@ -171,6 +175,14 @@ module mural_register_gatesim_tb;
             cycle(1'b1, 1'b0, opened);
             repeat (open - 1)
                 cycle(1'b1, 1'b0, opened);
+
+            // A force frame that does not keep its channel closes the force
+            // switch first and the channel one open interval later
+            if (staged) begin
+                cycle(1'b1, 1'b0, forced);
+                repeat (OPEN_TICKS - 1)
+                    cycle(1'b1, 1'b0, forced);
+            end
             cycle(1'b1, 1'b0, closed);
             enabled = enable;
             held    = channel;

@@ -46,6 +46,7 @@ module mural_test_register_tb;
     logic       model_en;
     logic [2:0] model_channel;
     int         model_wait;
+    logic       model_staged;
     int         model_awake;
     logic [7:0] model_sel;
     logic       model_connect;
@@ -62,6 +63,7 @@ module mural_test_register_tb;
         model_en             = 1'b0;
         model_channel        = '0;
         model_wait           = 0;
+        model_staged         = 1'b0;
         model_awake          = 0;
         model_sel            = '0;
         model_connect        = 1'b0;
@@ -92,6 +94,7 @@ module mural_test_register_tb;
                 model_en             = 1'b0;
                 model_channel        = model_word[2:0];
                 model_wait           = 0;
+                model_staged         = 1'b0;
                 model_awake          = 0;
                 model_sel            = '0;
                 model_connect        = 1'b0;
@@ -108,6 +111,7 @@ module mural_test_register_tb;
                 model_en             = 1'b1;
                 model_channel        = model_word[2:0];
                 model_wait           = 2;
+                model_staged         = frame_force && !keep;
                 model_target_force   = frame_force;
                 model_target_connect = frame_connect;
                 if (!keep)
@@ -120,6 +124,10 @@ module mural_test_register_tb;
                     model_awake++;
                 if (model_wait > 1) begin
                     model_wait--;
+                end else if (model_wait == 1 && warm && model_staged) begin
+                    model_wait   = 2;
+                    model_staged = 1'b0;
+                    model_force  = 1'b1;
                 end else if (model_wait == 1 && warm) begin
                     model_wait    = 0;
                     model_sel     = 8'(1) << model_channel;
@@ -154,11 +162,13 @@ module mural_test_register_tb;
     int      last_select_edge      = -100;
     int      last_wake_edge        = -100;
     int      last_mute_rise_edge   = -100;
+    int      last_force_rise_edge  = -100;
     int      last_force_fall_edge  = -100;
     realtime last_clear_time       = -1.0e9;
     realtime last_select_time      = -1.0e9;
     realtime last_wake_time        = -1.0e9;
     realtime last_mute_rise_time   = -1.0e9;
+    realtime last_force_rise_time  = -1.0e9;
     realtime last_force_fall_time  = -1.0e9;
     logic    was_selected          = 1'b0;
     logic    was_enabled           = 1'b0;
@@ -253,9 +263,22 @@ module mural_test_register_tb;
         end
         if (!was_forced && force_line === 1'b1) begin
             mode_changes++;
+            last_force_rise_edge = edge_count;
+            last_force_rise_time = $realtime;
             if (edge_count - last_mute_rise_edge < 2 || $realtime - last_mute_rise_time < 2 * PERIOD - 1.0)
                 fail("force switch closed less than two cycles after the output stage turned off");
             check_completion("force switch closed");
+        end
+
+        // Only a force frame that does not keep its channel sets a channel
+        // with the force switch closed, one open interval after the switch
+        if (!was_selected && selected && force_line === 1'b1) begin
+            if (edge_count - last_force_rise_edge < 2 || $realtime - last_force_rise_time < 2 * PERIOD - 1.0)
+                fail("channel set less than two cycles after the force switch closed");
+            if (edge_count - last_select_edge < 4 || $realtime - last_select_time < 4 * PERIOD - 1.0)
+                fail("channel set behind the force switch less than four cycles after the select edge");
+            if (edge_count - last_wake_edge < WAKE_TICKS + 2 || $realtime - last_wake_time < (WAKE_TICKS + 2) * PERIOD - 1.0)
+                fail("channel set behind the force switch less than two cycles after the wake interval");
         end
 
         // Force to sense
@@ -421,6 +444,24 @@ module mural_test_register_tb;
         expect_lines({where, ", end of the open interval"}, final_sel, 1'b1, final_connect, final_force, final_mute);
         ticks(2);
         expect_readback_all({where, ", readback"}, 7, {1'b1, bits[2:0], final_force, final_connect});
+    endtask
+
+    // A force frame for another channel, then the lines at its select edge,
+    // at the end of its open interval and two cycles later
+    task automatic force_new_channel(string where, logic [5:0] bits, logic select_force);
+        shift_frame(6, {2'b0, bits});
+        tick();
+        expect_lines({where, ", select edge"}, 8'h00, 1'b1, 1'b0, select_force, 1'b1);
+        tick();
+        expect_lines({where, ", one edge later"}, 8'h00, 1'b1, 1'b0, select_force, 1'b1);
+        tick();
+        expect_lines({where, ", end of the open interval"}, 8'h00, 1'b1, 1'b0, 1'b1, 1'b1);
+        tick();
+        expect_lines({where, ", one edge after the force switch"}, 8'h00, 1'b1, 1'b0, 1'b1, 1'b1);
+        tick();
+        expect_lines({where, ", channel closed"}, 8'(1) << bits[2:0], 1'b1, bits[4], 1'b1, 1'b1);
+        ticks(2);
+        expect_readback_all({where, ", readback"}, 7, {1'b1, bits[2:0], 1'b1, bits[4]});
     endtask
 
     // ------------------------------------------------------------------
@@ -617,13 +658,11 @@ module mural_test_register_tb;
         change_mode("force to sense, same channel", 6'b01_1011,
                     8'h08, 1'b0, 1'b0, 1'b1, 8'h08, 1'b1, 1'b0, 1'b0);
 
-        // Sense to force on another channel
-        change_mode("sense to force, new channel", 6'b11_1101,
-                    8'h00, 1'b0, 1'b0, 1'b1, 8'h20, 1'b1, 1'b1, 1'b1);
+        // Sense to force on another channel, the channel two cycles behind the switch
+        force_new_channel("sense to force, new channel", 6'b11_1101, 1'b0);
 
         // Force to force on another channel, with the force switch left closed
-        change_mode("force to force, new channel", 6'b10_1110,
-                    8'h00, 1'b0, 1'b1, 1'b1, 8'h40, 1'b0, 1'b1, 1'b1);
+        force_new_channel("force to force, new channel", 6'b10_1110, 1'b1);
 
         // Force, same channel, connect toggled
         change_mode("force, connect raised", 6'b11_1110,
@@ -692,6 +731,10 @@ module mural_test_register_tb;
                 fail($sformatf("wake into force, edge %0d: expected sel=00000000 force=0 mute=1", edge_count - wake_edge));
         end
         tick();
+        expect_lines("wake into force, end of the wake interval", 8'h00, 1'b1, 1'b0, 1'b1, 1'b1);
+        tick();
+        expect_lines("wake into force, one edge after the force switch", 8'h00, 1'b1, 1'b0, 1'b1, 1'b1);
+        tick();
         expect_lines("wake into force, end", 8'h10, 1'b1, 1'b0, 1'b1, 1'b1);
 
         // A six-bit frame with enable clear is power-down, force and connect ignored
@@ -701,6 +744,73 @@ module mural_test_register_tb;
         ticks(WAKE_TICKS + 2);
         expect_lines("after six-bit power-down", 8'h00, 1'b0, 1'b0, 1'b0, 1'b0);
         expect_readback_all("readback after six-bit power-down", 7, 6'b0101_00);
+
+        // --------------------------------------------------------------
+        // Channel behind the force switch
+        // --------------------------------------------------------------
+
+        // The readback is not ready while the force switch is closed alone
+        select_channel(1'b1, 3'd2);
+        shift_frame(6, 8'b11_1101);
+        ticks(3);
+        expect_lines("force switch closed alone", 8'h00, 1'b1, 1'b0, 1'b1, 1'b1);
+        expect_readback_all("readback with the force switch closed alone", 7, 6'b0101_10);
+        expect_lines("channel closed during the readback", 8'h20, 1'b1, 1'b1, 1'b1, 1'b1);
+        expect_readback_all("readback once the channel is closed", 7, 6'b1101_11);
+
+        // Select edges one cycle after the force switch has closed at the end of
+        // the wake interval. Only the wake interval is long enough for a frame
+        // to end there.
+        for (int code = 0; code < 3; code++) begin
+            select_channel(1'b0, 3'd0);
+            shift_frame(6, 8'b11_1011);
+            wake_edge = edge_count + 1;
+            while (edge_count < wake_edge + WAKE_TICKS - (code == 2 ? 6 : 4))
+                tick();
+            case (code)
+                0: shift_frame(4, 8'b1110);
+                1: shift_frame(4, 8'b0110);
+                2: shift_frame(6, 8'b10_1110);
+            endcase
+            expect_lines($sformatf("frame %0d behind the force switch, last bit", code),
+                         8'h00, 1'b1, 1'b0, 1'b1, 1'b1);
+            tick();
+            ticks(2);
+            case (code)
+                0: expect_lines("sense frame behind the force switch", 8'h40, 1'b1, 1'b1, 1'b0, 1'b0);
+                1: expect_lines("power-down behind the force switch", 8'h00, 1'b0, 1'b0, 1'b0, 1'b0);
+                2: expect_lines("force frame behind the force switch, end of its open interval",
+                                8'h00, 1'b1, 1'b0, 1'b1, 1'b1);
+            endcase
+            ticks(2);
+            case (code)
+                0: expect_readback_all("readback after sense behind the force switch", 7, 6'b1110_01);
+                1: expect_readback_all("readback after power-down behind the force switch", 7, 6'b0110_00);
+                2: begin
+                    expect_lines("force frame behind the force switch, end", 8'h40, 1'b1, 1'b0, 1'b1, 1'b1);
+                    expect_readback_all("readback after force behind the force switch", 7, 6'b1110_10);
+                end
+            endcase
+        end
+
+        // Reset with the force switch closed alone, one and two edges after it
+        // closed, from sense and from force
+        for (int trial = 0; trial < 4; trial++) begin
+            select_mode(1'(trial), 1'b1, 1'b1, 3'd1);
+            shift_frame(6, 8'b11_1110);
+            ticks(3 + trial / 2);
+            expect_lines($sformatf("force switch closed alone before reset %0d", trial),
+                         8'h00, 1'b1, 1'b0, 1'b1, 1'b1);
+            reset_pulse();
+            ticks(4);
+            expect_lines($sformatf("reset %0d with the force switch closed alone", trial),
+                         8'h00, 1'b0, 1'b0, 1'b0, 1'b0);
+            expect_readback_all($sformatf("readback after reset %0d with the force switch closed alone", trial),
+                                7, 6'b0);
+            select_mode(1'b1, 1'b1, 1'b1, 3'd6);
+            expect_lines($sformatf("force after reset %0d with the force switch closed alone", trial),
+                         8'h40, 1'b1, 1'b1, 1'b1, 1'b1);
+        end
 
         // Seven- and eight-bit frames keep the state in each mode
         for (int mode = 0; mode < 4; mode++) begin
