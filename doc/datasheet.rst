@@ -62,7 +62,7 @@ Frame                            Result at the select edge and after the open in
 
 Each channel has its select line, which closes its mux-side gate and releases its shunt, and a connect line common to all channels, which closes the node-side gate of the selected channel. In force mode the buffer's output stage is off with its bias on, and a force switch joins the core side of the pad network to the mux node, so the tester drives the mux node through the pad.
 
-At the select edge of a frame that selects another channel, or of any 4-bit frame, every sel line and the connect line fall. Two sclk cycles later (the open interval) the new channel's sel line rises, and the connect line follows the frame. A 6-bit frame for the channel that is already selected keeps its sel line, so its mux-side gate stays closed, and the connect line falls at once only if the frame clears it. The force switch opens at the select edge of any frame that leaves force mode, and the output stage turns off at the select edge of any frame that enters it. The other one of the two follows at the end of the open interval, so the output stage and the force switch are never on together, and both are off for two sclk cycles at every change of mode. A frame that leaves power-down keeps every channel open and the force switch off for 32 sclk edges, so that the reference starts and the buffer settles before a node is connected.
+At the select edge of a frame that selects another channel, or of any 4-bit frame, every sel line and the connect line fall. In sense mode the new channel's sel line rises two sclk cycles later (the open interval), and the connect line follows the frame. A 6-bit frame for the channel that is already selected keeps its sel line, so its mux-side gate stays closed, and the connect line falls at once only if the frame clears it. The force switch opens at the select edge of any frame that leaves force mode, and the output stage turns off at the select edge of any frame that enters it. The other one of the two follows at the end of the open interval, so the output stage and the force switch are never on together, and both are off for two sclk cycles at every change of mode. A force frame that selects another channel raises the new channel's sel line, and the connect line if the frame sets it, two sclk cycles after the force switch has closed. The tester then pulls the mux node to its new level through the force switch before the channel's mux-side gate closes, because a mux node more than 0.6 V above the new node would forward-bias the channel's middle p-well into the node. A frame that leaves power-down keeps every channel open and the force switch off for 32 sclk edges, so that the reference starts and the buffer settles before a node is connected. A force frame that leaves power-down closes the force switch at the end of those 32 edges and raises its channel's sel line two cycles later.
 
 The timing that the tester must give is listed below.
 
@@ -259,7 +259,8 @@ The two frames and the tester's part are listed below for channel k. Times count
 Step                    Frame, lines                          Time                                                Tester
 ======================  ====================================  ==================================================  ====================================================
 1 force                 {1, 0, 1, k}: output stage off        at the select edge                                  holds its level until the select edge
-                        sel k high, force switch closed       after 2 sclk cycles (32 edges from power-down)      forces the pad to the expected level of node k, within 20 mV, through 10 kohm or less
+                        force switch closed                   after 2 sclk cycles (32 edges from power-down)      forces the pad to the expected level of node k, within 20 mV, through 10 kohm or less
+                        sel k high                            2 sclk cycles after the force switch
                         mux node within 1 mV of the pad       5 us after the select edge (force_error row)
 2 sense                 {0, 1, 1, k}: force switch open       at the select edge, 5 us or more after step 1       keeps its level or releases the pad
                         output stage on, connect high         after 2 sclk cycles                                 reads the pad once the buffer has settled
