@@ -71,6 +71,7 @@ Rule                                               Value
 =================================================  ============================
 sclk frequency                                     10 MHz or less
 sclk edges with cs_n high after a frame            3 or more
+the same, after a force frame to another channel   5 or more
 the same, after a frame that leaves power-down     35 or more
 sclk in power-down                                 held low
 rst_n while VDD ramps                              held low
@@ -267,7 +268,7 @@ Step                    Frame, lines                          Time              
                         output stage on, connect high         after 2 sclk cycles                                 reads the pad once the buffer has settled
 ======================  ====================================  ==================================================  ====================================================
 
-Each frame needs 3 or more trailing sclk edges with cs_n high, and 35 or more when it leaves power-down. The force level must stay within 0.3 V above the level of node k, because the p-well of the channel's node-side NMOS sits on its middle node and forward-biases into node k once the middle node is driven 0.6 V above it. The forced level may be any distance below node k.
+The force frame needs 5 or more trailing sclk edges with cs_n high (35 or more when it leaves power-down), and the sense frame 3 or more. The channel's mux-side gate closes two cycles after the force switch, so the tester has moved the mux node before the channel's middle node sees it. The middle node is the p-well of the node-side NMOS, which forward-biases into node k if the middle node is driven 0.6 V above it, so the force level must stay within 0.3 V above the level of node k once the channel's mux-side gate has closed. It may be any distance below.
 
 The quiet-selection and force-mode figures are listed below (CI run, extracted core).
 
