@@ -78,8 +78,8 @@ stimulus:
 	    --frame 651:1:0 --frame 751:1:1 --frame 761:1:5 -o benches/frames_charge_change.inc
 	$(PYTHON) tools/frames.py --frame 1:1:0:1:0 --frame 8:1:0:0:1 --frame 15:0:0 --frame 20:1:0:1:0 --frame 27:1:0:0:1 \
 	    --frame 34:0:0 --frame 39:1:1 --frame 46:1:7:1:0 --frame 53:1:7:0:1 --frame 60:1:1 --frame 64:1:7:1:0 \
-	    --frame 71:1:7:0:1 --frame 78:1:7 --frame 82:1:1:1:0 --frame 89:1:1:0:1 --frame 96:1:7 --frame 100:1:1:1:0 \
-	    --frame 107:1:1:0:1 -o benches/frames_quiet_charge.inc
+	    --frame 71:1:7:0:1 --frame 78:1:7 --frame 82:1:4:1:0 --frame 89:1:4:0:1 --frame 96:1:7 --frame 100:1:4:1:0 \
+	    --frame 107:1:4:0:1 -o benches/frames_quiet_charge.inc
 	$(PYTHON) tools/frames.py --frame 1:1:7:1:0 --frame 8:1:1:1:0 --frame 15:1:5:1:0 --frame 22:1:0 --frame 25:1:3:1:0 \
 	    -o benches/frames_force_error.inc
 	$(PYTHON) tools/frames.py --frame 1:1:7:1:0 --frame 8:1:7:0:1 --frame 14:1:2:1:0 --frame 21:1:2:0:1 --frame 27:1:3:1:0 \

@@ -71,15 +71,15 @@ xmacro pin0 pin1 pin2 pin3 pin4 pin5 pin6 pin7
 * pad 20 mV off the node's level, once above and once below.
 .param error=20m
 .param up0={level0 + error} down0={level0 - error} up7={level7 + error} down7={level7 - error}
-.param up1={level1 + error} down1={level1 - error}
+.param up4={level4 + error} down4={level4 - error}
 vtester tester 0 pwl(0 0
 + 1.75u  0        1.76u  {up0}    15.5u {up0}   15.51u 0
 + 20.75u 0        20.76u {down0}  34.5u {down0} 34.51u 0
 + 39.0u  0        39.01u {level1}
 + 46.75u {level1} 46.76u {up7}    60.5u {up7}   60.51u {level1}
 + 64.75u {level1} 64.76u {down7}  78.5u {down7} 78.51u {level7}
-+ 82.75u {level7} 82.76u {up1}    96.5u {up1}   96.51u {level7}
-+ 100.75u {level7} 100.76u {down1})
++ 82.75u {level7} 82.76u {up4}    96.5u {up4}   96.51u {level7}
++ 100.75u {level7} 100.76u {down4})
 rtester tester pad 10k
 ctester pad 0 10p
 
@@ -93,17 +93,18 @@ ctester pad 0 10p
 * Six quiet selections, each a force frame {1,0,1,k} and 7 us later a sense frame {0,1,1,k}:
 * channel 0 after power-down with the tester above and below its level, channel 7 (the
 * highest level) after a plain selection of channel 1 (1.2 V to 1.4 V away), likewise, and
-* channel 1 after a plain selection of channel 7, where the mux node starts far above the
-* node. The
+* channel 4 after a plain selection of channel 7, where the mux node starts far above the
+* node. Channel 4 is not selected before, because a node that a plain selection has moved
+* needs about 100 us to come back to its level. The
 * window runs from the force frame's select edge, 0.65 us after it starts, to 5 us after the
 * node-side gate closes, which is 0.85 us after the sense frame starts.
 .control
-save v(vdd) v(connect) v(force) v(mute) v(sel0) v(sel1) v(sel7)
-save v(node0) v(node1) v(node7) v(source0) v(source1) v(source7) v(pad)
-save i(vprobe0) i(vprobe1) i(vprobe7)
+save v(vdd) v(connect) v(force) v(mute) v(sel0) v(sel4) v(sel7)
+save v(node0) v(node4) v(node7) v(source0) v(source4) v(source7) v(pad)
+save i(vprobe0) i(vprobe4) i(vprobe7)
 tran 20n 113u 0 20n
 
-compose channels values 0 0 7 7 1 1
+compose channels values 0 0 7 7 4 4
 compose starts values 1 20 46 64 82 100
 compose senses values 8 27 53 71 89 107
 let nets = vector(6) * 0
@@ -167,11 +168,11 @@ if failed > 0
 else
   let channel0_pc = vecmax(nets[0,1])
   let channel7_pc = vecmax(nets[2,3])
-  let channel1_pc = vecmax(nets[4,5])
+  let channel4_pc = vecmax(nets[4,5])
   let net_pc = vecmax(nets)
   echo "channel0_pc = $&channel0_pc"
   echo "channel7_pc = $&channel7_pc"
-  echo "channel1_pc = $&channel1_pc"
+  echo "channel4_pc = $&channel4_pc"
   echo "net_pc = $&net_pc"
 end
 .endc
