@@ -25,7 +25,11 @@ xrs pad core vss sky130_fd_pr__res_high_po w=4 l=6
 * Secondary diodes at the core side
 * ----------------------------------------------------------------------
 xds1 core vdd sky130_fd_pr__diode_pd2nw_05v5 area=10 perim=14 rs_int=0
-xds2 vss core sky130_fd_pr__diode_pw2nd_05v5 area=10 perim=14 rs_int=0
+* A negative discharge into the pad pulls the core side below vss until xds2 and the output NMOS's
+* drain conduct. At 10 um2 the core side reached -0.75 V at tt, the force switch's NMOS then pulled
+* the mux node below vss, and the transient stopped there. 160 um2 (16 um by 10 um) holds it at
+* -0.70 V, and the run completes at tt and ss.
+xds2 vss core sky130_fd_pr__diode_pw2nd_05v5 area=160 perim=52 rs_int=0
 
 * estimated wire loads
 Cwire_pad pad vss 50f

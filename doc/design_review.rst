@@ -220,7 +220,7 @@ The later work (force mode and quiet selection, the pad variant tolerant of 5.5 
      - A whole channel's switching uses up the quiet-selection budget. On channel 7 (1.78 V) at ff, the two PMOS gates swinging 1.98 V draw about 55 fC to 60 fC, the middle node's p-well junction charging from vss 27 fC to 45 fC, and with the tester 20 mV off on 1.2 pF the node gives 95 fC to 115 fC against 0.1 pC.
      - serious
      - The force frame closes the channel's mux-side gate and releases its shunt with its node-side gate open, so the tester charges the middle node too, and the sense frame switches only the node-side gate. The middle node's p-well junction is modelled.
-     - QUIET_STATUS
+     - quiet_charge row (benches/quiet_charge.sp: channel 0 after power-down, channel 7 after channel 1 and channel 4 after channel 7, each with the tester 20 mV above and below the node) at every corner, QC_FIGURES, extracted core. The middle junction is an estimated 34.5 fF from the drawn pocket in mural_core_wells. make record-r13 gives the plain and quiet charge of every channel. The planted fault tests/faults/tswitch_gate1_on_select.patch (node-side gate on the select line alone) fails the row.
    * - L3
      - A slope-triggered clamp on the pad variant's ESD rail fires on tester edges. A 5.5 V edge of 1 us lags a 1 us trigger by about 3.5 V, so the 1.33 A clamp conducts for about a microsecond.
      - serious
@@ -236,3 +236,42 @@ The later work (force mode and quiet selection, the pad variant tolerant of 5.5 
      - serious
      - The loop stays closed on the core side, where 1 kohm of switch and resistor outside the loop costs under 0.5 mV of drop and leaves THD near -61 dB.
      - phase_margin, thd and settling rows of signoff/mural_hv.toml. Not built yet (mural_hv in signoff/pending).
+
+6 Findings of force mode and the quiet selection
+================================================
+
+Force mode, the split channel control and the quiet selection were built after the review of section 5. The table below keeps what their first runs showed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - Q1
+     - A force switch of one transmission gate with both bodies on out forward-biased its wells whenever the output slewed 0.6 V away from the mux node, so a large step on a selected node drew current from out, and the model's input recovery fit failed.
+     - serious
+     - The force switch is a T-switch with a grounded middle while open (doc/failures/force_switch_body.rst).
+     - model_settling row and the model bench's fit (0.81 pF, 0.39 pF, 141 ns at tt). leakage row with the open switch's off-leakage.
+   * - Q2
+     - A quiet selection of a node far below the mux node put the old level on the channel's middle p-well, which forward-biased into the node (0.60 pC at ff for channel 2 after channel 7).
+     - serious
+     - The register closes the new channel's mux-side gate two sclk cycles after the force switch (doc/failures/quiet_selection_downward.rst).
+     - quiet_charge row, whose bench now holds channel 4 after channel 7. make record-r13 (doc/records/r13_selection_charge.txt, before the fix r13_quiet_before_staging.txt). The register testbench checks the delay.
+   * - Q3
+     - The force port of the register is a Verilog keyword, and OpenROAD wrote the routed netlist without the escape, which Icarus refused.
+     - minor
+     - The port is force_on in the RTL (doc/failures/register_force_keyword.rst).
+     - flow bench, register_sel_glitches row, which now counts connect, force_on and mute too.
+   * - Q4
+     - The middle junction capacitors, returned to vdd, stopped the rail clamp's transient at the end of the 1.33 A pulse at tt.
+     - minor
+     - Returned to vss, which is the same while vdd is steady.
+     - esd_clamp row at every corner.
+   * - Q5
+     - The negative pad discharge pulls the core side to -0.75 V, the force switch's NMOS pull the mux node below vss, and the kit's parasitic well diodes there stop the transient at tt and ss.
+     - minor
+     - None yet (doc/failures/pad_zap_negative_stop.rst).
+     - pad_zap row, pending with the figures the runs reached.
