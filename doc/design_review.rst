@@ -271,7 +271,7 @@ Force mode, the split channel control and the quiet selection were built after t
      - Returned to vss, which is the same while vdd is steady.
      - esd_clamp row at every corner.
    * - Q5
-     - The negative pad discharge pulls the core side to -0.75 V, the force switch's NMOS pull the mux node below vss, and the kit's parasitic well diodes there stop the transient at tt and ss.
+     - The negative pad discharge pulled the core side to -0.75 V, the force switch's NMOS pulled the mux node below vss, and the kit's parasitic well diodes there stopped the transient at tt and ss.
      - minor
-     - None yet (doc/failures/pad_zap_negative_stop.rst).
-     - pad_zap row, pending with the figures the runs reached.
+     - The secondary diode from vss to the core side grew from 10 um2 to 160 um2, which holds the core side at -0.70 V (doc/failures/pad_zap_negative_stop.rst).
+     - pad_zap row at every corner. phase_margin and settling rows.

@@ -11,4 +11,4 @@ The pulse pulls the pad to -0.96 V and the core side to -0.75 V. The force switc
 Fix
 ---
 
-The secondary diode from vss to the core side grew from 10 um2 to 160 um2 (16 um by 10 um). It holds the core side at -0.70 V at tt, -0.73 V at ss and -0.62 V at ff, the force switch's NMOS stay nearly off, and the run completes at every corner (3.10 V, 3.16 V and 3.09 V positive). 40 um2 still stopped at tt, and 80 um2 stopped at tt but not at ss, so the size has little margin against this stop. The larger diode adds about 0.15 pF at the core side, inside the loop, where phase_margin at ff moved from 67.5 deg to 68.6 deg and settling at ss from 1.021 us to 1.025 us.
+The secondary diode from vss to the core side grew from 10 um2 to 160 um2 (16 um by 10 um). It holds the core side at -0.70 V at tt, -0.73 V at ss and -0.62 V at ff, the force switch's NMOS stay nearly off, and the run completes at every corner (3.10 V, 3.16 V and 3.09 V positive). 40 um2 still stopped at tt, and 80 um2 stopped at tt but not at ss, so the size has little margin against this stop. The larger diode adds about 0.15 pF at the core side at mid-rail (from the kit's junction parameters), inside the loop, where phase_margin at ff moved from 67.5 deg to 68.6 deg and settling at ss from 1.021 us to 1.025 us.
