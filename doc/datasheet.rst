@@ -25,7 +25,7 @@ A selected node sees the leakage of the channels and the charge that a selection
 2 Ports
 =======
 
-The macro's ports are listed below. The analog part is the subcircuit mural_analog, and the register is the module mural_test_register, whose sel[7:0] and en drive the analog part inside the macro.
+The macro's ports are listed below. The analog part is the subcircuit mural_analog, and the register is the module mural_test_register, whose sel[7:0], en, connect, force_on and mute drive the analog part inside the macro (the analog side calls force_on force).
 
 =============  =========  ==========================================================
 Port           Direction  Function
@@ -216,22 +216,7 @@ node0 selected, worst from vss to VDD  3.9 pA    343 pA    302 pA    418 pA
 node0 open, worst from vss to VDD      0.9 pA    42.2 pA   36.4 pA   52.8 pA
 =====================================  ========  ========  ========  ========
 
-A selection moves charge between the mux node and the new node. The net charge at the first selection after power-down, and on a change from one channel to another, is listed below for 10 pF nodes fed by 10 nA (make record-r13, tt, extracted core). Recovery time is the net charge over 10 nA. The mux node rests near vss while every channel is open, so a node far above vss gives up most charge.
-
-=======  =============  ============================================  ==============  =================  ======================  ===========
-Channel  Nominal level  Net charge, first selection after power-down  Node excursion  Recovery at 10 nA  Net charge on a change  Change from
-=======  =============  ============================================  ==============  =================  ======================  ===========
-0        1.2 V          1.24 pC                                       -142 mV         124 us             1.06 pC                 channel 1
-1        0.4 V          -0.79 pC                                      +88 mV          79 us              -1.09 pC                channel 7
-2        0.4 V          0.10 pC                                       -8 mV           10 us              -1.23 pC                channel 7
-3        0.6 V          0.33 pC                                       -33 mV          33 us              -0.94 pC                channel 7
-4        0.4 V          -0.12 pC                                      +15 mV          12 us              -1.14 pC                channel 7
-5        VDD - 0.65 V   1.00 pC                                       -109 mV         100 us             0.94 pC                 channel 1
-6        0.5 V          -0.65 pC                                      +72 mV          65 us              -1.00 pC                channel 7
-7        VDD - 0.2 V    1.43 pC                                       -151 mV         143 us             1.55 pC                 channel 1
-=======  =============  ============================================  ==============  =================  ======================  ===========
-
-A positive charge is drawn from the node, a negative one pushed into it. The node excursion is the largest change of a 10 pF node. The recorded run ends 100 us after each selection, before the slowest nodes have recovered, so the record prints their checks as failed.
+A plain selection moves charge between the mux node and the new node, because the mux node keeps the level of the last node, or rests near vss while every channel is open. Section 5 gives the net charge of every channel on a plain and on a quiet selection. A 10 nA node needs the net charge over 10 nA to recover (up to about 180 us at ff), and a quiet selection shortens that to a few microseconds.
 
 With VDD at 0 V node0 sources at most 52.3 pA at 85 C (unpowered_leakage row, ff, CI run). During a 10 us VDD ramp a live node can source up to 2.2 uA for a moment (make record-r7, schematic blocks).
 
@@ -279,7 +264,7 @@ quiet_charge, net charge into a 10 nA, 10 pF node, tester within 20 mV, pC  0.1 
 force_error, mux node against the pad 5 us after the select edge, mV        1 max       FE_TT  FE_SS  FE_FF
 ==========================================================================  ==========  =====  =====  =====
 
-The quiet_charge row takes the worst of four quiet selections: channel 0 after power-down and channel 7 after a plain selection of channel 1, each with the tester 20 mV above and 20 mV below the node. With the tester above the node, about 50 fC flows into the node, most of it the tester's error on the mux and middle capacitance. With the tester below, the gate's own injection and the error nearly cancel.
+The quiet_charge row takes the worst of six quiet selections: channel 0 after power-down, channel 7 after a plain selection of channel 1, and channel 4 after a plain selection of channel 7, each with the tester 20 mV above and 20 mV below the node. With the tester above the node, 29 fC to 41 fC flows into the node, most of it the tester's error on the mux and middle capacitance. With the tester below, 15 fC to 21 fC is drawn from it, because the node-side gate's own injection and the error nearly cancel.
 
 In force mode the pad sees the force switch, a T-switch of two gates with a grounded middle when open, in series with the pad network. The figures below come from benches/force_switch.sp (signoff sim benches/records.toml force_switch, schematic buffer with the bias reference and the pad network).
 
@@ -333,13 +318,14 @@ The model leaves out the charge that an opening channel injects into the mux nod
 8 Operating rules
 =================
 
-The macro meets the figures of section 4 only under the rules below.
+The macro meets the figures of sections 4 and 5 only under the rules below.
 
 * VDD is present whenever a monitored node is live, and ramps in 10 us or more. rst_n is held low while VDD ramps.
-* The tester follows the frame rules of section 3, runs sclk at 10 MHz or less until the readback reads connected, and holds sclk low in power-down.
+* The tester follows the frame rules of section 3, runs sclk at 10 MHz or less until the readback reads ready, and holds sclk low in power-down.
 * The pad is loaded by the tester's 10 pF or less and is never forced while VDD is absent.
-* A node's source must supply the selection charge of section 4.5, or the tester waits for the node to recover before it measures.
+* A node's source must supply the selection charge of section 5, or the tester waits for the node to recover before it measures.
 * Every node stays between vss and VDD.
+* In force mode the tester drives the pad only after the select edge of the force frame, when the output stage is already off, and through 10 kohm or less. Once a channel's mux-side gate is closed, the pad stays within 0.3 V above that channel's node.
 
 9 Layout
 ========
