@@ -96,32 +96,34 @@ The rows of the specification and of the project are listed below with their fig
 Row                                Limit       tt     ss     ff     Source            Run
 =================================  ==========  =====  =====  =====  ================  ====================
 function_typical                   5 mV max    0.261                extracted         CI run
-function                           5 mV max    0.261  0.154  0.434  extracted         CI run
-inl, 100 kohm, 10 samples          3 mV max    0.75   0.73   0.78   extracted         CI run
-thd, 10 kHz 1.4 Vpp, 10 samples    -55 dB max  -62.1  -61.8  -62.7  extracted         CI run
-isolation, 1 MHz                   60 dB min   87.9   88.1   87.7   extracted         CI run
-settling to 1 mV, 0 C and 85 C     2 us max    0.91   1.02   0.89   extracted         CI run
-phase_margin, 0 C and 85 C         55 deg min  70.0   72.3   67.0   extracted         CI run
-leakage, 85 C                      500 pA max  343    302    418    extracted         CI run
-test_current                       150 uA max  102.6                extracted         CI run
-powerdown_current                  100 nA max  11.4                 extracted         CI run
+function                           5 mV max    0.261  0.154  0.435  extracted         CI run
+inl, 100 kohm, 10 samples          3 mV max    1.37   1.33   1.49   extracted         CI run
+thd, 10 kHz 1.4 Vpp, 10 samples    -55 dB max  -58.9  -58.7  -59.0  extracted         CI run
+isolation, 1 MHz                   60 dB min   88.2   88.4   87.9   extracted         CI run
+settling to 1 mV, 0 C and 85 C     2 us max    0.92   1.03   0.90   extracted         CI run
+phase_margin, 0 C and 85 C         55 deg min  71.3   73.3   68.6   extracted         CI run
+leakage, 85 C                      500 pA max  348    305    426    extracted         CI run
+test_current                       150 uA max  103.4                extracted         CI run
+powerdown_current                  100 nA max  14.8                 extracted         CI run
 startup, 0 C and 85 C              10 us max   0.65   0.94   0.81   extracted         CI run
-model_settling                     15 % max    6.3    12.5   9.3    model, extracted  CI run
+model_settling                     15 % max    6.0    11.6   8.8    model, extracted  CI run
 logic_bench                        0 max       0                    RTL               CI run
 logic_reset                        0 max       0                    RTL               CI run
 flow_violations                    0 max       0                    routed            CI run
-flow_slack, 5 % derate             0 ns min    0.18                 routed            CI run
-unpowered_leakage (project), 85 C  500 pA max  42.2   37.3   52.3   extracted         CI run
+flow_slack, 5 % derate             0 ns min    0.094                routed            CI run
+unpowered_leakage (project), 85 C  500 pA max  43.1   38.1   53.2   extracted         CI run
 buffer_operating_point (project)   41 min      41     41     41     schematic         CI run
 buffer_open_loop_gain (project)    80 dB min   80.4   84.7   69.8   schematic         CI run
 register_sel_glitches (project)    0 max       0                    routed            CI run
-esd_clamp (stretch)                3.3 V max   2.61   2.72   2.52   schematic         .ci/run, signoff sim
-pad_zap (stretch, project)         3.3 V max   3.10   3.16   3.09   extracted         signoff sim
+quiet_charge (project)             0.1 pC max  0.040  0.041  0.038  extracted         CI run
+force_error (project)              1 mV max    0.002  0.006  0.143  extracted         CI run
+esd_clamp (stretch)                3.3 V max   2.58   2.69   2.52   extracted         CI run
+pad_zap (stretch, project)         3.3 V max   3.10   3.16   3.09   extracted         CI run
 =================================  ==========  =====  =====  =====  ================  ====================
 
 The row buffer_open_loop_gain misses its limit at ff, 85 C and 1.88 V, where the output device leaves saturation within about 0.12 V of a rail. It stands in signoff/pending with its best figure and four recorded attempts (doc/records/buffer_open_loop_gain.rst). The inl row, which this gain feeds, is met at every corner. Units are those of the limit, and the register's rows and flow_slack are judged once, at their own corners.
 
-The pad network's series resistor was lengthened from 270 ohm to 590 ohm after the CI run. The pad_zap row, the noise, PSRR, pad and leakage figures of make record-datasheet, section 6 and the model's THD spectra come from runs with the new resistor. Single-corner runs with it gave settling 1.02 us at ss, phase_margin 67.5 deg at ff, function 0.434 mV at ff, and test_current 102.6 uA and powerdown_current 11.4 nA at tt, within 4 ns, 0.5 deg and 0.1 % of the same runs with the old resistor. The power-down figure contains about 7 nA from the 1 Tohm simulator shunts of its bench. The esd_clamp row is a stretch row that gates nothing. Its bench strikes the unpowered macro and never uses the corner's VDD, so `signoff run` leaves it unjudged, and .ci/run runs it at each corner with `signoff sim`.
+The power-down figure contains about 7 nA from the 1 Tohm simulator shunts of its bench. The stretch rows gate nothing, and their pulse strikes the unpowered macro, whose VDD is not driven. The inl and thd rows take the worst of ten fixed-seed mismatch samples, which the devices added for force mode have drawn afresh, so they are not the samples of earlier releases.
 
 4.3 Buffered path
 -----------------
@@ -260,20 +262,20 @@ The quiet-selection and force-mode figures are listed below (CI run, extracted c
 ==========================================================================  ==========  =====  =====  =====
 Figure                                                                      Limit       tt     ss     ff
 ==========================================================================  ==========  =====  =====  =====
-quiet_charge, net charge into a 10 nA, 10 pF node, tester within 20 mV, pC  0.1 max     QC_TT  QC_SS  QC_FF
-force_error, mux node against the pad 5 us after the select edge, mV        1 max       FE_TT  FE_SS  FE_FF
+quiet_charge, net charge into a 10 nA, 10 pF node, tester within 20 mV, pC  0.1 max     0.040  0.041  0.038
+force_error, mux node against the pad 5 us after the select edge, mV        1 max       0.002  0.006  0.143
 ==========================================================================  ==========  =====  =====  =====
 
 The quiet_charge row takes the worst of six quiet selections: channel 0 after power-down, channel 7 after a plain selection of channel 1, and channel 4 after a plain selection of channel 7, each with the tester 20 mV above and 20 mV below the node. With the tester above the node, 29 fC to 41 fC flows into the node, most of it the tester's error on the mux and middle capacitance. With the tester below, 15 fC to 21 fC is drawn from it, because the node-side gate's own injection and the error nearly cancel.
 
-In force mode the pad sees the force switch, a T-switch of two gates with a grounded middle when open, in series with the pad network. The figures below come from benches/force_switch.sp (signoff sim benches/records.toml force_switch, schematic buffer with the bias reference and the pad network).
+In force mode the pad sees the force switch, a T-switch of two gates with a grounded middle when open, in series with the pad network. The figures below come from make record-force-switch (doc/records/force_switch.txt, benches/force_switch.sp on the schematic buffer with the bias reference and the pad network).
 
 =================================================================  =========  =========  =========
 Figure                                                             tt         ss         ff
 =================================================================  =========  =========  =========
 force switch resistance, most from 0.1 V to VDD - 0.1 V            14.7 kohm  69.4 kohm  7.34 kohm
-mux node within 1 mV after a 1.6 V tester step through 10 kohm     1.31 us    1.34 us    1.28 us
-pad offset from the tester's 10 kohm source, muted output leakage  0.01 mV    0.00 mV    3.03 mV
+mux node within 1 mV after a 1.6 V tester step through 10 kohm     1.32 us    1.37 us    1.28 us
+pad offset from the tester's 10 kohm source, muted output leakage  0.01 mV    0.00 mV    3.11 mV
 supply current, sense mode, buffer and bias                        97.7 uA    73.4 uA    138.6 uA
 supply current, force mode, buffer and bias                        46.3 uA    36.7 uA    57.7 uA
 =================================================================  =========  =========  =========
@@ -292,13 +294,13 @@ The register is synthesised and routed by the stock OpenROAD flow on the sky130_
 ============================================================  ========  ========
 Figure                                                        Slow      Fast
 ============================================================  ========  ========
-worst setup slack, 100 ns sclk period                         7.45 ns   9.06 ns
-worst hold, recovery or removal slack                         0.352 ns  0.182 ns
-latest sel change after the sclk edge, routed gate-level run  2.30 ns   0.83 ns
-sel glitches in the routed gate-level run, 26 frames          0         0
+worst setup slack, 100 ns sclk period                         7.29 ns   9.00 ns
+worst hold, recovery or removal slack                         0.175 ns  0.094 ns
+latest switch-line change after the sclk edge, routed run     2.37 ns   0.86 ns
+switch-line glitches in the routed gate-level run, 48 frames  0         0
 ============================================================  ========  ========
 
-The routed register has 141 cells in 1599 um2 and no routing, antenna, slew or capacitance violation. The timing assumes that the tester changes sdi, cs_n and rst_n on the falling edge of sclk and reads sdo on the falling edge, and that sel and en settle within 10 ns of the rising edge.
+The routed register has 193 cells in 2152 um2 and no routing, antenna, slew or capacitance violation. The switch lines are sel[7:0], connect, force_on and mute, and a transition of any of them outside its window counts as a glitch. The timing assumes that the tester changes sdi, cs_n and rst_n on the falling edge of sclk and reads sdo on the falling edge, and that the switch lines and en settle within 10 ns of the rising edge.
 
 7 Model
 =======

@@ -18,7 +18,7 @@ The buffer steers each input tail between its pair and a switch pair whose gates
 
 The mux and buffer core (mural_core, 374 um by 240 um) is drawn by layout/mural_core.py with gdstk from the device lines of cells/mural_tswitch.spice and cells/mural_buffer.spice, so a changed size or an added device only needs `make layout`. The script also writes cells/mural_core.spice, the device-only netlist that LVS compares with, and mural_core_wells, the well junctions that extraction leaves out (the n-wells on signal nets and each channel's p-well on its middle node). The input pairs are interdigitated in common-centroid units with shorted end dummies, and every NMOS whose body is not vss sits in its own p-well in deep n-well. Eight channels face outwards from one shielded mux bus, so node wires cross it at right angles, and the connect line runs down the outer side of each column of channels, where node wires cross it at right angles too. doc/layout.png shows the drawn core (`make layout-png`).
 
-The test register is placed and routed by the stock OpenROAD flow on sky130_fd_sc_hd (scripts/flow_register.sh), 141 cells and 1599 um2. Its routed netlist is timed in OpenSTA with its own extracted parasitics at a slow and a fast corner with a 5 % derate, and then simulated in Icarus with each corner's SDF, where any sel transition outside its window counts as a glitch. A Verilog-A model of the buffered path (model/mural_path.va, doc/model.rst) takes its parameters from simulations of the drawn core, the bias reference and the pad network at each corner, and gives the long THD spectra.
+The test register is placed and routed by the stock OpenROAD flow on sky130_fd_sc_hd (scripts/flow_register.sh), 193 cells and 2152 um2. Its routed netlist is timed in OpenSTA with its own extracted parasitics at a slow and a fast corner with a 5 % derate, and then simulated in Icarus with each corner's SDF, where any sel transition outside its window counts as a glitch. A Verilog-A model of the buffered path (model/mural_path.va, doc/model.rst) takes its parameters from simulations of the drawn core, the bias reference and the pad network at each corner, and gives the long THD spectra.
 
 ## 1 Results
 
@@ -27,31 +27,33 @@ The table below gives the worst figure of each row of the specification at each 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
 | function_typical, worst pad error over eight channels, power-down and back | 5 mV | 0.261 mV | | | met |
-| function, two channel changes | 5 mV | 0.261 mV | 0.154 mV | 0.434 mV | met |
-| inl, 0.1 V to VDD - 0.1 V from 100 kohm, ten samples | 3 mV | 0.75 mV | 0.73 mV | 0.78 mV | met |
-| thd, 10 kHz 1.4 Vpp from 100 kohm into 10 pF, ten samples | -55 dB | -62.1 dB | -61.8 dB | -62.7 dB | met |
-| isolation at 1 MHz, 50 ohm aggressor on each open channel, channel 0 selected | 60 dB | 87.9 dB | 88.1 dB | 87.7 dB | met |
-| settling to 1 mV after the select edge, worst of 0 C and 85 C | 2 us | 0.91 us | 1.02 us | 0.89 us | met |
-| phase_margin, 10 kohm and 100 kohm sources, four levels, worst of 0 C and 85 C | 55 deg | 70.0 deg | 72.3 deg | 67.0 deg | met |
-| leakage into a monitored node at 85 C, levels vss to VDD | 500 pA | 343 pA | 302 pA | 418 pA | met |
-| test_current | 150 uA | 102.6 uA | | | met |
-| powerdown_current, sclk held low | 100 nA | 11.4 nA | | | met |
+| function, two channel changes | 5 mV | 0.261 mV | 0.154 mV | 0.435 mV | met |
+| inl, 0.1 V to VDD - 0.1 V from 100 kohm, ten samples | 3 mV | 1.37 mV | 1.33 mV | 1.49 mV | met |
+| thd, 10 kHz 1.4 Vpp from 100 kohm into 10 pF, ten samples | -55 dB | -58.9 dB | -58.7 dB | -59.0 dB | met |
+| isolation at 1 MHz, 50 ohm aggressor on each open channel, channel 0 selected | 60 dB | 88.2 dB | 88.4 dB | 87.9 dB | met |
+| settling to 1 mV after the select edge, worst of 0 C and 85 C | 2 us | 0.92 us | 1.03 us | 0.90 us | met |
+| phase_margin, 10 kohm and 100 kohm sources, four levels, worst of 0 C and 85 C | 55 deg | 71.3 deg | 73.3 deg | 68.6 deg | met |
+| leakage into a monitored node at 85 C, levels vss to VDD | 500 pA | 348 pA | 305 pA | 426 pA | met |
+| test_current | 150 uA | 103.4 uA | | | met |
+| powerdown_current, sclk held low | 100 nA | 14.8 nA | | | met |
 | startup after 10 us and 1 ms ramps and an enable edge, worst of 0 C and 85 C | 10 us | 0.65 us | 0.94 us | 0.81 us | met |
-| unpowered_leakage (project row), node0 at 0.6 V and 1.2 V with VDD at 0 V, 85 C | 500 pA | 42.2 pA | 37.3 pA | 52.3 pA | met |
+| unpowered_leakage (project row), node0 at 0.6 V and 1.2 V with VDD at 0 V, 85 C | 500 pA | 43.1 pA | 38.1 pA | 53.2 pA | met |
 | buffer_operating_point (project row), levels of 41 whose operating point Newton finds alone, schematic buffer | 41 | 41 | 41 | 41 | met |
 | buffer_open_loop_gain (project row), least over the 41 levels, schematic buffer | 80 dB | 80.4 dB | 84.7 dB | 69.8 dB | unmet at ff, pending |
-| model_settling, Verilog-A model against the whole circuit, worse settling-time error of the two steps | 15 % | 6.3 % | 12.5 % | 9.3 % | met |
+| model_settling, Verilog-A model against the whole circuit, worse settling-time error of the two steps | 15 % | 6.0 % | 11.6 % | 8.8 % | met |
 | logic_bench, failures in the register testbench (Icarus, RTL) | 0 | 0 | | | met |
 | logic_reset, unknown outputs in the same testbench | 0 | 0 | | | met |
 | flow_violations, routing DRC, antenna, unrouted nets, slew and capacitance of the routed register | 0 | 0 | | | met |
-| flow_slack, worst setup, hold, recovery and removal slack at the flow's slow and fast corners, 5 % derate | 0 ns | 0.18 ns | | | met |
-| register_sel_glitches (project row), sel transitions outside their windows in the routed gate-level runs at the slow and fast corners | 0 | 0 | | | met |
-| esd_clamp (stretch), 1.33 A for 150 ns into the unpowered macro | 3.3 V | 2.61 V | 2.72 V | 2.52 V | under the limit, printed by .ci/run |
+| flow_slack, worst setup, hold, recovery and removal slack at the flow's slow and fast corners, 5 % derate | 0 ns | 0.094 ns | | | met |
+| register_sel_glitches (project row), transitions of sel, connect, force_on and mute outside their windows in the routed gate-level runs at the slow and fast corners | 0 | 0 | | | met |
+| quiet_charge (project row), net charge into a 10 nA, 10 pF node on a quiet selection, tester within 20 mV | 0.1 pC | 0.040 pC | 0.041 pC | 0.038 pC | met |
+| force_error (project row), mux node against the pad 5 us after a force frame's select edge, 10 kohm tester | 1 mV | 0.002 mV | 0.006 mV | 0.143 mV | met |
+| esd_clamp (stretch), 1.33 A for 150 ns into the unpowered macro | 3.3 V | 2.58 V | 2.69 V | 2.52 V | under the limit |
 | pad_zap (stretch, project row), core side under 1.33 A for 150 ns into and out of the pad of the unpowered macro | 3.3 V | 3.10 V | 3.16 V | 3.09 V | under the limit |
 
-The power-down figure includes about 7 nA from the 1 Tohm simulator shunts that the supply bench needs (benches/supply.sp). The pad network's series resistor was lengthened from 270 ohm to 590 ohm after that run, so that the core side of a pad discharge stays well under 3.3 V (doc/failures/pad_zap_core_margin.rst). The row pad_zap and the figures below come from `signoff sim signoff/mural.toml BENCH --corner CORNER` with the new resistor: settling 1.02 us at ss, phase_margin 67.5 deg at ff, function 0.434 mV at ff, model_settling 6.5 %, 12.8 % and 9.4 % at tt, ss and ff, esd_clamp 2.61 V at tt, test_current 102.6 uA and powerdown_current 11.4 nA at tt, and the nominal THD at tt unchanged at -67.9 dB. `signoff run` does not judge the stretch row esd_clamp, because its bench strikes the unpowered macro and so never uses the corner's VDD, and the locked row gives no reason for that. The row stands in signoff/pending with a reason that starts with 'tool:', and .ci/run runs the same bench with `signoff sim signoff/mural.toml clamp --corner CORNER` at each corner, which gave the figures above.
+The power-down figure includes about 7 nA from the 1 Tohm simulator shunts that the supply bench needs (benches/supply.sp). The stretch rows gate nothing, and `signoff run` judges both at every corner, with the reason that their pulse strikes the unpowered macro. The inl and thd rows take the worst of ten fixed-seed mismatch samples. The devices added for force mode changed the order in which the samples are drawn, so the ten samples are not the same ones as before, and the worst sample moved from 0.78 mV to 1.49 mV of INL and from -61.8 dB to -58.7 dB of THD. A nominal THD run at ss (`signoff sim signoff/mural.toml distortion --corner ss --samples 0`) gave -67.4 dB, against -67.5 dB in record R6.
 
-The drawn core is judged on its own by `signoff run signoff/mural_core.toml`: zero DRC errors in the KLayout deck and in Magic, an LVS match, and its row core_channel_resistance, the worst series resistance of channel 0 from 0.1 V to VDD - 0.1 V on the extracted core (3.69 kohm at tt, 18.6 kohm at ss, 2.11 kohm at ff, limit 20 kohm).
+The drawn core is judged on its own by `signoff run signoff/mural_core.toml`: zero DRC errors in the KLayout deck and in Magic, an LVS match, and its row core_channel_resistance, the worst series resistance of channel 0 from 0.1 V to VDD - 0.1 V on the extracted core (3.69 kohm at tt, 18.6 kohm at ss, 1.79 kohm at ff, limit 20 kohm).
 
 The recorded runs below are kept outside CI (make targets named in the table, results under doc/records).
 
