@@ -332,7 +332,7 @@ The macro meets the figures of sections 4 and 5 only under the rules below.
 9 Layout
 ========
 
-The mux and buffer core measures 374 um by 240 um. It is drawn by layout/mural_core.py from the device lines of the channel and buffer netlists, with the input pairs in common-centroid units and the node wires crossing the shielded mux bus at right angles. `signoff run signoff/mural_core.toml` finds no DRC error in the KLayout deck or in Magic and an LVS match.
+The mux and buffer core measures 380 um by 241 um (91,560 um2 by signoff's measure). It is drawn by layout/mural_core.py from the device lines of the channel and buffer netlists, with the input pairs in common-centroid units and the node wires crossing the shielded mux bus at right angles. `signoff run signoff/mural_core.toml` finds no DRC error in the KLayout deck or in Magic and an LVS match.
 
 .. figure:: layout.png
 

@@ -16,7 +16,7 @@ Selection moves charge between the mux node and a nanoamp node. For a quiet sele
 
 The buffer steers each input tail between its pair and a switch pair whose gates sit at VDD/2, so exactly one pair conducts away from mid-rail, the input gm stays flat and the input capacitance changes once across the swing. A 0.24 pF MIM capacitor on the mux node holds the phase margin from 10 kohm and 100 kohm sources.
 
-The mux and buffer core (mural_core, 374 um by 240 um) is drawn by layout/mural_core.py with gdstk from the device lines of cells/mural_tswitch.spice and cells/mural_buffer.spice, so a changed size or an added device only needs `make layout`. The script also writes cells/mural_core.spice, the device-only netlist that LVS compares with, and mural_core_wells, the well junctions that extraction leaves out (the n-wells on signal nets and each channel's p-well on its middle node). The input pairs are interdigitated in common-centroid units with shorted end dummies, and every NMOS whose body is not vss sits in its own p-well in deep n-well. Eight channels face outwards from one shielded mux bus, so node wires cross it at right angles, and the connect line runs down the outer side of each column of channels, where node wires cross it at right angles too. doc/layout.png shows the drawn core (`make layout-png`).
+The mux and buffer core (mural_core, 380 um by 241 um) is drawn by layout/mural_core.py with gdstk from the device lines of cells/mural_tswitch.spice and cells/mural_buffer.spice, so a changed size or an added device only needs `make layout`. The script also writes cells/mural_core.spice, the device-only netlist that LVS compares with, and mural_core_wells, the well junctions that extraction leaves out (the n-wells on signal nets and each channel's p-well on its middle node). The input pairs are interdigitated in common-centroid units with shorted end dummies, and every NMOS whose body is not vss sits in its own p-well in deep n-well. Eight channels face outwards from one shielded mux bus, so node wires cross it at right angles, and the connect line runs down the outer side of each column of channels, where node wires cross it at right angles too. doc/layout.png shows the drawn core (`make layout-png`).
 
 The test register is placed and routed by the stock OpenROAD flow on sky130_fd_sc_hd (scripts/flow_register.sh), 193 cells and 2152 um2. Its routed netlist is timed in OpenSTA with its own extracted parasitics at a slow and a fast corner with a 5 % derate, and then simulated in Icarus with each corner's SDF, where any sel transition outside its window counts as a glitch. A Verilog-A model of the buffered path (model/mural_path.va, doc/model.rst) takes its parameters from simulations of the drawn core, the bias reference and the pad network at each corner, and gives the long THD spectra.
 
