@@ -284,7 +284,20 @@ At ff and 85 C the muted output PMOS still leaks about 300 nA into the core side
 
 The net charge of every channel on a plain and on a quiet selection is listed below (make record-r13, extracted core, 10 pF nodes fed by 10 nA, quiet selections with the tester 20 mV above each node, each channel after the one before it in the order 7, 2, 3, 4, 6, 1, 0, 5). A positive charge is drawn from the node and a negative one pushed into it.
 
-CHARGE_TABLE
+=======  ============  ===========================  ======================  ========================  ===========  ===========
+Channel  Level         Plain, after power-down, pC  Plain, on a change, pC  Quiet, pC                 Change from  Quiet after
+=======  ============  ===========================  ======================  ========================  ===========  ===========
+0        1.2 V         1.29 / 1.32 / 1.19           1.09 / 1.15 / 1.08      -0.038 / -0.040 / -0.037  channel 1    channel 1
+1        0.4 V         -0.84 / -0.90 / -0.77        -1.12 / -1.03 / -1.18   -0.029 / -0.030 / -0.031  channel 7    channel 6
+2        0.4 V         0.076 / 0.076 / 0.11         -1.29 / -1.16 / -1.38   -0.029 / -0.030 / -0.031  channel 7    channel 7
+3        0.6 V         0.32 / 0.34 / 0.34           -0.99 / -0.82 / -1.09   -0.033 / -0.035 / -0.033  channel 7    channel 2
+4        0.4 V         -0.14 / -0.16 / -0.098       -1.18 / -1.07 / -1.26   -0.029 / -0.030 / -0.031  channel 7    channel 3
+5        VDD - 0.65 V  1.04 / 0.85 / 1.24           0.98 / 0.76 / 1.19      -0.038 / -0.039 / -0.037  channel 1    channel 0
+6        0.5 V         -0.69 / -0.51 / -0.81        -1.04 / -0.93 / -1.11   -0.031 / -0.032 / -0.032  channel 7    channel 4
+7        VDD - 0.2 V   1.50 / 1.33 / 1.69           1.61 / 1.45 / 1.79      -0.040 / -0.041 / -0.038  channel 1    power-down
+=======  ============  ===========================  ======================  ========================  ===========  ===========
+
+Each entry gives tt / ss / ff. A plain selection after power-down starts from a mux node near vss, and one on a change from the level of the channel named. The record's 100 us window after a plain selection ends before the nodes that moved most have recovered at 10 nA, so the record prints their recovery checks as failed. The quiet selections were checked to end connected in sense mode, and none failed.
 
 6 Test register
 ===============

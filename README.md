@@ -55,20 +55,21 @@ The power-down figure includes about 7 nA from the 1 Tohm simulator shunts that 
 
 The drawn core is judged on its own by `signoff run signoff/mural_core.toml`: zero DRC errors in the KLayout deck and in Magic, an LVS match, and its row core_channel_resistance, the worst series resistance of channel 0 from 0.1 V to VDD - 0.1 V on the extracted core (3.69 kohm at tt, 18.6 kohm at ss, 1.79 kohm at ff, limit 20 kohm).
 
-The recorded runs below are kept outside CI (make targets named in the table, results under doc/records).
+The recorded runs below are kept outside CI (make targets named in the table, results under doc/records). R1, R5, R8, R13, the force switch and the datasheet figures were recorded on the present cells. The others were recorded before force mode was added and have not been run again.
 
 | Run | Target, source | Corner | Figure |
 |---|---|---|---|
-| channel resistance peak, 0.1 V to VDD - 0.1 V | record-r1, schematic | ss | 18.9 kohm at 0.97 V (budget 20 kohm) |
+| channel resistance peak, 0.1 V to VDD - 0.1 V | record-r1, schematic | ss | 18.97 kohm at 0.97 V (budget 20 kohm) |
 | channel off-leakage, selected and open node | record-r1, schematic | ff | 387 pA, 49 pA |
 | offset of the buffered path, 300 samples | record-r2, schematic | tt | sigma 1.46 mV at VDD/2 to 2.39 mV at 0.3 V, pair step 1.17 mV sigma |
 | buffer open-loop gain with the common mode moving (offset slope) | record-r3, schematic | ss, ff | 67.7 dB, 60.7 dB |
-| buffer alone phase margin, least over four levels | record-r5, schematic | tt, ss, ff | 76.4, 79.1, 71.4 deg (budget 65 deg) |
+| buffer alone phase margin, least over four levels | record-r5, schematic | tt, ss, ff | 76.6, 79.2, 72.1 deg (budget 65 deg) |
 | thd from 1 ohm and from 100 kohm, nominal | record-r6, drawn core extracted | ss | -70.1 dB, -67.5 dB |
 | live nodes with VDD held at 0, worst node current | record-r7, schematic | ff, 85 C | 61.5 pA |
 | power-down current with sclk running at 10 MHz | record-r8, schematic | tt | 2.52 uA |
 | rail clamp current on 10 us and 1 us ramps | record-r12, schematic | worst corner | 1.8 uA, 712 mA |
-| selection charge, first selection after power-down and worst channel change, 10 nA into 10 pF | record-r13, extracted core | tt | 1.24 pC net into node0 after power-down, up to 1.55 pC on a change (channel 1 to 7), about 155 us to recover at 10 nA (the run's 100 us window ends first) |
+| selection charge of every channel, plain after power-down, plain on a change and quiet, 10 nA into 10 pF | record-r13, extracted core | tt, ss, ff | plain up to 1.50, 1.33 and 1.69 pC after power-down and 1.61, 1.45 and 1.79 pC on a change (channel 1 to 7), quiet 29 fC to 41 fC with the tester 20 mV above each node (doc/datasheet.rst section 5) |
+| force switch resistance peak, follow time to 1 mV through 10 kohm, buffer current with mute | record-force-switch, schematic | tt, ss, ff | 14.7, 69.4 and 7.3 kohm, 1.32, 1.37 and 1.28 us, 46.3, 36.7 and 57.7 uA |
 | isolation over all 56 pairs of selected and aggressor channel | record-isolation-pairs, extracted core | ss | 86.7 dB (channel 5 selected, aggressor on channel 1) |
 | each block's shortest bench at the crossings of the ranges (ss 85 C, ff 0 C, ff 1.62 V 85 C, ss with low R and C, ff with high R and C) | record-crossings, drawn core extracted in select | five crossings | all met: channel 18.9 kohm and buffer alone 67.0 deg at ss with low R and C, leakage 387 pA at ff with high R and C, startup 1.11 us, function 0.47 mV, clamp 2.72 V |
 | datasheet figures: noise (estimate from .noise), PSRR, pad impedance, pad in power-down and unpowered, leakage against node voltage, supply current in each mode | record-datasheet, drawn core extracted | tt, ss, ff | doc/records/datasheet_figures.txt, summarised in doc/datasheet.rst |
