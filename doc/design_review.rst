@@ -19,7 +19,7 @@ The plan was reviewed against the specification before design work, and a second
      - Regular PMOS and body-biased NMOS leave a window of several Mohm near mid-rail at ss, 0 C, 1.62 V.
      - serious
      - Changed after simulation. The plan's pfet_01v8_lvt leaks 205 nA/um at Vgs = 0 (ff, 85 C), which missed the leakage row by a factor of about eight. The gates use regular pfet_01v8 with wells on their outer sides and NMOS in a p-well tied to the middle node, which removes body effect.
-     - make record-r1 (doc/records/r1_channel_resistance.txt, schematic): 18.9 kohm peak at 0.97 V at ss, 0 C, 1.62 V, off-leakage 387 pA selected and 49 pA open at ff, 85 C. Row core_channel_resistance of signoff/mural_core.toml on the extracted core: 18.6 kohm at ss. thd row met (section 2, F4).
+     - make record-r1 (doc/records/r1_channel_resistance.txt, schematic): 18.97 kohm peak at 0.97 V at ss, 0 C, 1.62 V, off-leakage 387 pA selected and 49 pA open at ff, 85 C. Row core_channel_resistance of signoff/mural_core.toml on the extracted core: 18.6 kohm at ss. thd row met (section 2, F4).
    * - R2
      - 50 um2 input devices give 2.44 mV sigma of pair-offset difference and miss INL.
      - serious
@@ -39,7 +39,7 @@ The plan was reviewed against the specification before design work, and a second
      - Source impedance costs phase margin.
      - serious
      - 65 deg budgeted alone, 60 deg through 10 kohm and 100 kohm.
-     - A 0.24 pF MIM capacitor on the mux node. phase_margin row met, 67.0 deg worst (ff, 85 C, 100 kohm source at VDD - 0.3 V), extracted. make record-r5 (doc/records/r5_buffer_alone_pm.txt, schematic): buffer alone 76.4, 79.1 and 71.4 deg at tt, ss and ff.
+     - A 0.24 pF MIM capacitor on the mux node. phase_margin row met, 67.0 deg worst (ff, 85 C, 100 kohm source at VDD - 0.3 V), extracted. make record-r5 (doc/records/r5_buffer_alone_pm.txt, schematic): buffer alone 76.6, 79.2 and 72.1 deg at tt, ss and ff.
    * - R6
      - THD budget missed the pair step and the input-capacitance current.
      - serious
@@ -84,7 +84,7 @@ The plan was reviewed against the specification before design work, and a second
      - Selection draws charge from a node.
      - minor
      - Datasheet figure.
-     - make record-r13 (doc/records/r13_selection_charge.txt, extracted core): a change between channels moves up to 1.55 pC net (channel 1 to 7, tt) and 1.39 pC at ss, against 0.4 pC to 0.7 pC in the plan. A 10 nA node needs about 155 us to recover (charge over current), and the run's 100 us window ends before every channel has recovered, which the record prints as failed checks. The mux node's capacitance on the extracted core (wiring, the 0.24 pF capacitor and the buffer input before it follows) sets this figure. Holding the mux node at VDD/2 while every channel is open would halve the worst step and is not built. The first selection after power-down is in section 2, F2.
+     - make record-r13 (doc/records/r13_selection_charge.txt, extracted core): a plain change between channels moves up to 1.61 pC net (channel 1 to 7, tt), 1.45 pC at ss and 1.79 pC at ff, against 0.4 pC to 0.7 pC in the plan. A 10 nA node needs up to about 180 us to recover (charge over current), and the run's 100 us window ends before every channel has recovered, which the record prints as failed checks. The mux node's capacitance on the extracted core (wiring, the 0.24 pF capacitor and the buffer input before it follows) sets this figure. The quiet selection of section 5 (L2) brings the charge down to 41 fC at most. The first selection after power-down is in section 2, F2.
    * - R14, second review case 3
      - Wiring decides isolation, and each channel pair couples differently.
      - minor
@@ -118,7 +118,7 @@ The first cut was read and simulated at tt before the corner runs, including a s
      - The first selection after power-down kicked the selected node. The channel closed two sclk cycles after the enable, before the bias had started, so the buffer slewed down from VDD with the node connected. Node0 fell to 0.59 V and rose to 1.62 V.
      - serious
      - A frame that leaves power-down keeps every channel open for 32 sclk edges (3.2 us), and the tester gives 35 trailing edges after it (doc/failures/register_wake_kick.rst). The testbench checks the rule and fails on the former register.
-     - make record-r13 (doc/records/r13_selection_charge.txt, before the fix r13_selection_charge_before.txt): node0 at tt moved 1.96 pC out and 1.40 pC back before, and 1.62 pC out and 0.38 pC back after, on the extracted core. The net charge is larger on the extracted core (1.24 pC for node0 and 1.43 pC for node7 at tt), because the extracted mux node carries 0.25 pF of wiring beside the buffer input and the 0.24 pF capacitor. The net charge is not reduced, because the mux node still rests near vss while every channel is open. A defined mux level in that interval needs a new signal from the register and is not built.
+     - make record-r13 (doc/records/r13_selection_charge.txt, before the fix r13_selection_charge_before.txt): node0 at tt moved 1.96 pC out and 1.40 pC back before, and 1.62 pC out and 0.38 pC back after, on the extracted core of that time. The present record gives 1.67 pC out and 0.37 pC back (1.29 pC net) for node0 and 1.50 pC net for node7 at tt, because the extracted mux node carries about 0.27 pF of wiring beside the buffer input and the 0.24 pF capacitor. A plain selection after power-down still starts from a mux node near vss. A quiet selection (L2) leaves 38 fC for node0 and 40 fC for node7 at tt.
    * - F3
      - The buffer needed gmin stepping at nearly every DC point, failed levels at ss, dipped to 55 dB of loop gain at ff near 0.35 V and had its PMOS cascode in triode at ff.
      - serious
