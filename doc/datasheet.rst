@@ -136,10 +136,10 @@ Figure                               tt               ss               ff       
 offset, sigma of 300 samples, VDD/2  1.46 mV                                            schematic, make record-r2
 offset, sigma of 300 samples, 0.3 V  2.39 mV                                            schematic, make record-r2
 systematic offset over the range     0.18 to 0.34 mV  0.11 to 0.19 mV  0.29 to 0.91 mV  extracted, model bench in the CI run
-unity-gain frequency, least          3.24 MHz         2.56 MHz         3.74 MHz         extracted, model bench in the CI run
-slew rate up, down                   3.58, 3.46 V/us  2.40, 2.44 V/us  4.96, 5.33 V/us  extracted, model bench in the CI run
+unity-gain frequency, least          3.19 MHz         2.53 MHz         3.69 MHz         extracted, model bench in the CI run
+slew rate up, down                   3.58, 3.45 V/us  2.40, 2.43 V/us  4.96, 5.34 V/us  extracted, model bench in the CI run
 THD from 1 ohm, nominal              -70.8 dB         -70.1 dB         -72.2 dB         extracted, make record-r6
-THD from 100 kohm, 64 periods        -68.4 dB         -67.0 dB         -69.2 dB         model, make record-model-thd
+THD from 100 kohm, 64 periods        -68.5 dB         -66.9 dB         -69.2 dB         model, make record-model-thd
 input capacitance of the buffer      0.53 to 0.93 pF  0.56 to 0.93 pF  0.52 to 0.93 pF  schematic, make record-r6
 ===================================  ===============  ===============  ===============  ====================================
 
@@ -318,14 +318,14 @@ The routed register has 193 cells in 2152 um2 and no routing, antenna, slew or c
 7 Model
 =======
 
-The Verilog-A model of the buffered path (model/mural_path.va, described in doc/model.rst) is compiled by OpenVAF and holds one channel's on-resistance against level, the mux node's capacitance, the buffer's offset and gain against level, slew in each direction, two poles, a slow recovery branch of the input pairs, and the pad network. Its command bench extracts every parameter at the corner of the run from the drawn core (extracted), the bias reference and the pad network, then runs the settling case on the model and on the whole circuit. The agreement is listed below (model bench in make record-model-thd, with the series resistor at 590 ohm).
+The Verilog-A model of the buffered path (model/mural_path.va, described in doc/model.rst) is compiled by OpenVAF and holds one channel's on-resistance against level, the mux node's capacitance, the buffer's offset and gain against level, slew in each direction, two poles, a slow recovery branch of the input pairs, and the pad network. Its command bench extracts every parameter at the corner of the run from the drawn core (extracted), the bias reference and the pad network, then runs the settling case on the model and on the whole circuit. The agreement is listed below (model bench in make record-model-thd, the same figures as the CI run's model_settling).
 
 =====================================  ===============  ===============  ===============
 Figure                                 tt               ss               ff
 =====================================  ===============  ===============  ===============
-model settling, step up and down       0.943, 0.941 us  1.094, 1.084 us  0.888, 0.872 us
-transistor settling, step up and down  0.886, 0.883 us  0.969, 1.021 us  0.889, 0.798 us
-settle_error_pct                       6.5 %            12.8 %           9.4 %
+model settling, step up and down       0.942, 0.941 us  1.094, 1.086 us  0.888, 0.872 us
+transistor settling, step up and down  0.896, 0.888 us  0.981, 1.025 us  0.896, 0.802 us
+settle_error_pct                       6.0 %            11.6 %           8.8 %
 =====================================  ===============  ===============  ===============
 
 The model leaves out the charge that an opening channel injects into the mux node, the channels' off-leakage, mismatch and noise. Its THD figures therefore compare with nominal transistor runs, not with the worst of ten samples.

@@ -65,22 +65,22 @@ Figure                             tt           ss           ff
 =================================  ===========  ===========  ===========
 channel resistance, least          696 ohm      758 ohm      734 ohm
 channel resistance, most           3.69 kohm    18.2 kohm    1.71 kohm
-mux node capacitance               696-985 fF   807-1070 fF  683-989 fF
-select and enable loads            34, 52 fF    34, 52 fF    35, 53 fF
+mux node capacitance               753-1038 fF  862-1122 fF  740-1043 fF
+select and enable loads            31, 58 fF    30, 58 fF    31, 59 fF
 offset (systematic)                0.18-0.34    0.11-0.19    0.29-0.91
                                    mV           mV           mV
 open-loop gain, least              80.4 dB      84.7 dB      69.8 dB
-unity-gain frequency, least        3.20 MHz     2.53 MHz     3.70 MHz
-unity-gain frequency, middle       5.53 MHz     4.13 MHz     7.49 MHz
-dominant pole, middle              31.4 Hz      22.5 Hz      86.6 Hz
-second pole, least                 13.6 MHz     11.9 MHz     15.1 MHz
-slew rate up, down                 3.57, 3.46   2.40, 2.44   4.95, 5.35
+unity-gain frequency, least        3.19 MHz     2.53 MHz     3.69 MHz
+unity-gain frequency, middle       5.53 MHz     4.13 MHz     7.50 MHz
+dominant pole, middle              31.5 Hz      22.5 Hz      87.0 Hz
+second pole, least                 13.4 MHz     11.7 MHz     14.9 MHz
+slew rate up, down                 3.58, 3.45   2.40, 2.43   4.96, 5.34
                                    V/us         V/us         V/us
-c_diff                             0.81 pF      0.64 pF      0.87 pF
+c_diff                             0.81 pF      0.65 pF      0.87 pF
 c_slow, tau_slow                   0.39 pF,     0.33 pF,     0.35 pF,
                                    141 ns       169 ns       154 ns
 pad series resistance              590 ohm      662 ohm      521 ohm
-pad capacitance, core and pad      48, 365 fF   51, 405 fF   46, 324 fF
+pad capacitance, core and pad      192, 365 fF  218, 405 fF  165, 324 fF
 =================================  ===========  ===========  ===========
 
 3 Settling against the transistors
@@ -103,9 +103,9 @@ cores, most of it in the transistor run.
 Corner  Model up   Model      Transistors up    Transistors down    Error
                    down
 ======  =========  =========  ================  ==================  =======
-tt      0.943 us   0.941 us   0.886 us          0.883 us            6.5%
-ss      1.094 us   1.084 us   0.969 us          1.021 us            12.8%
-ff      0.888 us   0.872 us   0.889 us          0.798 us            9.4%
+tt      0.942 us   0.941 us   0.896 us          0.888 us            6.0%
+ss      1.094 us   1.086 us   0.981 us          1.025 us            11.6%
+ff      0.888 us   0.872 us   0.896 us          0.802 us            8.8%
 ======  =========  =========  ================  ==================  =======
 
 The model leaves out the charge that an opening channel injects into the
@@ -125,9 +125,9 @@ gives its figures, which come from the model.
 ======  =========  =========  =========  =========  =========
 Corner  THD        H2         H3         H4         H5
 ======  =========  =========  =========  =========  =========
-tt      -68.4 dB   -72.6 dBc  -79.3 dBc  -82.9 dBc  -79.7 dBc
-ss      -67.0 dB   -70.6 dBc  -95.0 dBc  -82.7 dBc  -85.8 dBc
-ff      -69.2 dB   -73.0 dBc  -80.9 dBc  -80.6 dBc  -79.2 dBc
+tt      -68.5 dB   -72.7 dBc  -79.4 dBc  -83.1 dBc  -79.7 dBc
+ss      -66.9 dB   -70.6 dBc  -94.8 dBc  -81.8 dBc  -86.2 dBc
+ff      -69.2 dB   -73.1 dBc  -81.0 dBc  -80.6 dBc  -79.2 dBc
 ======  =========  =========  =========  =========  =========
 
 The model has no mismatch, so these figures compare with the nominal
@@ -148,10 +148,10 @@ the figures that the patch moves.
 ==============================  ==========  ==========
 Figure at tt                    Clean       Patched
 ==============================  ==========  ==========
-unity-gain frequency, middle    5.53 MHz    8.37 MHz
-second pole, middle             16.1 MHz    11.0 MHz
-slew rate up                    3.57 V/us   6.62 V/us
-model settling, step up         0.943 us    0.961 us
-transistor settling, step up    0.886 us    0.828 us
-settle_error_pct                6.5%        19.8%
+unity-gain frequency, middle    5.53 MHz    8.36 MHz
+second pole, middle             15.8 MHz    10.8 MHz
+slew rate up                    3.58 V/us   6.65 V/us
+model settling, step up         0.942 us    0.997 us
+transistor settling, step up    0.896 us    0.838 us
+settle_error_pct                6.0%        23.4%
 ==============================  ==========  ==========

@@ -55,7 +55,7 @@ The power-down figure includes about 7 nA from the 1 Tohm simulator shunts that 
 
 The drawn core is judged on its own by `signoff run signoff/mural_core.toml`: zero DRC errors in the KLayout deck and in Magic, an LVS match, and its row core_channel_resistance, the worst series resistance of channel 0 from 0.1 V to VDD - 0.1 V on the extracted core (3.69 kohm at tt, 18.6 kohm at ss, 1.79 kohm at ff, limit 20 kohm).
 
-The recorded runs below are kept outside CI (make targets named in the table, results under doc/records). R1, R5, R8, R13, the force switch and the datasheet figures were recorded on the present cells. The others were recorded before force mode was added and have not been run again.
+The recorded runs below are kept outside CI (make targets named in the table, results under doc/records). R1, R5, R8, R13, the force switch, the datasheet figures and the model's spectra and fault were recorded on the present cells. The others were recorded before force mode was added and have not been run again.
 
 | Run | Target, source | Corner | Figure |
 |---|---|---|---|
@@ -73,8 +73,8 @@ The recorded runs below are kept outside CI (make targets named in the table, re
 | isolation over all 56 pairs of selected and aggressor channel | record-isolation-pairs, extracted core | ss | 86.7 dB (channel 5 selected, aggressor on channel 1) |
 | each block's shortest bench at the crossings of the ranges (ss 85 C, ff 0 C, ff 1.62 V 85 C, ss with low R and C, ff with high R and C) | record-crossings, drawn core extracted in select | five crossings | all met: channel 18.9 kohm and buffer alone 67.0 deg at ss with low R and C, leakage 387 pA at ff with high R and C, startup 1.11 us, function 0.47 mV, clamp 2.72 V |
 | datasheet figures: noise (estimate from .noise), PSRR, pad impedance, pad in power-down and unpowered, leakage against node voltage, supply current in each mode | record-datasheet, drawn core extracted | tt, ss, ff | doc/records/datasheet_figures.txt, summarised in doc/datasheet.rst |
-| long THD spectra, 64 coherent periods | record-model-thd, Verilog-A model | tt, ss, ff | -68.4 dB, -67.0 dB, -69.2 dB |
-| model bench with half-area Miller capacitors | record-model-fault, model and extracted core | tt | unity-gain frequency 5.53 MHz to 8.37 MHz, settle_error_pct 6.5 % to 19.8 % |
+| long THD spectra, 64 coherent periods | record-model-thd, Verilog-A model | tt, ss, ff | -68.5 dB, -66.9 dB, -69.2 dB |
+| model bench with half-area Miller capacitors | record-model-fault, model and extracted core | tt | unity-gain frequency 5.53 MHz to 8.36 MHz, settle_error_pct 6.0 % to 23.4 % |
 | routed register with three planted sel decoders | record-register-gatesim, routed netlist with SDF | slow, fast | 0 glitches on the design, 66 at each corner with sel decoded from the next channel |
 
 ## 2 Use
