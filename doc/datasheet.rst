@@ -225,14 +225,14 @@ With VDD at 0 V node0 sources at most 52.3 pA at 85 C (unpowered_leakage row, ff
 4.6 Supply
 ----------
 
-The supply current in each mode is listed below with sclk stopped (make record-datasheet, extracted core, register as its gate netlist on the kit's standard cells). The power-down current rises steeply with temperature. At ff and 85 C it is close to the current that flows out of the pad in power-down, which points to the low-threshold output PMOS (200 um wide) as its main source. The share of each device was not simulated. With sclk running at 10 MHz in power-down the register draws 2.52 uA at tt (make record-r8), which is why sclk must stay low.
+The supply current in each mode is listed below with sclk stopped (make record-datasheet, extracted core, register as its gate netlist on the kit's standard cells). The power-down current rises steeply with temperature. At ff and 85 C it is close to the current that flows out of the pad in power-down, which points to the low-threshold output PMOS (200 um wide) as its main source. The share of each device was not simulated. With sclk running at 10 MHz in power-down the register draws 3.92 uA at tt (make record-r8), which is why sclk must stay low.
 
 ===========================  =======  =======  ========
 Mode                         tt       ss       ff
 ===========================  =======  =======  ========
 test mode, channel selected  97.4 uA  72.7 uA  139.0 uA
 power-down                   12.1 nA  8.9 nA   208.5 nA
-power-down, sclk at 10 MHz   2.52 uA
+power-down, sclk at 10 MHz   3.92 uA
 ===========================  =======  =======  ========
 
 The bias reference starts within 10 us after a VDD ramp of 10 us or 1 ms and after an enable edge (startup row). The rail clamp holds VDD at 2.72 V or less while 1.33 A flows for 150 ns into the unpowered macro (esd_clamp row), and draws at most 1.8 uA on 10 us ramps (make record-r12). The same pulse into or out of the pad of the unpowered macro leaves the pad at 3.54 V or less and the core side of the pad network, the buffer's output and inverting input, at 3.16 V or less (pad_zap row, after the series resistor was lengthened to 590 ohm at tt).

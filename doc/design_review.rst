@@ -54,7 +54,7 @@ The plan was reviewed against the specification before design work, and a second
      - Power-down current with sclk running, and no current from d_cosim.
      - serious
      - sclk held low in power-down. The supply bench runs the register as its gate netlist on the kit's standard cells.
-     - test_current and powerdown_current rows met at tt (102.6 uA, 11.4 nA, extracted, the latter with 1 Tohm simulator shunts that add about 7 nA). make record-r8 (doc/records/r8_powerdown_clocked.txt, schematic): 2.52 uA with sclk running at 10 MHz, so the rule stands.
+     - test_current and powerdown_current rows met at tt (103.4 uA, 14.8 nA, extracted, the latter with 1 Tohm simulator shunts that add about 7 nA). make record-r8 (doc/records/r8_powerdown_clocked.txt): 3.92 uA with sclk running at 10 MHz on the register with force mode, so the rule stands.
    * - R9
      - A stalled selection read back as connected.
      - serious

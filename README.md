@@ -66,7 +66,7 @@ The recorded runs below are kept outside CI (make targets named in the table, re
 | buffer alone phase margin, least over four levels | record-r5, schematic | tt, ss, ff | 76.6, 79.2, 72.1 deg (budget 65 deg) |
 | thd from 1 ohm and from 100 kohm, nominal | record-r6, drawn core extracted | ss | -70.1 dB, -67.5 dB |
 | live nodes with VDD held at 0, worst node current | record-r7, schematic | ff, 85 C | 61.5 pA |
-| power-down current with sclk running at 10 MHz | record-r8, schematic | tt | 2.52 uA |
+| power-down current with sclk running at 10 MHz | record-r8, schematic | tt | 3.92 uA (193-cell register) |
 | rail clamp current on 10 us and 1 us ramps | record-r12, schematic | worst corner | 1.8 uA, 712 mA |
 | selection charge of every channel, plain after power-down, plain on a change and quiet, 10 nA into 10 pF | record-r13, extracted core | tt, ss, ff | plain up to 1.50, 1.33 and 1.69 pC after power-down and 1.61, 1.45 and 1.79 pC on a change (channel 1 to 7), quiet 29 fC to 41 fC with the tester 20 mV above each node (doc/datasheet.rst section 5) |
 | force switch resistance peak, follow time to 1 mV through 10 kohm, buffer current with mute | record-force-switch, schematic | tt, ss, ff | 14.7, 69.4 and 7.3 kohm, 1.32, 1.37 and 1.28 us, 46.3, 36.7 and 57.7 uA |
