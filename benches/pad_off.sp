@@ -57,8 +57,8 @@ rnode7     source7    node7      100k
 * The tester forces the pad. Its current gives the leakage, and at 1 MHz the capacitance.
 xmacro     node0 node1 node2 node3 node4 node5 node6 node7
 +          sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 connect force mute en pad vdd 0 mural_analog
-vpad       force      0          dc {level} ac 1
-rforce     force      pad        1
+vpad       tester     0          dc {level} ac 1
+rtester    tester     pad        1
 
 * ----------------------------------------------------------------------
 * Pad levels
