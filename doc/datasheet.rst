@@ -167,8 +167,8 @@ Figure                                 tt            ss            ff
 density at 1 kHz, 100 kohm source      261 nV/rtHz   260 nV/rtHz   264 nV/rtHz
 density at 10 kHz, 100 kohm source     114 nV/rtHz   113 nV/rtHz   116 nV/rtHz
 density at 100 kHz, 100 kohm source    71.5 nV/rtHz  71.0 nV/rtHz  74.6 nV/rtHz
-macro alone at 100 kHz, source silent  59.0 nV/rtHz  59.6 nV/rtHz  60.0 nV/rtHz
-10 Hz to 1 MHz, 100 kohm source        70.7 uV rms   70.3 uV rms   73.6 uV rms
+macro alone at 100 kHz, source silent  59.0 nV/rtHz  59.6 nV/rtHz  60.1 nV/rtHz
+10 Hz to 1 MHz, 100 kohm source        70.6 uV rms   70.3 uV rms   73.6 uV rms
 10 Hz to 1 MHz, 10 kohm source         57.7 uV rms   58.1 uV rms   59.1 uV rms
 =====================================  ============  ============  ============
 
@@ -178,10 +178,10 @@ The power-supply rejection from VDD to the pad, with channel 0 at mid-rail, is l
 Frequency           tt       ss       ff
 ==================  =======  =======  =======
 DC                  71.1 dB  71.6 dB  70.6 dB
-1 kHz               67.0 dB  66.6 dB  67.1 dB
-100 kHz             29.2 dB  28.4 dB  29.8 dB
-1 MHz               12.7 dB  11.7 dB  13.6 dB
-least up to 10 MHz  6.8 dB   6.8 dB   6.8 dB
+1 kHz               66.8 dB  66.4 dB  66.9 dB
+100 kHz             28.9 dB  28.1 dB  29.5 dB
+1 MHz               12.5 dB  11.6 dB  13.3 dB
+least up to 10 MHz  6.9 dB   6.9 dB   6.9 dB
 ==================  =======  =======  =======
 
 4.4 The pad as the tester sees it
@@ -193,8 +193,8 @@ The buffer's loop is closed at the core side of the pad network, so the tester s
 Figure                                                    tt               ss                         ff
 ========================================================  ===============  =========================  =============
 output resistance, test mode, DC                          591 ohm          662 ohm                    522 ohm
-output impedance, test mode, 1 MHz                        649 ohm          785 ohm                    549 ohm
-output impedance, test mode, 10 MHz                       1.38 kohm        1.75 kohm                  1.13 kohm
+output impedance, test mode, 1 MHz                        649 ohm          786 ohm                    549 ohm
+output impedance, test mode, 10 MHz                       1.39 kohm        1.76 kohm                  1.14 kohm
 capacitance, power-down                                   4.3 to 4.4 pF    4.7 to 4.8 pF              3.9 to 4.2 pF
 current out of the pad, power-down, 0.1 V to VDD - 0.1 V  0.37 to 0.86 nA  0.04 nA out to 0.01 nA in  112 to 234 nA
 capacitance, VDD at 0 V                                   2.0 to 2.2 pF    2.0 to 2.1 pF              2.0 to 2.3 pF
@@ -214,13 +214,13 @@ A selected node sees the leakage of its own channel, of the seven open channels 
 =====================================  ========  ========  ========  ========
 Figure                                 tt, 27 C  tt, 85 C  ss, 85 C  ff, 85 C
 =====================================  ========  ========  ========  ========
-node0 selected, worst from vss to VDD  3.9 pA    343 pA    302 pA    418 pA
+node0 selected, worst from vss to VDD  4.0 pA    348 pA    305 pA    426 pA
 node0 open, worst from vss to VDD      0.9 pA    42.2 pA   36.4 pA   52.8 pA
 =====================================  ========  ========  ========  ========
 
 A plain selection moves charge between the mux node and the new node, because the mux node keeps the level of the last node, or rests near vss while every channel is open. Section 5 gives the net charge of every channel on a plain and on a quiet selection. A 10 nA node needs the net charge over 10 nA to recover (up to about 180 us at ff), and a quiet selection shortens that to a few microseconds.
 
-With VDD at 0 V node0 sources at most 52.3 pA at 85 C (unpowered_leakage row, ff, CI run). During a 10 us VDD ramp a live node can source up to 2.2 uA for a moment (make record-r7, schematic blocks).
+With VDD at 0 V node0 sources at most 53.2 pA at 85 C (unpowered_leakage row, ff, CI run). During a 10 us VDD ramp a live node can source up to 2.2 uA for a moment (make record-r7, schematic blocks).
 
 4.6 Supply
 ----------
@@ -231,11 +231,11 @@ The supply current in each mode is listed below with sclk stopped (make record-d
 Mode                         tt       ss       ff
 ===========================  =======  =======  ========
 test mode, channel selected  97.4 uA  72.7 uA  139.0 uA
-power-down                   12.1 nA  8.9 nA   208.5 nA
+power-down                   15.5 nA  11.8 nA  217.8 nA
 power-down, sclk at 10 MHz   3.92 uA
 ===========================  =======  =======  ========
 
-The bias reference starts within 10 us after a VDD ramp of 10 us or 1 ms and after an enable edge (startup row). The rail clamp holds VDD at 2.72 V or less while 1.33 A flows for 150 ns into the unpowered macro (esd_clamp row), and draws at most 1.8 uA on 10 us ramps (make record-r12). The same pulse into or out of the pad of the unpowered macro leaves the pad at 3.54 V or less and the core side of the pad network, the buffer's output and inverting input, at 3.16 V or less (pad_zap row, after the series resistor was lengthened to 590 ohm at tt).
+The bias reference starts within 10 us after a VDD ramp of 10 us or 1 ms and after an enable edge (startup row). The rail clamp holds VDD at 2.69 V or less while 1.33 A flows for 150 ns into the unpowered macro (esd_clamp row), and draws at most 1.8 uA on 10 us ramps (make record-r12). The same pulse into or out of the pad of the unpowered macro leaves the pad at 3.54 V or less and the core side of the pad network, the buffer's output and inverting input, at 3.16 V or less (pad_zap row, after the series resistor was lengthened to 590 ohm at tt).
 
 5 Force mode and quiet selection
 ================================
