@@ -235,7 +235,7 @@ power-down                   15.5 nA  11.8 nA  217.8 nA
 power-down, sclk at 10 MHz   3.92 uA
 ===========================  =======  =======  ========
 
-The bias reference starts within 10 us after a VDD ramp of 10 us or 1 ms and after an enable edge (startup row). The rail clamp holds VDD at 2.69 V or less while 1.33 A flows for 150 ns into the unpowered macro (esd_clamp row), and draws at most 1.8 uA on 10 us ramps (make record-r12). The same pulse into or out of the pad of the unpowered macro leaves the pad at 3.54 V or less and the core side of the pad network, the buffer's output and inverting input, at 3.16 V or less (pad_zap row, after the series resistor was lengthened to 590 ohm at tt).
+The bias reference starts within 10 us after a VDD ramp of 10 us or 1 ms and after an enable edge (startup row). The rail clamp holds VDD at 2.69 V or less while 1.33 A flows for 150 ns into the unpowered macro (esd_clamp row), and draws at most 1.8 uA on 10 us ramps (make record-r12). The same pulse into or out of the pad of the unpowered macro leaves the pad between -0.98 V and 3.54 V and the core side of the pad network, the buffer's output and inverting input, between -0.73 V and 3.16 V (pad_zap row, CI run).
 
 5 Force mode and quiet selection
 ================================
