@@ -195,9 +195,9 @@ Figure                                                    tt               ss   
 output resistance, test mode, DC                          591 ohm          662 ohm                    522 ohm
 output impedance, test mode, 1 MHz                        649 ohm          786 ohm                    549 ohm
 output impedance, test mode, 10 MHz                       1.39 kohm        1.76 kohm                  1.14 kohm
-capacitance, power-down                                   4.3 to 4.4 pF    4.7 to 4.8 pF              3.9 to 4.2 pF
-current out of the pad, power-down, 0.1 V to VDD - 0.1 V  0.37 to 0.86 nA  0.04 nA out to 0.01 nA in  112 to 234 nA
-capacitance, VDD at 0 V                                   2.0 to 2.2 pF    2.0 to 2.1 pF              2.0 to 2.3 pF
+capacitance, power-down                                   4.5 to 4.6 pF    4.9 to 5.0 pF              4.1 to 4.3 pF
+current out of the pad, power-down, 0.1 V to VDD - 0.1 V  0.37 to 0.86 nA  0.04 nA out to 0.02 nA in  112 to 234 nA
+capacitance, VDD at 0 V                                   2.2 to 2.4 pF    2.3 to 2.4 pF              2.2 to 2.4 pF
 current into the pad, VDD at 0 V, pad at 0.1 V            13.2 nA          0.15 nA                    1.34 uA
 current into the pad, VDD at 0 V, pad at 0.3 V            4.7 uA           0.28 uA                    49 uA
 ========================================================  ===============  =========================  =============
