@@ -1093,23 +1093,16 @@ PWELL_SIDE   = (0.3743, 0.23357, 0.5348)
 PWELL_SWING  = 1.8
 
 
-def well_junctions(block):
-    """Area (um2) and perimeter (um) of the merged n-well of each net."""
+def well_junctions(wells):
+    """Area (um2) and perimeter (um) of the merged wells of each net, from (net, x0, y0, x1, y1) rectangles."""
     result = {}
-    for net in sorted({well[0] for well in block.wells}):
-        rects = [gdstk.rectangle((x0, y0), (x1, y1)) for name, x0, y0, x1, y1 in block.wells if name == net]
+    for net in sorted({well[0] for well in wells}):
+        rects = [gdstk.rectangle((x0, y0), (x1, y1)) for name, x0, y0, x1, y1 in wells if name == net]
         merged = gdstk.boolean(rects, [], "or")
         area = sum(polygon.area() for polygon in merged)
         perimeter = sum(polygon.perimeter() for polygon in merged)
         result[net] = (area, perimeter)
     return result
-
-
-def pwell_junctions(block, net):
-    """Area (um2) and perimeter (um) of the merged p-wells on one net."""
-    rects = [gdstk.rectangle((x0, y0), (x1, y1)) for name, x0, y0, x1, y1 in block.pwells if name == net]
-    merged = gdstk.boolean(rects, [], "or")
-    return sum(polygon.area() for polygon in merged), sum(polygon.perimeter() for polygon in merged)
 
 
 def junction_capacitance(area, perimeter):
@@ -1150,8 +1143,8 @@ def write_schematic(path, channel, channel_ports, channel_devices, buffer_ports,
     lines += [".ends mural_core", ""]
 
     # well junctions of the drawn channel, which Magic does not extract
-    wells = well_junctions(channel)
-    area, perimeter = pwell_junctions(channel, CHANNEL_MIDDLE)
+    wells = well_junctions(channel.wells)
+    area, perimeter = well_junctions(channel.pwells)[CHANNEL_MIDDLE]
     capacitance = junction_capacitance(area, perimeter)
     lines += [rule, "* Well junctions of the channels, areas in um2 and perimeters in um as drawn", rule,
               "* The kit has no n-well to substrate model, so the deep n-well diode stands in. The",
