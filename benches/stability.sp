@@ -5,7 +5,7 @@ MURAL buffer loop gain, Tian probe at the pad network core side
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/mural_core.spice
 .include ../cells/mural_bias.spice
-.include ../cells/mural_pad_esd.spice
+.include ../cells/mural_pad_choice_esd.spice
 .include ../cells/mural_rail_clamp.spice
 .param vdd=1.8
 .param rsource=10k level=0.9 inject=0
@@ -58,7 +58,7 @@ xcore      node0 node1 node2 node3 node4 node5 node6 node7
 +          vdd 0 0 mux inn core ibias en vdd 0 mural_core
 xwells     node0 node1 node2 node3 node4 node5 node6 node7
 +          middle0 middle1 middle2 middle3 middle4 middle5 middle6 middle7 mux vdd 0 mural_core_wells
-xpad       core       pad        vdd        0          mural_pad_esd
+xpad       core       pad        en         vdd        0          mural_pad
 xbias      ibias      en         vdd        0          mural_bias
 xclamp     vdd        0          mural_rail_clamp
 cwire_core  core      0          20f

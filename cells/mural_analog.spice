@@ -3,7 +3,8 @@
 * ----------------------------------------------------------------------
 .include mural_core.spice
 .include mural_bias.spice
-.include mural_pad_esd.spice
+* The configuration chooses the pad network, the schematic of mural_pad
+.include mural_pad_choice_esd.spice
 .include mural_rail_clamp.spice
 
 .subckt mural_analog node0 node1 node2 node3 node4 node5 node6 node7
@@ -18,7 +19,7 @@ xcore node0 node1 node2 node3 node4 node5 node6 node7
 + connect force mute mux core core ibias en vdd vss mural_core
 xwells node0 node1 node2 node3 node4 node5 node6 node7
 + middle0 middle1 middle2 middle3 middle4 middle5 middle6 middle7 mux vdd vss mural_core_wells
-xpad core pad vdd vss mural_pad_esd
+xpad core pad en vdd vss mural_pad
 
 * ----------------------------------------------------------------------
 * Bias and supply protection

@@ -1,0 +1,92 @@
+* ----------------------------------------------------------------------
+* mural_pad_hv.spice   pad network tolerant of 5.5 V on the pad
+* ----------------------------------------------------------------------
+.subckt mural_pad_hv core pad en vdd vss
+
+* ----------------------------------------------------------------------
+* ESD path
+* ----------------------------------------------------------------------
+xesd_n       vss        pad        sky130_fd_pr__diode_pw2nd_05v5 area=200 perim=60 rs_int=0
+
+* ----------------------------------------------------------------------
+* Series resistor and secondary diode
+* ----------------------------------------------------------------------
+* About 200 ohm of res_high_po at tt. The switch behind it is open whenever the macro is
+* unpowered, so the resistor only limits what a discharge drives into the switch's junctions.
+xrs          pad        outer      vss        sky130_fd_pr__res_high_po   w=4    l=2
+xds          vss        outer      sky130_fd_pr__diode_pw2nd_05v5 area=40 perim=26 rs_int=0
+
+* ----------------------------------------------------------------------
+* Enable and switch control, 1.8 V
+* ----------------------------------------------------------------------
+* on = en and not trip_b. Every node here stays within the rails.
+xen_p        en_n       en         vdd        vdd        sky130_fd_pr__pfet_01v8      w=1    l=0.15 nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xen_n        en_n       en         vss        vss        sky130_fd_pr__nfet_01v8      w=0.5  l=0.15 nf=1  ad=0.145 as=0.145 pd=1.58  ps=1.58
+xnand_p_en   on_n       en         vdd        vdd        sky130_fd_pr__pfet_01v8      w=1    l=0.15 nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xnand_p_ok   on_n       pass       vdd        vdd        sky130_fd_pr__pfet_01v8      w=1    l=0.15 nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xnand_n_en   on_n       en         nand_mid   vss        sky130_fd_pr__nfet_01v8      w=1    l=0.15 nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xnand_n_ok   nand_mid   pass       vss        vss        sky130_fd_pr__nfet_01v8      w=1    l=0.15 nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xon_p        on         on_n       vdd        vdd        sky130_fd_pr__pfet_01v8      w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ drives the native's 100 um of gate
+xon_n        on         on_n       vss        vss        sky130_fd_pr__nfet_01v8      w=1    l=0.15 nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* ----------------------------------------------------------------------
+* Over-voltage comparator
+* ----------------------------------------------------------------------
+* xsense compares the pad with vdd through the same Vsg as xref, so it turns the switch off once
+* the pad is 35 mV to 45 mV above vdd. It senses the pad itself, ahead of the series resistor,
+* because the switch current would hold outer down while the tester overdrives the pad. Its
+* n-well is its source, as xref's is, so the two match without body effect.
+xref_p       ref        ref        vdd        vdd        sky130_fd_pr__pfet_g5v0d10v5 w=10   l=1    nf=1  ad=5     as=5     pd=21    ps=21    $ weak inversion, so the trip offset is about n Vt ln 2
+xref_r       ref        ref_bot    vss        sky130_fd_pr__res_high_po   w=0.35 l=1000                                                      $ about 1 uA in test mode
+xref_en      ref_bot    en         vss        vss        sky130_fd_pr__nfet_01v8      w=1    l=0.15 nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ no bias current in power-down
+xmirror_p    bias_n     ref        vdd        vdd        sky130_fd_pr__pfet_g5v0d10v5 w=10   l=1    nf=1  ad=5     as=5     pd=21    ps=21    $ as xref_p
+xmirror_n    bias_n     bias_n     vss        vss        sky130_fd_pr__nfet_g5v0d10v5 w=2    l=2    nf=1  ad=1     as=1     pd=5     ps=5
+xsense_p     trip       ref        pad        pad        sky130_fd_pr__pfet_g5v0d10v5 w=10   l=1    nf=1  ad=5     as=5     pd=21    ps=21    $ as xref_p
+xsink_n1     trip       bias_n     vss        vss        sky130_fd_pr__nfet_g5v0d10v5 w=2    l=2    nf=1  ad=1     as=1     pd=5     ps=5     $ with xsink_n2, twice the reference current
+xsink_n2     trip       bias_n     vss        vss        sky130_fd_pr__nfet_g5v0d10v5 w=2    l=2    nf=1  ad=1     as=1     pd=5     ps=5
+xtrip_n      pass       trip       trip_en    vss        sky130_fd_pr__nfet_g5v0d10v5 w=2    l=0.5  nf=1  ad=1     as=1     pd=5     ps=5     $ trip reaches the pad level, so a 5 V gate
+xtrip_en     trip_en    en         vss        vss        sky130_fd_pr__nfet_01v8      w=1    l=0.15 nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xpass_p      pass       ref        vdd        vdd        sky130_fd_pr__pfet_g5v0d10v5 w=10   l=1    nf=1  ad=5     as=5     pd=21    ps=21    $ the reference current, so xtrip_n wins once tripped
+xpass_off    pass       en         vdd        vdd        sky130_fd_pr__pfet_01v8      w=0.42 l=0.5  nf=1  ad=0.12  as=0.12  pd=1.42  ps=1.42  $ holds pass high in power-down
+
+* ----------------------------------------------------------------------
+* Tracking n-well of the switch PMOS
+* ----------------------------------------------------------------------
+* With the switch on, xwell_top opens and the well follows outer, so xswitch_p has no body effect.
+* Otherwise the well is the higher of vdd and outer. Between vdd and vdd + |Vtp| neither PMOS
+* conducts, and xwell_diode holds the well within about 0.1 V of outer at nanoamperes.
+xwell_out    well       on_n       outer      well       sky130_fd_pr__pfet_g5v0d10v5 w=4    l=0.5  nf=1  ad=2     as=2     pd=9     ps=9
+xwell_vdd    well       outer      well_top   well       sky130_fd_pr__pfet_g5v0d10v5 w=4    l=0.5  nf=1  ad=2     as=2     pd=9     ps=9
+xwell_top    well_top   on         vdd        vdd        sky130_fd_pr__pfet_g5v0d10v5 w=4    l=0.5  nf=1  ad=2     as=2     pd=9     ps=9
+xwell_diode  outer      well       sky130_fd_pr__diode_pd2nw_05v5 area=100 perim=40 rs_int=0
+
+* ----------------------------------------------------------------------
+* Switch PMOS
+* ----------------------------------------------------------------------
+xgate_p      gate_p     on         well       well       sky130_fd_pr__pfet_g5v0d10v5 w=4    l=0.5  nf=1  ad=2     as=2     pd=9     ps=9     $ gate_p follows the well whenever the switch is off
+xgate_n      gate_p     on         vss        vss        sky130_fd_pr__nfet_g5v0d10v5 w=1    l=2    nf=1  ad=0.5   as=0.5   pd=3     ps=3     $ long, so its leakage leaves the well diode a few picoamperes
+* 600 um, 20 fingers. It carries the top of the range and, with no body effect, reaches down to
+* about 1 V at ss, 0 C, where the native branch gives out.
+xswitch_p    core       gate_p     outer      well       sky130_fd_pr__pfet_g5v0d10v5 w=600  l=0.5  nf=20 ad=165   as=165   pd=660   ps=660
+
+* ----------------------------------------------------------------------
+* Native branch
+* ----------------------------------------------------------------------
+* The native NMOS carries the lower part of the range and limits middle to about vdd, so that the
+* 1.8 V devices behind it never see the pad. It conducts at Vgs = 0, so xseries_n, off whenever en
+* is low or vdd is 0, stops it, and middle then rises until the native pinches off.
+xnative      outer      on         middle     vss        sky130_fd_pr__nfet_05v0_nvt  w=100  l=0.9  nf=5  ad=30    as=30    pd=112   ps=112
+xseries_n    middle     en         core       vss        sky130_fd_pr__nfet_01v8_lvt  w=100  l=0.15 nf=10 ad=14.5  as=14.5  pd=122   ps=122   $ low threshold, it reaches about 1 V at ss, 0 C
+
+* ----------------------------------------------------------------------
+* Core side in power-down
+* ----------------------------------------------------------------------
+* Holds core at vss in power-down, so that the off-current of the buffer's output PMOS
+* (up to 234 nA at ff, 85 C) never reaches the switch or the pad.
+xcore_off    core       en_n       vss        vss        sky130_fd_pr__nfet_01v8      w=0.42 l=0.5  nf=1  ad=0.12  as=0.12  pd=1.42  ps=1.42
+
+* estimated wire loads
+Cwire_outer  outer      vss        30f
+Cwire_core   core       vss        20f
+Cwire_gate   gate_p     vss        10f
+.ends mural_pad_hv
