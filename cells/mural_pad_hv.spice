@@ -19,15 +19,23 @@ xds          vss        outer      sky130_fd_pr__diode_pw2nd_05v5 area=40 perim=
 * ----------------------------------------------------------------------
 * Enable and switch control, 1.8 V
 * ----------------------------------------------------------------------
-* on = en and not trip_b. Every node here stays within the rails.
+* on = en and pass, where pass falls once the pad is above vdd. Every node here stays within the rails.
 xen_p        en_n       en         vdd        vdd        sky130_fd_pr__pfet_01v8      w=1    l=0.15 nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
 xen_n        en_n       en         vss        vss        sky130_fd_pr__nfet_01v8      w=0.5  l=0.15 nf=1  ad=0.145 as=0.145 pd=1.58  ps=1.58
+* on_n is driven hard at both rails, and its capacitor slows the edges that reach on through xon_n
+xcap_on_n    on_n       vss        sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xnand_p_en   on_n       en         vdd        vdd        sky130_fd_pr__pfet_01v8      w=1    l=0.15 nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
 xnand_p_ok   on_n       pass       vdd        vdd        sky130_fd_pr__pfet_01v8      w=1    l=0.15 nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
 xnand_n_en   on_n       en         nand_mid   vss        sky130_fd_pr__nfet_01v8      w=1    l=0.15 nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
 xnand_n_ok   nand_mid   pass       vss        vss        sky130_fd_pr__nfet_01v8      w=1    l=0.15 nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xon_p        on         on_n       vdd        vdd        sky130_fd_pr__pfet_01v8      w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ drives the native's 100 um of gate
-xon_n        on         on_n       vss        vss        sky130_fd_pr__nfet_01v8      w=1    l=0.15 nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xon_p        on         on_n       vdd        vdd        sky130_fd_pr__pfet_01v8      w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ holds on at vdd against the series NMOS's gate capacitance as core steps
+xon_n        on         on_n       vss        vss        sky130_fd_pr__nfet_01v8      w=32   l=0.15 nf=8  ad=4.64  as=4.64  pd=40.2  ps=40.2  $ holds on within 0.3 mV of vss against the native's gate capacitance on a 5.5 V pad edge of 100 ns
+
+xcap_on      on         vss        sky130_fd_pr__cap_mim_m3_1 w=45 l=45                                                            $ about 4 pF, so the Miller charge of xon_n and the pad's edges through the native's gate move on under 0.5 mV
+* xwell_out's gate has a driver of its own, strong against the pad's edges through its gate
+* capacitance
+xwell_gate_p well_gate  on         vdd        vdd        sky130_fd_pr__pfet_01v8      w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
+xwell_gate_n well_gate  on         vss        vss        sky130_fd_pr__nfet_01v8      w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
 
 * ----------------------------------------------------------------------
 * Over-voltage comparator
@@ -38,14 +46,16 @@ xon_n        on         on_n       vss        vss        sky130_fd_pr__nfet_01v8
 * n-well is its source, as xref's is, so the two match without body effect.
 xref_p       ref        ref        vdd        vdd        sky130_fd_pr__pfet_g5v0d10v5 w=10   l=1    nf=1  ad=5     as=5     pd=21    ps=21    $ weak inversion, so the trip offset is about n Vt ln 2
 xref_r       ref        ref_bot    vss        sky130_fd_pr__res_high_po   w=0.35 l=1000                                                      $ about 1 uA in test mode
-xref_en      ref_bot    en         vss        vss        sky130_fd_pr__nfet_01v8      w=1    l=0.15 nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ no bias current in power-down
+xref_en      ref_bot    en         vss        vss        sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5  nf=1  ad=0.5   as=0.5   pd=3     ps=3     $ no bias current in power-down. A pad edge lifts ref to vdd + 0.6 V through xsense_p, so a 5 V device
 xmirror_p    bias_n     ref        vdd        vdd        sky130_fd_pr__pfet_g5v0d10v5 w=10   l=1    nf=1  ad=5     as=5     pd=21    ps=21    $ as xref_p
 xmirror_n    bias_n     bias_n     vss        vss        sky130_fd_pr__nfet_g5v0d10v5 w=2    l=2    nf=1  ad=1     as=1     pd=5     ps=5
 xsense_p     trip       ref        pad        pad        sky130_fd_pr__pfet_g5v0d10v5 w=10   l=1    nf=1  ad=5     as=5     pd=21    ps=21    $ as xref_p
 xsink_n1     trip       bias_n     vss        vss        sky130_fd_pr__nfet_g5v0d10v5 w=2    l=2    nf=1  ad=1     as=1     pd=5     ps=5     $ with xsink_n2, twice the reference current
 xsink_n2     trip       bias_n     vss        vss        sky130_fd_pr__nfet_g5v0d10v5 w=2    l=2    nf=1  ad=1     as=1     pd=5     ps=5
-xtrip_n      pass       trip       trip_en    vss        sky130_fd_pr__nfet_g5v0d10v5 w=2    l=0.5  nf=1  ad=1     as=1     pd=5     ps=5     $ trip reaches the pad level, so a 5 V gate
-xtrip_en     trip_en    en         vss        vss        sky130_fd_pr__nfet_01v8      w=1    l=0.15 nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+* The enable sits above xtrip_n, so xtrip_n's source is vss and its drain is held at vss whenever
+* trip is high. With the enable below, a weakly held node sat under a gate at the pad level.
+xtrip_en     pass       en         trip_mid   vss        sky130_fd_pr__nfet_g5v0d10v5 w=2    l=0.5  nf=1  ad=1     as=1     pd=5     ps=5     $ a pad edge lifts trip_mid to vdd in power-down, so a 5 V device
+xtrip_n      trip_mid   trip       vss        vss        sky130_fd_pr__nfet_g5v0d10v5 w=2    l=0.5  nf=1  ad=1     as=1     pd=5     ps=5     $ trip reaches the pad level, so a 5 V gate
 xpass_p      pass       ref        vdd        vdd        sky130_fd_pr__pfet_g5v0d10v5 w=10   l=1    nf=1  ad=5     as=5     pd=21    ps=21    $ the reference current, so xtrip_n wins once tripped
 xpass_off    pass       en         vdd        vdd        sky130_fd_pr__pfet_01v8      w=0.42 l=0.5  nf=1  ad=0.12  as=0.12  pd=1.42  ps=1.42  $ holds pass high in power-down
 
@@ -55,7 +65,7 @@ xpass_off    pass       en         vdd        vdd        sky130_fd_pr__pfet_01v8
 * With the switch on, xwell_top opens and the well follows outer, so xswitch_p has no body effect.
 * Otherwise the well is the higher of vdd and outer. Between vdd and vdd + |Vtp| neither PMOS
 * conducts, and xwell_diode holds the well within about 0.1 V of outer at nanoamperes.
-xwell_out    well       on_n       outer      well       sky130_fd_pr__pfet_g5v0d10v5 w=4    l=0.5  nf=1  ad=2     as=2     pd=9     ps=9
+xwell_out    well       well_gate  outer      well       sky130_fd_pr__pfet_g5v0d10v5 w=4    l=0.5  nf=1  ad=2     as=2     pd=9     ps=9
 xwell_vdd    well       outer      well_top   well       sky130_fd_pr__pfet_g5v0d10v5 w=4    l=0.5  nf=1  ad=2     as=2     pd=9     ps=9
 xwell_top    well_top   on         vdd        vdd        sky130_fd_pr__pfet_g5v0d10v5 w=4    l=0.5  nf=1  ad=2     as=2     pd=9     ps=9
 xwell_diode  outer      well       sky130_fd_pr__diode_pd2nw_05v5 area=100 perim=40 rs_int=0
@@ -73,17 +83,34 @@ xswitch_p    core       gate_p     outer      well       sky130_fd_pr__pfet_g5v0
 * Native branch
 * ----------------------------------------------------------------------
 * The native NMOS carries the lower part of the range and limits middle to about vdd, so that the
-* 1.8 V devices behind it never see the pad. It conducts at Vgs = 0, so xseries_n, off whenever en
-* is low or vdd is 0, stops it, and middle then rises until the native pinches off.
+* 1.8 V devices behind it never see the pad. It conducts at Vgs = 0, so xseries_n, off whenever on
+* is low (en low, vdd at 0 or the pad above vdd), stops it, and middle then rises until the native
+* pinches off, near 0.35 V. Both gates follow on: with xseries_n on en, middle stayed at the core
+* level through a trip, and on rising again coupled it 0.58 V above vdd.
 xnative      outer      on         middle     vss        sky130_fd_pr__nfet_05v0_nvt  w=100  l=0.9  nf=5  ad=30    as=30    pd=112   ps=112
-xseries_n    middle     en         core       vss        sky130_fd_pr__nfet_01v8_lvt  w=100  l=0.15 nf=10 ad=14.5  as=14.5  pd=122   ps=122   $ low threshold, it reaches about 1 V at ss, 0 C
+xseries_n    middle     on         core       vss        sky130_fd_pr__nfet_01v8_lvt  w=100  l=0.15 nf=10 ad=14.5  as=14.5  pd=122   ps=122   $ low threshold, it reaches about 1 V at ss, 0 C
 
 * ----------------------------------------------------------------------
 * Core side in power-down
 * ----------------------------------------------------------------------
 * Holds core at vss in power-down, so that the off-current of the buffer's output PMOS
 * (up to 234 nA at ff, 85 C) never reaches the switch or the pad.
-xcore_off    core       en_n       vss        vss        sky130_fd_pr__nfet_01v8      w=0.42 l=0.5  nf=1  ad=0.12  as=0.12  pd=1.42  ps=1.42
+xcore_off    core       en_n       vss        vss        sky130_fd_pr__nfet_01v8      w=80   l=0.15 nf=8  ad=11.6  as=11.6  pd=91.6  ps=91.6  $ about 25 ohm. A 5.5 V pad edge through the switch PMOS's drain capacitance pulled core 7 mV below vss at 500 ohm, against a force-switch gate at vdd
+
+* ----------------------------------------------------------------------
+* Keepers
+* ----------------------------------------------------------------------
+* Without vdd these gates float, and pad edges couple them below vss, where a 5 V gate with the pad
+* at 5.5 V on its other side would exceed 5.5 V. A native NMOS with its gate and source at vss holds
+* each near vss in both directions. At L = 4 it draws 0.4 nA at ss, 0 C to 28 nA at ff, 85 C from a
+* driven node. well_gate and pass, whose gates see the pad through the smallest capacitance, take
+* L = 1 and a capacitor each.
+xkeep_pass   pass       vss        vss        vss        sky130_fd_pr__nfet_05v0_nvt  w=0.42 l=1    nf=1  ad=0.21  as=0.21  pd=1.84  ps=1.84
+xkeep_on     on         vss        vss        vss        sky130_fd_pr__nfet_05v0_nvt  w=0.42 l=4    nf=1  ad=0.21  as=0.21  pd=1.84  ps=1.84
+xkeep_well   well_gate  vss        vss        vss        sky130_fd_pr__nfet_05v0_nvt  w=0.42 l=1    nf=1  ad=0.21  as=0.21  pd=1.84  ps=1.84
+xcap_well    well_gate  vss        sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xcap_pass    pass       vss        sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xkeep_ref    ref        vss        vss        vss        sky130_fd_pr__nfet_05v0_nvt  w=0.42 l=4    nf=1  ad=0.21  as=0.21  pd=1.84  ps=1.84
 
 * estimated wire loads
 Cwire_outer  outer      vss        30f

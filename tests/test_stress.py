@@ -286,7 +286,7 @@ def test_deck_from_signoff_dir_and_pattern(tmp_path, capsys, monkeypatch):
     assert stress.main([str(tmp_path / "*.raw"), "--under", "xmacro"]) == 0
     figures = dict(FIGURE_LINE.match(line).groups() for line in capsys.readouterr().out.splitlines()
                    if FIGURE_LINE.match(line))
-    assert figures == {"thin_max_v": "5.2", "thick_gate_max_v": "5.2", "thick_drain_max_v": "7.5"}
+    assert figures == {"thin_max_v": "5.200", "thick_gate_max_v": "5.200", "thick_drain_max_v": "7.500"}
 
 
 def test_class_without_devices_gives_no_figure(tmp_path, capsys):
@@ -374,7 +374,7 @@ def test_ngspice_raw_files(capsys):
     code, figures, notes, error = run(capsys, FIXTURES / "op_dc.raw", FIXTURES / "tran.raw",
                                deck=FIXTURES / "naming.sp", under=("xtop",))
     assert code == 0
-    assert figures == {"thin_max_v": 1.8054371, "thick_gate_max_v": 3.163109946, "thick_drain_max_v": 3.336013218}
+    assert figures == {"thin_max_v": 1.805, "thick_gate_max_v": 3.163, "thick_drain_max_v": 3.336}
     assert worst_line(notes, "thin_max_v").startswith(
         "worst of thin_max_v: xtop.xstage.xthin drain to source (xtop.xstage.inner, 0)")
     plots = stress.read_raw(FIXTURES / "op_dc.raw")
@@ -403,3 +403,10 @@ def test_size_of_a_macro_run(tmp_path, capsys):
     assert code == 0 and figures["thin_max_v"] == 2.5
     assert "at time 1.234e-06" in worst_line(notes, "thin_max_v")
     assert elapsed < 30
+
+
+def test_figures_are_given_to_a_millivolt(tmp_path, capsys):
+    code, figures, _, error = run(capsys, operating_point(tmp_path / "limit.raw", xmacro__xpad__gate=5.5002))
+    assert code == 0 and figures["thick_gate_max_v"] == 5.5
+    code, figures, _, error = run(capsys, operating_point(tmp_path / "over.raw", xmacro__xpad__gate=5.5012))
+    assert code == 0 and figures["thick_gate_max_v"] == 5.501

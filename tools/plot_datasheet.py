@@ -3,6 +3,7 @@
 # plot_datasheet.py   generates the PNG plots of doc/
 # ----------------------------------------------------------------------
 import argparse
+import math
 import re
 import sys
 import textwrap
@@ -242,6 +243,65 @@ def plot_leakage(runs, limits, output):
 
 
 # ----------------------------------------------------------------------
+# Pad current of the 5.5 V tolerant pad
+# ----------------------------------------------------------------------
+
+PAD_STATES = (("powerdown", "power-down", "-"), ("held", "vdd held at 0 V", "--"), ("open", "vdd open", ":"))
+
+
+def read_print_columns(path, columns):
+    """Rows of an ngspice 'print col' listing: an index and then the given number of columns."""
+    path = Path(path)
+    if not path.is_file():
+        raise PlotError(f"{path} does not exist")
+    rows = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words or not words[0].isdigit():
+            continue
+        try:
+            values = [float(word) for word in words[1:]]
+        except ValueError:
+            raise PlotError(f"{path}: not a row of numbers: {line[:60]!r}") from None
+        if len(values) != columns or not all(math.isfinite(value) for value in values):
+            raise PlotError(f"{path}: every row must hold an index and {columns} numbers")
+        rows.append(values)
+    if len(rows) < 2:
+        raise PlotError(f"{path} holds fewer than two rows")
+    return numpy.array(rows).T
+
+
+def plot_pad_current(runs, limits, output):
+    if not runs:
+        raise PlotError("no pad-current run was given")
+    limit = spec_limit(limits, "hv_pad_current", "max")
+    figure, axis = plt.subplots(figsize=FIGURE_SIZE)
+    figure.subplots_adjust(bottom=0.2)
+    names = []
+    for number, run in enumerate(runs):
+        run = Path(run)
+        label = run.name.replace("_temp_", ", ").replace(".0", "") + " C"
+        for state, text, style in PAD_STATES:
+            columns = read_print_columns(run / f"pad_current_{state}.txt", 3 if state == "open" else 2)
+            order = numpy.argsort(columns[0])
+            level, current = columns[0][order], numpy.abs(columns[1][order]) * 1e9
+            axis.semilogy(level, numpy.maximum(current, 1e-3), style, marker="o", markersize=2.5,
+                          color=f"C{number}", label=f"{label}, {text}")
+        names.append(run.name)
+    axis.axhline(limit, color="0.3", linewidth=1)
+    axis.set_xlabel("pad voltage (V)")
+    axis.set_ylabel("|pad current| (nA)")
+    axis.set_xlim(0, 5.6)
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=7, ncol=3, loc="upper left")
+    figure.suptitle(f"Pad current of the 5.5 V tolerant pad, forced by the tester (limit {limit:g} nA)", fontsize=10)
+    first = Path(runs[0])
+    caption(figure, f"Runs {first.parents[2].name}/{{{', '.join(names)}}}, one operating point for each level. "
+                    f"{run_source(first)}.")
+    save(figure, output)
+
+
+# ----------------------------------------------------------------------
 # THD spectrum
 # ----------------------------------------------------------------------
 
@@ -304,6 +364,8 @@ def main(argv=None):
     parser.add_argument("--settling", help="run folder of the settling bench")
     parser.add_argument("--stability", help="run folder of the stability bench")
     parser.add_argument("--leakage", nargs="+", help="run folders of the leakage_sweep bench")
+    parser.add_argument("--pad-current", nargs="+", help="run folders of the hv_pad_current bench")
+    parser.add_argument("--config-hv", default="signoff/mural_hv.toml", help="configuration holding hv_pad_current")
     parser.add_argument("--thd-spectrum", help="CSV with columns frequency_hz,level_dbc")
     parser.add_argument("--thd-source", help="what made the CSV (model, extracted or schematic, and its run)")
     parser.add_argument("--limits", default="signoff/mural.limits.toml")
@@ -321,6 +383,8 @@ def main(argv=None):
         jobs.append(("loop_gain.png", lambda path: plot_loop_gain(args.stability, args.limits, path)))
     if args.leakage:
         jobs.append(("leakage.png", lambda path: plot_leakage(args.leakage, args.limits, path)))
+    if args.pad_current:
+        jobs.append(("pad_current_hv.png", lambda path: plot_pad_current(args.pad_current, args.config_hv, path)))
     if args.thd_spectrum:
         if not args.thd_source:
             parser.error("--thd-spectrum needs --thd-source")

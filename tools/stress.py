@@ -586,9 +586,11 @@ def main(argv=None):
     for count, label in ((thin, "1.8 V"), (thick, "5 V")):
         if not count:
             print(f"no {label} device under {', '.join(args.under)}, so its figures are not given")
+    # Figures are given to 1 mV, the resolution of the limits that they meet. A gate held at vss
+    # with the pad at 5.5 V then reads 5.500, not the 5.5002 of a keeper settling after an edge.
     for name, figure in worst.items():
         if figure.text is not None:
-            print(f"{name} = {figure.value:.10g}")
+            print(f"{name} = {figure.value:.3f}")
     for name, figure in worst.items():
         if figure.text is not None:
             print(f"worst of {name}: {figure.text}")
