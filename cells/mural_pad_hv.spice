@@ -3,10 +3,93 @@
 * ----------------------------------------------------------------------
 .subckt mural_pad_hv core pad en vdd vss
 
+* Source and drain strips of the 5 V devices are taken as 0.5 um long.
+
 * ----------------------------------------------------------------------
-* ESD path
+* Pad to ESD rail and to vss
 * ----------------------------------------------------------------------
-xesd_n       vss        pad        sky130_fd_pr__diode_pw2nd_05v5 area=200 perim=60 rs_int=0
+* 2 x 100 um2 into the rail, about 1.05 V of drop at 1.33 A
+xdrail1 pad esd_rail sky130_fd_pr__diode_pd2nw_05v5 area=100 perim=60 rs_int=0
+xdrail2 pad esd_rail sky130_fd_pr__diode_pd2nw_05v5 area=100 perim=60 rs_int=0
+* 2 x 100 um2 from vss, the pad stays above -1 V under 1.33 A out of it
+xdvss1 vss pad sky130_fd_pr__diode_pw2nd_05v5 area=100 perim=60 rs_int=0
+xdvss2 vss pad sky130_fd_pr__diode_pw2nd_05v5 area=100 perim=60 rs_int=0
+* The rail follows the pad through this PMOS, so a rising pad edge leaves no diode tail.
+* 10 um keeps the rail within 0.1 V of the pad at 0.2 mA.
+xfeed esd_rail vss pad esd_rail sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=5 as=5 pd=21 ps=21
+
+* ----------------------------------------------------------------------
+* Level detector
+* ----------------------------------------------------------------------
+* Eight PMOS diodes, each in its own n-well, pass about 1 nA at 5.5 V and 85 C (ff)
+xstring1 esd_string1 esd_string1 esd_rail esd_rail sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.5 as=0.5 pd=3 ps=3
+xstring2 esd_string2 esd_string2 esd_string1 esd_string1 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.5 as=0.5 pd=3 ps=3
+xstring3 esd_string3 esd_string3 esd_string2 esd_string2 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.5 as=0.5 pd=3 ps=3
+xstring4 esd_string4 esd_string4 esd_string3 esd_string3 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.5 as=0.5 pd=3 ps=3
+xstring5 esd_string5 esd_string5 esd_string4 esd_string4 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.5 as=0.5 pd=3 ps=3
+xstring6 esd_string6 esd_string6 esd_string5 esd_string5 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.5 as=0.5 pd=3 ps=3
+xstring7 esd_string7 esd_string7 esd_string6 esd_string6 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.5 as=0.5 pd=3 ps=3
+xstring8 esd_sense esd_sense esd_string7 esd_string7 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.5 as=0.5 pd=3 ps=3
+* Two NMOS diodes at the foot of the string. xdetect sees both of them, so its current grows
+* as the square of the string current and falls with the threshold at low temperature and at
+* ss, which holds the trip between 7.3 V and 7.7 V of rail over the corners. 8 um places the
+* trip near 50 nA of string current at ff and 85 C.
+xfoot2 esd_sense esd_sense esd_foot vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=1 ad=4 as=4 pd=17 ps=17
+xfoot1 esd_foot esd_foot vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=1 ad=4 as=4 pd=17 ps=17
+* 0.42 um by 4 um draws 1.4 nA at 5.5 V and 85 C (ff)
+xdetect esd_detect esd_sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+* Reference of the detector, biased two diodes below the rail so that it stays near 0.5 uA
+* over the trip range
+xload esd_detect esd_string2 esd_rail esd_rail sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+* 50 fF carries esd_detect up with the rail on pad edges, where xload is too weak to follow
+xcdetect esd_rail esd_detect sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* Weak pull-up, so the inverter draws under 3 nA while esd_detect floats at a low rail
+xlevelp esd_level esd_detect esd_rail esd_rail sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xleveln esd_level esd_detect vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=1 as=1 pd=5 ps=5
+* esd_level_n falls only while the string conducts. Below about 2 V of rail esd_detect is
+* set by leakage alone.
+xlevelnp esd_level_n esd_level esd_rail esd_rail sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.5 as=0.5 pd=3 ps=3
+xlevelkeep esd_level_n vss esd_rail esd_rail sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xlevelnn esd_level_n esd_level esd_level_foot vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.5 as=0.5 pd=3 ps=3
+xlevelsense esd_level_foot esd_sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.5 as=0.5 pd=3 ps=3
+xlevelup esd_trigger esd_level_n esd_rail esd_rail sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad=1 as=1 pd=5 ps=5
+
+* ----------------------------------------------------------------------
+* Slew trigger
+* ----------------------------------------------------------------------
+xrslew esd_rail esd_slew vss sky130_fd_pr__res_high_po w=0.35 l=4
+xcslew esd_slew vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xslewup esd_trigger esd_slew esd_rail esd_rail sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.6 nf=2 ad=5 as=10 pd=21 ps=42
+
+* ----------------------------------------------------------------------
+* Held driver
+* ----------------------------------------------------------------------
+xkeep esd_trigger esd_rail vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xctrigger esd_trigger vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xholdp esd_hold esd_trigger esd_rail esd_rail sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.6 nf=1 ad=2 as=2 pd=9 ps=9
+xholdn esd_hold esd_trigger vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.8 nf=1 ad=5 as=5 pd=21 ps=21
+xdrivep esd_gate esd_hold esd_rail esd_rail sky130_fd_pr__pfet_g5v0d10v5 w=300 l=0.6 nf=30 ad=75 as=80 pd=315 ps=336
+xdriven esd_gate esd_hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=1 as=1 pd=5 ps=5
+xrgate esd_gate vss vss sky130_fd_pr__res_high_po w=0.35 l=100
+
+* ----------------------------------------------------------------------
+* Clamp, 2400 um of nfet_g5v0d10v5 at L = 2 um
+* ----------------------------------------------------------------------
+* 1.33 A at about 7.4 V to 8.5 V of rail with the gate at the rail. L = 2 leaks 3.3 pA/um at
+* 5.5 V and 85 C (ff), 5 nA in all, against 9 pA/um at L = 1. Twelve instances of 200 um
+* in ten fingers each.
+xclamp1 esd_rail esd_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=2 nf=10 ad=50 as=60 pd=205 ps=246
+xclamp2 esd_rail esd_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=2 nf=10 ad=50 as=60 pd=205 ps=246
+xclamp3 esd_rail esd_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=2 nf=10 ad=50 as=60 pd=205 ps=246
+xclamp4 esd_rail esd_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=2 nf=10 ad=50 as=60 pd=205 ps=246
+xclamp5 esd_rail esd_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=2 nf=10 ad=50 as=60 pd=205 ps=246
+xclamp6 esd_rail esd_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=2 nf=10 ad=50 as=60 pd=205 ps=246
+xclamp7 esd_rail esd_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=2 nf=10 ad=50 as=60 pd=205 ps=246
+xclamp8 esd_rail esd_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=2 nf=10 ad=50 as=60 pd=205 ps=246
+xclamp9 esd_rail esd_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=2 nf=10 ad=50 as=60 pd=205 ps=246
+xclamp10 esd_rail esd_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=2 nf=10 ad=50 as=60 pd=205 ps=246
+xclamp11 esd_rail esd_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=2 nf=10 ad=50 as=60 pd=205 ps=246
+xclamp12 esd_rail esd_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=2 nf=10 ad=50 as=60 pd=205 ps=246
 
 * ----------------------------------------------------------------------
 * Series resistor and secondary diode
@@ -113,6 +196,8 @@ xcap_pass    pass       vss        sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xkeep_ref    ref        vss        vss        vss        sky130_fd_pr__nfet_05v0_nvt  w=0.42 l=4    nf=1  ad=0.21  as=0.21  pd=1.84  ps=1.84
 
 * estimated wire loads
+Cwire_pad pad vss 50f
+Cwire_rail esd_rail vss 50f
 Cwire_outer  outer      vss        30f
 Cwire_core   core       vss        20f
 Cwire_gate   gate_p     vss        10f
