@@ -158,9 +158,11 @@ xwell_diode  outer      well       sky130_fd_pr__diode_pd2nw_05v5 area=100 perim
 * ----------------------------------------------------------------------
 xgate_p      gate_p     on         well       well       sky130_fd_pr__pfet_g5v0d10v5 w=4    l=0.5  nf=1  ad=2     as=2     pd=9     ps=9     $ gate_p follows the well whenever the switch is off
 xgate_n      gate_p     on         vss        vss        sky130_fd_pr__nfet_g5v0d10v5 w=1    l=2    nf=1  ad=0.5   as=0.5   pd=3     ps=3     $ long, so its leakage leaves the well diode a few picoamperes
-* 600 um, 20 fingers. It carries the top of the range and, with no body effect, reaches down to
-* about 1 V at ss, 0 C, where the native branch gives out.
-xswitch_p    core       gate_p     outer      well       sky130_fd_pr__pfet_g5v0d10v5 w=600  l=0.5  nf=20 ad=165   as=165   pd=660   ps=660
+* 1200 um in 40 fingers, two instances because the kit's model stops at 1.01 mm. The PMOS carries
+* the top of the range and, with no body effect, reaches down to about 1 V at ss, 0 C, where the
+* native branch gives out. Both branches are weak near 0.97 V, which sets the width.
+xswitch_p1   core       gate_p     outer      well       sky130_fd_pr__pfet_g5v0d10v5 w=600  l=0.5  nf=20 ad=165   as=165   pd=660   ps=660
+xswitch_p2   core       gate_p     outer      well       sky130_fd_pr__pfet_g5v0d10v5 w=600  l=0.5  nf=20 ad=165   as=165   pd=660   ps=660
 
 * ----------------------------------------------------------------------
 * Native branch
@@ -171,7 +173,7 @@ xswitch_p    core       gate_p     outer      well       sky130_fd_pr__pfet_g5v0
 * pinches off, near 0.35 V. Both gates follow on: with xseries_n on en, middle stayed at the core
 * level through a trip, and on rising again coupled it 0.58 V above vdd.
 xnative      outer      on         middle     vss        sky130_fd_pr__nfet_05v0_nvt  w=100  l=0.9  nf=5  ad=30    as=30    pd=112   ps=112
-xseries_n    middle     on         core       vss        sky130_fd_pr__nfet_01v8_lvt  w=100  l=0.15 nf=10 ad=14.5  as=14.5  pd=122   ps=122   $ low threshold, it reaches about 1 V at ss, 0 C
+xseries_n    middle     on         core       vss        sky130_fd_pr__nfet_01v8_lvt  w=400  l=0.15 nf=40 ad=58    as=58    pd=488   ps=488   $ low threshold, it reaches about 1 V at ss, 0 C. 400 um holds switch and resistor under 0.9 kohm there
 
 * ----------------------------------------------------------------------
 * Core side in power-down
@@ -186,14 +188,16 @@ xcore_off    core       en_n       vss        vss        sky130_fd_pr__nfet_01v8
 * Without vdd these gates float, and pad edges couple them below vss, where a 5 V gate with the pad
 * at 5.5 V on its other side would exceed 5.5 V. A native NMOS with its gate and source at vss holds
 * each near vss in both directions. At L = 4 it draws 0.4 nA at ss, 0 C to 28 nA at ff, 85 C from a
-* driven node. well_gate and pass, whose gates see the pad through the smallest capacitance, take
-* L = 1 and a capacitor each.
+* driven node. well_gate, pass and bias_n, whose gates see the pad through the smallest capacitance,
+* take L = 1 and a capacitor each.
 xkeep_pass   pass       vss        vss        vss        sky130_fd_pr__nfet_05v0_nvt  w=0.42 l=1    nf=1  ad=0.21  as=0.21  pd=1.84  ps=1.84
 xkeep_on     on         vss        vss        vss        sky130_fd_pr__nfet_05v0_nvt  w=0.42 l=4    nf=1  ad=0.21  as=0.21  pd=1.84  ps=1.84
 xkeep_well   well_gate  vss        vss        vss        sky130_fd_pr__nfet_05v0_nvt  w=0.42 l=1    nf=1  ad=0.21  as=0.21  pd=1.84  ps=1.84
 xcap_well    well_gate  vss        sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xcap_pass    pass       vss        sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xkeep_ref    ref        vss        vss        vss        sky130_fd_pr__nfet_05v0_nvt  w=0.42 l=4    nf=1  ad=0.21  as=0.21  pd=1.84  ps=1.84
+xkeep_bias   bias_n     vss        vss        vss        sky130_fd_pr__nfet_05v0_nvt  w=0.42 l=1    nf=1  ad=0.21  as=0.21  pd=1.84  ps=1.84
+xcap_bias    bias_n     vss        sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * estimated wire loads
 Cwire_pad pad vss 50f
