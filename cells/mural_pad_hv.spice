@@ -202,7 +202,7 @@ xcap_bias    bias_n     vss        sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * estimated wire loads
 Cwire_pad pad vss 50f
 Cwire_rail esd_rail vss 50f
-Cwire_outer  outer      vss        30f
-Cwire_core   core       vss        20f
-Cwire_gate   gate_p     vss        10f
+Cwire_outer  outer      vss        50f
+Cwire_core   core       vss        40f
+Cwire_gate   gate_p     vss        20f
 .ends mural_pad_hv
