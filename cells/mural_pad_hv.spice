@@ -132,13 +132,16 @@ xref_r       ref        ref_bot    vss        sky130_fd_pr__res_high_po   w=0.35
 xref_en      ref_bot    en         vss        vss        sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5  nf=1  ad=0.5   as=0.5   pd=3     ps=3     $ no bias current in power-down. A pad edge lifts ref to vdd + 0.6 V through xsense_p, so a 5 V device
 xmirror_p    bias_n     ref        vdd        vdd        sky130_fd_pr__pfet_g5v0d10v5 w=10   l=1    nf=1  ad=5     as=5     pd=21    ps=21    $ as xref_p
 xmirror_n    bias_n     bias_n     vss        vss        sky130_fd_pr__nfet_g5v0d10v5 w=2    l=2    nf=1  ad=1     as=1     pd=5     ps=5
-xsense_p     trip       ref        pad        pad        sky130_fd_pr__pfet_g5v0d10v5 w=10   l=1    nf=1  ad=5     as=5     pd=21    ps=21    $ as xref_p
+xsense_p     sense      ref        pad        pad        sky130_fd_pr__pfet_g5v0d10v5 w=10   l=1    nf=1  ad=5     as=5     pd=21    ps=21    $ as xref_p
+* The native cascode holds trip below vdd, so the sinks and xtrip_n never see the pad. With trip at
+* the pad level, a sink's gate 1 mV below vss would already exceed 5.5 V.
+xsense_n     sense      vdd        trip       vss        sky130_fd_pr__nfet_05v0_nvt  w=2    l=1    nf=1  ad=1     as=1     pd=5     ps=5     $ native, so trip still reaches about vdd - 0.3 V at ss, 0 C
 xsink_n1     trip       bias_n     vss        vss        sky130_fd_pr__nfet_g5v0d10v5 w=2    l=2    nf=1  ad=1     as=1     pd=5     ps=5     $ with xsink_n2, twice the reference current
 xsink_n2     trip       bias_n     vss        vss        sky130_fd_pr__nfet_g5v0d10v5 w=2    l=2    nf=1  ad=1     as=1     pd=5     ps=5
 * The enable sits above xtrip_n, so xtrip_n's source is vss and its drain is held at vss whenever
 * trip is high. With the enable below, a weakly held node sat under a gate at the pad level.
 xtrip_en     pass       en         trip_mid   vss        sky130_fd_pr__nfet_g5v0d10v5 w=2    l=0.5  nf=1  ad=1     as=1     pd=5     ps=5     $ a pad edge lifts trip_mid to vdd in power-down, so a 5 V device
-xtrip_n      trip_mid   trip       vss        vss        sky130_fd_pr__nfet_g5v0d10v5 w=2    l=0.5  nf=1  ad=1     as=1     pd=5     ps=5     $ trip reaches the pad level, so a 5 V gate
+xtrip_n      trip_mid   trip       vss        vss        sky130_fd_pr__nfet_g5v0d10v5 w=2    l=0.5  nf=1  ad=1     as=1     pd=5     ps=5
 xpass_p      pass       ref        vdd        vdd        sky130_fd_pr__pfet_g5v0d10v5 w=10   l=1    nf=1  ad=5     as=5     pd=21    ps=21    $ the reference current, so xtrip_n wins once tripped
 xpass_off    pass       en         vdd        vdd        sky130_fd_pr__pfet_01v8      w=0.42 l=0.5  nf=1  ad=0.12  as=0.12  pd=1.42  ps=1.42  $ holds pass high in power-down
 
@@ -158,11 +161,11 @@ xwell_diode  outer      well       sky130_fd_pr__diode_pd2nw_05v5 area=100 perim
 * ----------------------------------------------------------------------
 xgate_p      gate_p     on         well       well       sky130_fd_pr__pfet_g5v0d10v5 w=4    l=0.5  nf=1  ad=2     as=2     pd=9     ps=9     $ gate_p follows the well whenever the switch is off
 xgate_n      gate_p     on         vss        vss        sky130_fd_pr__nfet_g5v0d10v5 w=1    l=2    nf=1  ad=0.5   as=0.5   pd=3     ps=3     $ long, so its leakage leaves the well diode a few picoamperes
-* 1200 um in 40 fingers, two instances because the kit's model stops at 1.01 mm. The PMOS carries
+* 1500 um in 50 fingers, two instances because the kit's model stops at 1.01 mm. The PMOS carries
 * the top of the range and, with no body effect, reaches down to about 1 V at ss, 0 C, where the
 * native branch gives out. Both branches are weak near 0.97 V, which sets the width.
-xswitch_p1   core       gate_p     outer      well       sky130_fd_pr__pfet_g5v0d10v5 w=600  l=0.5  nf=20 ad=165   as=165   pd=660   ps=660
-xswitch_p2   core       gate_p     outer      well       sky130_fd_pr__pfet_g5v0d10v5 w=600  l=0.5  nf=20 ad=165   as=165   pd=660   ps=660
+xswitch_p1   core       gate_p     outer      well       sky130_fd_pr__pfet_g5v0d10v5 w=750  l=0.5  nf=25 ad=206   as=206   pd=825   ps=825
+xswitch_p2   core       gate_p     outer      well       sky130_fd_pr__pfet_g5v0d10v5 w=750  l=0.5  nf=25 ad=206   as=206   pd=825   ps=825
 
 * ----------------------------------------------------------------------
 * Native branch
@@ -173,7 +176,7 @@ xswitch_p2   core       gate_p     outer      well       sky130_fd_pr__pfet_g5v0
 * pinches off, near 0.35 V. Both gates follow on: with xseries_n on en, middle stayed at the core
 * level through a trip, and on rising again coupled it 0.58 V above vdd.
 xnative      outer      on         middle     vss        sky130_fd_pr__nfet_05v0_nvt  w=100  l=0.9  nf=5  ad=30    as=30    pd=112   ps=112
-xseries_n    middle     on         core       vss        sky130_fd_pr__nfet_01v8_lvt  w=400  l=0.15 nf=40 ad=58    as=58    pd=488   ps=488   $ low threshold, it reaches about 1 V at ss, 0 C. 400 um holds switch and resistor under 0.9 kohm there
+xseries_n    middle     on         core       vss        sky130_fd_pr__nfet_01v8_lvt  w=400  l=0.18 nf=40 ad=58    as=58    pd=488   ps=488   $ low threshold, it reaches about 1 V at ss, 0 C. L = 0.18 halves the branch's leakage at ff, 85 C
 
 * ----------------------------------------------------------------------
 * Core side in power-down
@@ -188,15 +191,15 @@ xcore_off    core       en_n       vss        vss        sky130_fd_pr__nfet_01v8
 * Without vdd these gates float, and pad edges couple them below vss, where a 5 V gate with the pad
 * at 5.5 V on its other side would exceed 5.5 V. A native NMOS with its gate and source at vss holds
 * each near vss in both directions. At L = 4 it draws 0.4 nA at ss, 0 C to 28 nA at ff, 85 C from a
-* driven node. well_gate, pass and bias_n, whose gates see the pad through the smallest capacitance,
-* take L = 1 and a capacitor each.
+* driven node. well_gate and pass, whose gates see the pad through the smallest capacitance, take
+* L = 1 and a capacitor each, and bias_n takes a capacitor too.
 xkeep_pass   pass       vss        vss        vss        sky130_fd_pr__nfet_05v0_nvt  w=0.42 l=1    nf=1  ad=0.21  as=0.21  pd=1.84  ps=1.84
 xkeep_on     on         vss        vss        vss        sky130_fd_pr__nfet_05v0_nvt  w=0.42 l=4    nf=1  ad=0.21  as=0.21  pd=1.84  ps=1.84
 xkeep_well   well_gate  vss        vss        vss        sky130_fd_pr__nfet_05v0_nvt  w=0.42 l=1    nf=1  ad=0.21  as=0.21  pd=1.84  ps=1.84
 xcap_well    well_gate  vss        sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xcap_pass    pass       vss        sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xkeep_ref    ref        vss        vss        vss        sky130_fd_pr__nfet_05v0_nvt  w=0.42 l=4    nf=1  ad=0.21  as=0.21  pd=1.84  ps=1.84
-xkeep_bias   bias_n     vss        vss        vss        sky130_fd_pr__nfet_05v0_nvt  w=0.42 l=1    nf=1  ad=0.21  as=0.21  pd=1.84  ps=1.84
+xkeep_bias   bias_n     vss        vss        vss        sky130_fd_pr__nfet_05v0_nvt  w=0.42 l=4    nf=1  ad=0.21  as=0.21  pd=1.84  ps=1.84
 xcap_bias    bias_n     vss        sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * estimated wire loads
