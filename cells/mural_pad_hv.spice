@@ -133,7 +133,7 @@ xref_en      ref_bot    en         vss        vss        sky130_fd_pr__nfet_g5v0
 xmirror_p    bias_n     ref        vdd        vdd        sky130_fd_pr__pfet_g5v0d10v5 w=10   l=1    nf=1  ad=5     as=5     pd=21    ps=21    $ as xref_p
 xmirror_n    bias_n     bias_n     vss        vss        sky130_fd_pr__nfet_g5v0d10v5 w=2    l=2    nf=1  ad=1     as=1     pd=5     ps=5
 xsense_p     sense      ref        pad        pad        sky130_fd_pr__pfet_g5v0d10v5 w=10   l=1    nf=1  ad=5     as=5     pd=21    ps=21    $ as xref_p
-* The native cascode holds trip below vdd, so the sinks and xtrip_n never see the pad. With trip at
+* The native cascode holds trip to about vdd, so the sinks and xtrip_n never see the pad. With trip at
 * the pad level, a sink's gate 1 mV below vss would already exceed 5.5 V.
 xsense_n     sense      vdd        trip       vss        sky130_fd_pr__nfet_05v0_nvt  w=2    l=1    nf=1  ad=1     as=1     pd=5     ps=5     $ native, so trip still reaches about vdd - 0.3 V at ss, 0 C
 xsink_n1     trip       bias_n     vss        vss        sky130_fd_pr__nfet_g5v0d10v5 w=2    l=2    nf=1  ad=1     as=1     pd=5     ps=5     $ with xsink_n2, twice the reference current

@@ -11,4 +11,4 @@ Near 0.97 V both branches are weak at ss, 0 C. The series NMOS (nfet_01v8_lvt, 1
 Fix
 ---
 
-The series NMOS is 400 um in 40 fingers and the switch PMOS 1200 um in 40 fingers, as two instances of 600 um because the model of pfet_g5v0d10v5 stops at 1.01 mm. The same run gives 0.896 kohm at 0.98 V (0.357 kohm at tt). 300 um with 1200 um gave 0.966 kohm in a cell-level sweep. The buffer sees the added capacitance on core, and the phase margin at ff falls from 65.1 deg to 64.7 deg.
+The series NMOS is 400 um at L = 0.18 in 40 fingers, and the switch PMOS is 1500 um in 50 fingers, as two instances of 750 um because the model of pfet_g5v0d10v5 stops at 1.01 mm. The same run gives 0.852 kohm at 0.97 V (0.356 kohm at tt). The buffer sees the added capacitance on core, and its phase margin at ff falls from 65.1 deg to 64.7 deg (stability bench).

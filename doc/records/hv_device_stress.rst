@@ -24,6 +24,7 @@ No.   Change                                                          Figure    
 3     test-mode edges left out, core hold 500 ohm                     2.034 V    force switch against core, power-down falling edge
 4     core hold 25 ohm, on driven by 32 um and 2 um                   1.984 V    on and well_gate, Miller charge and pad edges
 5     separate driver for xwell_out, capacitors on on_n and pass      1.983 V    a channel's gate driver in the core as the switch closes again
+6     switch 1500 um and 400 um at L = 0.18, cascode under xsense_p   1.984 V    the same driver as the switch opens on the rising ramp
 ====  ==============================================================  =========  ===============================================================
 
 2 Best figure
@@ -41,3 +42,15 @@ A 100 ns tester edge onto the pad that the buffer drives in test mode lifted
 core 0.10 V above vdd before the comparator tripped (attempt 2: 2.083 V with
 600 ohm in series, 2.108 V with 200 ohm). The datasheet forbids such edges in
 test mode, and the bench steps the pad only in power-down and unpowered.
+
+3 Wider switch
+--------------
+
+Attempt 6 widened the switch to meet its resistance budget
+(doc/failures/pad_hv_switch_resistance.rst). The driver of attempt 5 then
+passes vdd by 3.55 mV as the switch opens on the rising ramp, with the pad 53
+mV above vdd, against 1.61 mV at that event before, and by 1.02 mV as it
+closes again, against 2.84 mV before. At the trip the switch carries the
+tester's current set by the pad's overdrive and its own resistance, so the
+lower resistance releases more current into the buffer's loop as it opens.
+That is the probable cause, and no run has isolated it.
