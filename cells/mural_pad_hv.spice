@@ -141,7 +141,7 @@ xsink_n2     trip       bias_n     vss        vss        sky130_fd_pr__nfet_g5v0
 * The enable sits above xtrip_n, so xtrip_n's source is vss and its drain is held at vss whenever
 * trip is high. With the enable below, a weakly held node sat under a gate at the pad level.
 xtrip_en     pass       en         trip_mid   vss        sky130_fd_pr__nfet_g5v0d10v5 w=2    l=0.5  nf=1  ad=1     as=1     pd=5     ps=5     $ a pad edge lifts trip_mid to vdd in power-down, so a 5 V device
-xtrip_n      trip_mid   trip       vss        vss        sky130_fd_pr__nfet_g5v0d10v5 w=2    l=0.5  nf=1  ad=1     as=1     pd=5     ps=5     $ trip passes vdd by 0.1 V on power-down edges, so a 5 V gate
+xtrip_n      trip_mid   trip       vss        vss        sky130_fd_pr__nfet_g5v0d10v5 w=2    l=0.5  nf=1  ad=1     as=1     pd=5     ps=5     $ trip passes vdd by up to 0.1 V in power-down, so a 5 V gate
 xpass_p      pass       ref        vdd        vdd        sky130_fd_pr__pfet_g5v0d10v5 w=10   l=1    nf=1  ad=5     as=5     pd=21    ps=21    $ the reference current, so xtrip_n wins once tripped
 xpass_off    pass       en         vdd        vdd        sky130_fd_pr__pfet_01v8      w=0.42 l=0.5  nf=1  ad=0.12  as=0.12  pd=1.42  ps=1.42  $ holds pass high in power-down
 
