@@ -21,61 +21,43 @@ xfeed esd_rail vss pad esd_rail sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=
 * ----------------------------------------------------------------------
 * Level detector
 * ----------------------------------------------------------------------
-* Eight PMOS diodes, each in its own n-well, pass about 1 nA at 5.5 V and 85 C (ff)
-xstring1 esd_string1 esd_string1 esd_rail esd_rail sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.5 as=0.5 pd=3 ps=3
-xstring2 esd_string2 esd_string2 esd_string1 esd_string1 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.5 as=0.5 pd=3 ps=3
-xstring3 esd_string3 esd_string3 esd_string2 esd_string2 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.5 as=0.5 pd=3 ps=3
-xstring4 esd_string4 esd_string4 esd_string3 esd_string3 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.5 as=0.5 pd=3 ps=3
-xstring5 esd_string5 esd_string5 esd_string4 esd_string4 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.5 as=0.5 pd=3 ps=3
-xstring6 esd_string6 esd_string6 esd_string5 esd_string5 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.5 as=0.5 pd=3 ps=3
-xstring7 esd_string7 esd_string7 esd_string6 esd_string6 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.5 as=0.5 pd=3 ps=3
-xstring8 esd_sense esd_sense esd_string7 esd_string7 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.5 as=0.5 pd=3 ps=3
-* Two NMOS diodes at the foot of the string. xdetect sees both of them, so its current grows
-* as the square of the string current and falls with the threshold at low temperature and at
-* ss, which holds the trip between 7.3 V and 7.7 V of rail over the corners. 8 um places the
-* trip near 50 nA of string current at ff and 85 C.
-xfoot2 esd_sense esd_sense esd_foot vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=1 ad=4 as=4 pd=17 ps=17
-xfoot1 esd_foot esd_foot vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=1 ad=4 as=4 pd=17 ps=17
-* 0.42 um by 4 um draws 1.4 nA at 5.5 V and 85 C (ff)
-xdetect esd_detect esd_sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
-* Reference of the detector, biased two diodes below the rail so that it stays near 0.5 uA
-* over the trip range
-xload esd_detect esd_string2 esd_rail esd_rail sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
-* 50 fF carries esd_detect up with the rail on pad edges, where xload is too weak to follow
-xcdetect esd_rail esd_detect sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-* Weak pull-up, so the inverter draws under 3 nA while esd_detect floats at a low rail
-xlevelp esd_level esd_detect esd_rail esd_rail sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
-xleveln esd_level esd_detect vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=1 as=1 pd=5 ps=5
-* esd_level_n falls only while the string conducts. Below about 2 V of rail esd_detect is
-* set by leakage alone.
-xlevelnp esd_level_n esd_level esd_rail esd_rail sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.5 as=0.5 pd=3 ps=3
-xlevelkeep esd_level_n vss esd_rail esd_rail sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
-xlevelnn esd_level_n esd_level esd_level_foot vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.5 as=0.5 pd=3 ps=3
-xlevelsense esd_level_foot esd_sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.5 as=0.5 pd=3 ps=3
-xlevelup esd_trigger esd_level_n esd_rail esd_rail sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad=1 as=1 pd=5 ps=5
+* Five PMOS diodes in one n-well on the rail. With separate wells the string's inner nodes carried
+* femtoamperes at a low rail and the operating point at gmin = 1e-15 did not converge, and the body
+* effect of the shared well lets five devices do the work of eight.
+xstring1     esd_string1 esd_string1 esd_rail    esd_rail    sky130_fd_pr__pfet_g5v0d10v5 w=1    l=4    nf=1 ad=0.5  as=0.5  pd=3    ps=3
+xstring2     esd_string2 esd_string2 esd_string1 esd_rail    sky130_fd_pr__pfet_g5v0d10v5 w=1    l=4    nf=1 ad=0.5  as=0.5  pd=3    ps=3
+xstring3     esd_string3 esd_string3 esd_string2 esd_rail    sky130_fd_pr__pfet_g5v0d10v5 w=1    l=4    nf=1 ad=0.5  as=0.5  pd=3    ps=3
+xstring4     esd_string4 esd_string4 esd_string3 esd_rail    sky130_fd_pr__pfet_g5v0d10v5 w=1    l=4    nf=1 ad=0.5  as=0.5  pd=3    ps=3
+xstring5     esd_sense   esd_sense   esd_string4 esd_rail    sky130_fd_pr__pfet_g5v0d10v5 w=1    l=4    nf=1 ad=0.5  as=0.5  pd=3    ps=3
+* Two NMOS diodes at the foot of the string. xdetect sees both, so its current grows as the
+* square of the string current and rises with the threshold at ss and at low temperature, which
+* narrows the trip's spread over the corners.
+xfoot2       esd_sense   esd_sense   esd_foot    vss         sky130_fd_pr__nfet_g5v0d10v5 w=8    l=1    nf=1  ad=4     as=4     pd=17    ps=17
+xfoot1       esd_foot    esd_foot    vss         vss         sky130_fd_pr__nfet_g5v0d10v5 w=8    l=1    nf=1  ad=4     as=4     pd=17    ps=17    $ wide, so both stay in weak inversion up to the trip
+* xload holds esd_detect at the rail whenever xdetect is off, at any rail level. xcdetect carries
+* esd_detect up with the rail on tester edges, where xload alone would lag by a threshold.
+xdetect      esd_detect  esd_sense   vss         vss         sky130_fd_pr__nfet_g5v0d10v5 w=1    l=2    nf=1  ad=0.5   as=0.5   pd=3     ps=3     $ about 2 nA at 5.5 V and 85 C (ff)
+xload        esd_rail    esd_detect  vss         sky130_fd_pr__res_high_po   w=0.35 l=3200                                                    $ about 3.4 Mohm, so the trip needs only 0.3 uA from xdetect
+xcdetect     esd_rail    esd_detect  sky130_fd_pr__cap_mim_m3_1 w=15 l=15                                                            $ 0.45 pF, lag under 0.6 V on a 5.5 V edge of 100 ns
 
 * ----------------------------------------------------------------------
-* Slew trigger
+* Clamp driver
 * ----------------------------------------------------------------------
-xrslew esd_rail esd_slew vss sky130_fd_pr__res_high_po w=0.35 l=4
-xcslew esd_slew vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xslewup esd_trigger esd_slew esd_rail esd_rail sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.6 nf=2 ad=5 as=10 pd=21 ps=42
-
-* ----------------------------------------------------------------------
-* Held driver
-* ----------------------------------------------------------------------
-xkeep esd_trigger esd_rail vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
-xctrigger esd_trigger vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-xholdp esd_hold esd_trigger esd_rail esd_rail sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.6 nf=1 ad=2 as=2 pd=9 ps=9
-xholdn esd_hold esd_trigger vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.8 nf=1 ad=5 as=5 pd=21 ps=21
-xdrivep esd_gate esd_hold esd_rail esd_rail sky130_fd_pr__pfet_g5v0d10v5 w=300 l=0.6 nf=30 ad=75 as=80 pd=315 ps=336
-xdriven esd_gate esd_hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=1 as=1 pd=5 ps=5
-xrgate esd_gate vss vss sky130_fd_pr__res_high_po w=0.35 l=100
+* xlevelp turns on once esd_detect is a threshold below the rail, so the detector swings about 1 V
+xlevelp      esd_level   esd_detect  esd_rail    esd_rail    sky130_fd_pr__pfet_g5v0d10v5 w=10   l=1    nf=1  ad=5     as=5     pd=21    ps=21    $ drives xdriven's gate in under a nanosecond
+xleveln      esd_level   vss         vss         sky130_fd_pr__res_high_po   w=0.35 l=1600                                                    $ about 1.7 Mohm, holds esd_level at vss at any rail level
+xdrivep      esd_drive   esd_level   esd_rail    esd_rail    sky130_fd_pr__pfet_g5v0d10v5 w=20   l=0.6  nf=2  ad=5     as=10    pd=21    ps=42    $ keeps xgatep off while the rail rises
+xdriven      esd_drive   esd_level   vss         vss         sky130_fd_pr__nfet_g5v0d10v5 w=20   l=0.6  nf=2  ad=5     as=10    pd=21    ps=42    $ pulls xgatep's 1 pF of gate down in about 0.3 ns
+* 600 um charges the clamp's 15 pF of gate in under a nanosecond. 300 um let the rail overshoot
+* to 9.6 V at tt, 85 C, against 9.1 V.
+xgatep       esd_gate    esd_drive   esd_rail    esd_rail    sky130_fd_pr__pfet_g5v0d10v5 w=600  l=0.6  nf=60 ad=150   as=155   pd=630   ps=651
+xgaten       esd_gate    esd_drive   vss         vss         sky130_fd_pr__nfet_g5v0d10v5 w=4    l=0.6  nf=1  ad=2     as=2     pd=9     ps=9     $ holds the gate under 0.25 V on a tester edge
+xrgate       esd_gate    vss         vss         sky130_fd_pr__res_high_po   w=0.35 l=100                                                     $ holds the gate at vss below a threshold of rail
 
 * ----------------------------------------------------------------------
 * Clamp, 2400 um of nfet_g5v0d10v5 at L = 2 um
 * ----------------------------------------------------------------------
-* 1.33 A at about 7.4 V to 8.5 V of rail with the gate at the rail. L = 2 leaks 3.3 pA/um at
+* 1.33 A at about 7.9 V (0 C) to 8.4 V (85 C) of rail with the gate at the rail. L = 2 leaks 3.3 pA/um at
 * 5.5 V and 85 C (ff), 5 nA in all, against 9 pA/um at L = 1. Twelve instances of 200 um
 * in ten fingers each.
 xclamp1 esd_rail esd_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=2 nf=10 ad=50 as=60 pd=205 ps=246
