@@ -89,11 +89,13 @@ end
 * ----------------------------------------------------------------------
 * Discharge of 1.33 A
 * ----------------------------------------------------------------------
-* An altered source keeps its value through reset, so the tester is set back to 0 V.
+* An altered device keeps its value through reset, so the tester is set back to 0 V and its
+* resistance to that of the run.
 * The tolerances are those of benches/pad_zap.sp.
 alterparam zap = 1
 reset
 alter vtester dc = 0
+alter rtester = 1e15
 option gmin=1e-12 abstol=1e-12 reltol=1e-4 vntol=1e-6
 save pad xpad.xhv.esd_rail xpad.xhv.esd_gate core
 tran 0.1n 400n 0 0.2n
@@ -124,6 +126,7 @@ alterparam zap = 0
 alterparam edge = 1
 reset
 alter vtester dc = 0
+alter rtester = 50
 option gmin=1e-12 abstol=1e-15 reltol=1e-6 vntol=1e-10
 save i(vtester) xpad.xhv.esd_gate
 tran 1n 14u 0 20n

@@ -34,11 +34,16 @@ xstring5     esd_sense   esd_sense   esd_string4 esd_rail    sky130_fd_pr__pfet_
 * narrows the trip's spread over the corners.
 xfoot2       esd_sense   esd_sense   esd_foot    vss         sky130_fd_pr__nfet_g5v0d10v5 w=8    l=1    nf=1  ad=4     as=4     pd=17    ps=17
 xfoot1       esd_foot    esd_foot    vss         vss         sky130_fd_pr__nfet_g5v0d10v5 w=8    l=1    nf=1  ad=4     as=4     pd=17    ps=17    $ wide, so both stay in weak inversion up to the trip
+* xcrail and xcsense divide the rail onto esd_sense in the ratio the string sets at 5.5 V. The
+* wells and gates of the string alone lifted esd_sense to 1.1 V on a 5.5 V tester edge, above the
+* trip, and the foot drained that charge only over microseconds.
+xcrail       esd_rail    esd_sense   sky130_fd_pr__cap_mim_m3_1 w=2 l=2                                                              $ with the string's own coupling, about 8 % of the rail
+xcsense      esd_sense   vss         sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                                            $ 0.2 pF, swamps the string's own coupling
 * xload holds esd_detect at the rail whenever xdetect is off, at any rail level. xcdetect carries
 * esd_detect up with the rail on tester edges, where xload alone would lag by a threshold.
 xdetect      esd_detect  esd_sense   vss         vss         sky130_fd_pr__nfet_g5v0d10v5 w=1    l=2    nf=1  ad=0.5   as=0.5   pd=3     ps=3     $ about 2 nA at 5.5 V and 85 C (ff)
 xload        esd_rail    esd_detect  vss         sky130_fd_pr__res_high_po   w=0.35 l=3200                                                    $ about 3.4 Mohm, so the trip needs only 0.3 uA from xdetect
-xcdetect     esd_rail    esd_detect  sky130_fd_pr__cap_mim_m3_1 w=15 l=15                                                            $ 0.45 pF, lag under 0.6 V on a 5.5 V edge of 100 ns
+xcdetect     esd_rail    esd_detect  sky130_fd_pr__cap_mim_m3_1 w=25 l=25                                                            $ 1.25 pF, against about 50 fF of xload's own capacitance to vss
 
 * ----------------------------------------------------------------------
 * Clamp driver
