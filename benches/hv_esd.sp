@@ -21,11 +21,12 @@ xpad core pad en vdd 0 mural_pad
 * ----------------------------------------------------------------------
 * Tester and pulse
 * ----------------------------------------------------------------------
-* The DC runs hold the pad through vtester. The pulse has the shape of benches/pad_zap.sp, and
+* The DC runs hold the pad through vtester, and the slow ramp of vramp gives the trip and release. The pulse has the shape of benches/pad_zap.sp, and
 * the edge is that of benches/hv_pad_edge.sp, each run at the tolerances of its bench.
-.param zap=0 edge=0
+.param zap=0 edge=0 ramp=0
 vtester tester 0 dc 0 pwl(0 0 10u 0 10.1u {5.5 * edge} 14u {5.5 * edge})
-rtester tester pad {50 + 1e15 * zap}
+vramp ramp tester pwl(0 0 20u {4 * ramp} 1020u {10 * ramp} 2020u {4 * ramp})
+rtester ramp pad {50 + 1e15 * zap}
 izap 0 pad pwl(0 0 10n 0 20n {1.33 * zap} 159n {1.33 * zap} 171n 0)
 ctester pad 0 10p
 
@@ -87,6 +88,31 @@ if $trip_text = 0
 end
 
 * ----------------------------------------------------------------------
+* Trip and release
+* ----------------------------------------------------------------------
+* The pad ramps from 4 V to 10 V and back in 1 ms each way, slowly enough for esd_sense to
+* follow its DC level. The clamp is taken as on while its gate is above half the rail.
+alterparam ramp = 1
+reset
+alter vtester dc = 0
+alter rtester = 1e-3
+option gmin=1e-12 abstol=1e-12 reltol=1e-4 vntol=1e-6
+save xpad.xhv.esd_rail xpad.xhv.esd_gate
+tran 0.5u 2020u 0 1u
+let half_rail = v(xpad.xhv.esd_rail) / 2
+let ramp_trip = 1e99
+let ramp_release = 1e99
+meas tran ramp_trip    find v(xpad.xhv.esd_rail) when v(xpad.xhv.esd_gate)=half_rail td=20u rise=1
+meas tran ramp_release find v(xpad.xhv.esd_rail) when v(xpad.xhv.esd_gate)=half_rail td=1020u fall=1
+if ramp_trip > 1e98 | ramp_release > 1e98
+  echo "the clamp did not fire and release on the slow ramp"
+  set missed = 1
+end
+set ramp_trip_text = "$&ramp_trip"
+set ramp_release_text = "$&ramp_release"
+alterparam ramp = 0
+
+* ----------------------------------------------------------------------
 * Discharge of 1.33 A
 * ----------------------------------------------------------------------
 * An altered device keeps its value through reset, so the tester is set back to 0 V and its
@@ -97,7 +123,7 @@ reset
 alter vtester dc = 0
 alter rtester = 1e15
 option gmin=1e-12 abstol=1e-12 reltol=1e-4 vntol=1e-6
-save pad xpad.xhv.esd_rail xpad.xhv.esd_gate core
+save pad xpad.xhv.esd_rail xpad.xhv.esd_gate xpad.xhv.esd_sense core
 tran 0.1n 400n 0 0.2n
 let rail_peak = 1e99
 let rail_end = 1e99
@@ -109,7 +135,11 @@ meas tran rail_end  find v(xpad.xhv.esd_rail) at=159n
 meas tran rail_low  min v(xpad.xhv.esd_rail) from=60n to=159n
 meas tran rail_high max v(xpad.xhv.esd_rail) from=60n to=159n
 meas tran core_peak max v(core) from=0 to=400n
-if rail_peak > 1e98 | rail_end > 1e98 | rail_low > 1e98 | core_peak > 1e98
+let sense_low = 1e99
+let gate_low = 1e99
+meas tran sense_low min v(xpad.xhv.esd_sense) from=30n to=159n
+meas tran gate_low  min v(xpad.xhv.esd_gate) from=30n to=159n
+if rail_peak > 1e98 | rail_end > 1e98 | rail_low > 1e98 | core_peak > 1e98 | sense_low > 1e98
   echo "a measure of the discharge found nothing"
   set missed = 1
 end
@@ -118,6 +148,8 @@ set rail_peak_text = "$&rail_peak"
 set rail_end_text = "$&rail_end"
 set rail_swing_text = "$&rail_swing"
 set core_peak_text = "$&core_peak"
+set sense_low_text = "$&sense_low"
+set gate_low_text = "$&gate_low"
 
 * ----------------------------------------------------------------------
 * Pad edge of 5.5 V in 100 ns
@@ -158,8 +190,12 @@ else
   let core_peak_v = $core_peak_text
   let edge_current_na = $edge_current_text
   let edge_gate_v = $edge_gate_text
-  print pad_current_na idle_current_na gmin_shift_na trip_v
-  print rail_peak_v rail_end_v rail_swing_v core_peak_v
+  let ramp_trip_v = $ramp_trip_text
+  let ramp_release_v = $ramp_release_text
+  let sense_low_v = $sense_low_text
+  let gate_low_v = $gate_low_text
+  print pad_current_na idle_current_na gmin_shift_na trip_v ramp_trip_v ramp_release_v
+  print rail_peak_v rail_end_v rail_swing_v core_peak_v sense_low_v gate_low_v
   print edge_current_na edge_gate_v
 end
 .endc

@@ -39,19 +39,37 @@ xfoot1       esd_foot    esd_foot    vss         vss         sky130_fd_pr__nfet_
 * trip, and the foot drained that charge only over microseconds.
 xcrail       esd_rail    esd_sense   sky130_fd_pr__cap_mim_m3_1 w=2 l=2                                                              $ with the string's own coupling, about 8 % of the rail
 xcsense      esd_sense   vss         sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                                            $ 0.2 pF, swamps the string's own coupling
+
+* Hold string
+* While the clamp is on, xhold_switch joins a second string, eight times as strong, to esd_sense.
+* esd_sense then settles within the pulse, and the clamp releases 0.4 V to 0.7 V below the trip. The
+* switch sits at the foot because the string's coupling through its wells reached esd_sense on
+* tester edges when the switch was at the rail.
+xhold1       esd_hold1   esd_hold1   esd_rail    esd_rail    sky130_fd_pr__pfet_g5v0d10v5 w=4    l=2    nf=1  ad=2     as=2     pd=9     ps=9     $ W/L 8 times the string's, sets the hysteresis
+xhold2       esd_hold2   esd_hold2   esd_hold1   esd_rail    sky130_fd_pr__pfet_g5v0d10v5 w=4    l=2    nf=1  ad=2     as=2     pd=9     ps=9
+xhold3       esd_hold3   esd_hold3   esd_hold2   esd_rail    sky130_fd_pr__pfet_g5v0d10v5 w=4    l=2    nf=1  ad=2     as=2     pd=9     ps=9
+xhold4       esd_hold4   esd_hold4   esd_hold3   esd_rail    sky130_fd_pr__pfet_g5v0d10v5 w=4    l=2    nf=1  ad=2     as=2     pd=9     ps=9
+xhold5       esd_hold5   esd_hold5   esd_hold4   esd_rail    sky130_fd_pr__pfet_g5v0d10v5 w=4    l=2    nf=1  ad=2     as=2     pd=9     ps=9
+xhold_switch esd_hold5   esd_gate    esd_sense   vss         sky130_fd_pr__nfet_g5v0d10v5 w=2    l=1    nf=1  ad=1     as=1     pd=5     ps=5     $ about 2 kohm when on, against the string's megohms
+
+* Detector stage
 * xload holds esd_detect at the rail whenever xdetect is off, at any rail level. xcdetect carries
-* esd_detect up with the rail on tester edges, where xload alone would lag by a threshold.
-xdetect      esd_detect  esd_sense   vss         vss         sky130_fd_pr__nfet_g5v0d10v5 w=1    l=2    nf=1  ad=0.5   as=0.5   pd=3     ps=3     $ about 2 nA at 5.5 V and 85 C (ff)
-xload        esd_rail    esd_detect  vss         sky130_fd_pr__res_high_po   w=0.35 l=3200                                                    $ about 3.4 Mohm, so the trip needs only 0.3 uA from xdetect
-xcdetect     esd_rail    esd_detect  sky130_fd_pr__cap_mim_m3_1 w=25 l=25                                                            $ 1.25 pF, against about 50 fF of xload's own capacitance to vss
+* esd_detect up with the rail on tester edges, and is kept small so that xdetect pulls the node
+* down within a few nanoseconds of the trip.
+xdetect      esd_detect  esd_sense   vss         vss         sky130_fd_pr__nfet_g5v0d10v5 w=2    l=2    nf=1  ad=1     as=1     pd=5     ps=5     $ about 4 nA at 5.5 V and 85 C (ff)
+xload        esd_rail    esd_detect  vss         sky130_fd_pr__res_high_po   w=0.35 l=940                                                     $ about 1 Mohm, so esd_detect is back at the rail 1 us after a tester edge
+xcdetect     esd_rail    esd_detect  sky130_fd_pr__cap_mim_m3_1 w=7 l=7                                                              $ 0.1 pF, esd_detect lags about 0.8 V on a 20 ns tester edge
+* xdetect_hold doubles xdetect while the clamp is on, for the same hysteresis as the hold string
+xdetect_hold esd_detect  esd_sense   esd_detect_hold vss     sky130_fd_pr__nfet_g5v0d10v5 w=2    l=2    nf=1  ad=1     as=1     pd=5     ps=5
+xhold_detect esd_detect_hold esd_gate vss       vss         sky130_fd_pr__nfet_g5v0d10v5 w=2    l=1    nf=1  ad=1     as=1     pd=5     ps=5
 
 * ----------------------------------------------------------------------
 * Clamp driver
 * ----------------------------------------------------------------------
 * xlevelp turns on once esd_detect is a threshold below the rail, so the detector swings about 1 V
-xlevelp      esd_level   esd_detect  esd_rail    esd_rail    sky130_fd_pr__pfet_g5v0d10v5 w=10   l=1    nf=1  ad=5     as=5     pd=21    ps=21    $ drives xdriven's gate in under a nanosecond
-xleveln      esd_level   vss         vss         sky130_fd_pr__res_high_po   w=0.35 l=1600                                                    $ about 1.7 Mohm, holds esd_level at vss at any rail level
-xdrivep      esd_drive   esd_level   esd_rail    esd_rail    sky130_fd_pr__pfet_g5v0d10v5 w=20   l=0.6  nf=2  ad=5     as=10    pd=21    ps=42    $ keeps xgatep off while the rail rises
+xlevelp      esd_level   esd_detect  esd_rail    esd_rail    sky130_fd_pr__pfet_g5v0d10v5 w=20   l=1    nf=2  ad=5     as=10    pd=21    ps=42    $ lifts esd_level against xleveln at ss, 0 C with 1.3 V of detector swing
+xleveln      esd_level   vss         vss         sky130_fd_pr__res_high_po   w=0.35 l=28                                                      $ about 30 kohm, holds esd_level under 0.25 V on a 20 ns tester edge
+xdrivep      esd_drive   esd_level   esd_rail    esd_rail    sky130_fd_pr__pfet_g5v0d10v5 w=4    l=0.6  nf=1  ad=2     as=2     pd=9     ps=9     $ small, its gate capacitance to the rail coupled esd_level up at 20 um
 xdriven      esd_drive   esd_level   vss         vss         sky130_fd_pr__nfet_g5v0d10v5 w=20   l=0.6  nf=2  ad=5     as=10    pd=21    ps=42    $ pulls xgatep's 1 pF of gate down in about 0.3 ns
 * 600 um charges the clamp's 15 pF of gate in under a nanosecond. 300 um let the rail overshoot
 * to 9.6 V at tt, 85 C, against 9.1 V.
