@@ -37,7 +37,7 @@ set missed = 0
 * ----------------------------------------------------------------------
 * Pad current from 0 V to 5.5 V
 * ----------------------------------------------------------------------
-* Each level is solved at two values of gmin, and the two must agree
+* Each level is solved at two values of gmin
 alter rtester = 1e-3
 let levels = vector(12) * 0.5
 let current_low = vector(12)
@@ -56,9 +56,11 @@ while k < 12
   let k = k + 1
 end
 option gmin=1e-12
-let pad_current = vecmax(abs(current_low)) * 1e9
+* The currents are taken at gmin = 1e-12. Below 85 C the solution at 1e-15 may not converge, and
+* gmin_shift_na then shows it.
+let pad_current = vecmax(abs(current_high)) * 1e9
 let gmin_shift = vecmax(abs(current_low - current_high)) * 1e9
-let idle_current = abs(current_low[11]) * 1e9
+let idle_current = abs(current_high[11]) * 1e9
 set pad_current_text = "$&pad_current"
 set gmin_shift_text = "$&gmin_shift"
 set idle_current_text = "$&idle_current"
