@@ -9,7 +9,7 @@ MURAL analog test-access macro, SKY130 1.8 V
 1 Description
 =============
 
-MURAL connects any one of eight internal nanoamp nodes of a battery-less sensor radio to one ESD-protected analog pad for the production tester. Each node reaches a shared mux node through a T-switch channel, two complementary transmission gates in series with a grounded NMOS shunt between them. A rail-to-rail unity-gain buffer with complementary low-threshold input pairs and a class-AB output copies the mux node to the pad through a dual-diode pad network. A serial test register selects the channel with break-before-make, and powers the buffer and its self-biased reference down when no channel is needed. An RC-triggered clamp protects the supply.
+MURAL connects any one of eight internal nanoamp nodes of a battery-less sensor radio to one ESD-protected analog pad for the production tester. Each node reaches a shared mux node through a T-switch channel, two complementary transmission gates in series with a grounded NMOS shunt between them. A rail-to-rail unity-gain buffer with complementary low-threshold input pairs and a class-AB output copies the mux node to the pad through a dual-diode pad network. A serial test register selects the channel with break-before-make, and powers the buffer and its self-biased reference down when no channel is needed. An RC-triggered clamp protects the supply. A variant with a pad tolerant of 5.5 V in every state is described in section 10.
 
 ::
 
@@ -337,7 +337,7 @@ The macro meets the figures of sections 4 and 5 only under the rules below.
 
 * VDD is present whenever a monitored node is live, and ramps in 10 us or more. rst_n is held low while VDD ramps.
 * The tester follows the frame rules of section 3, runs sclk at 10 MHz or less until the readback reads ready, and holds sclk low in power-down.
-* The pad is loaded by the tester's 10 pF or less and is never forced while VDD is absent.
+* The pad is loaded by the tester's 10 pF or less. With the standard pad it is never forced while VDD is absent, and section 10.4 gives the rules of the pad tolerant of 5.5 V.
 * A node's source must supply the selection charge of section 5, or the tester waits for the node to recover before it measures.
 * Every node stays between vss and VDD.
 * In force mode the tester drives the pad only after the select edge of the force frame, when the output stage is already off, and through 10 kohm or less. Once a channel's mux-side gate is closed, the pad stays within 0.3 V above that channel's node.
@@ -350,3 +350,120 @@ The mux and buffer core measures 380 um by 241 um (91,560 um2 by signoff's measu
 .. figure:: layout.png
 
    The drawn core (make layout-png).
+
+10 Pad variant tolerant of 5.5 V
+================================
+
+The macro can be built with mural_pad_hv in place of the dual-diode pad network, for a pad that a tester or a board may hold anywhere from 0 V to 5.5 V in every state, with VDD present, at 0 V or open. signoff/mural_hv.toml selects it as the schematic of mural_pad (cells/mural_pad_choice_hv.spice). Its port en is the register's enable, so the rest of the macro and the register protocol are unchanged.
+
+10.1 Design
+-----------
+
+The pad has no diode to VDD. Two pd2nw diodes of 100 um2 each carry a discharge from the pad into a local ESD rail, two pw2nd diodes of 100 um2 each carry one out of the pad from vss, and a PMOS lets the rail follow the pad on a rising edge. A clamp of 2400 um of nfet_g5v0d10v5 at L = 2 um holds the rail. It is triggered by the rail's level alone. A string of PMOS diodes into two NMOS diodes sets a sense node, which fires the clamp's driver once the rail passes 6.6 V to 7.4 V and holds it, with a second string switched in, until the rail falls below 6.2 V to 6.7 V (benches/hv_esd.sp, pad network alone, ff at 85 C to ss at 0 C). The clamp has no slope trigger, so a tester edge up to 5.5 V leaves it off.
+
+About 200 ohm of high-resistance poly (298 ohm at ss with high R) and a secondary diode lead to the switch. The switch joins the pad side to the buffer's output, and the buffer's loop stays closed on the core side, so no thin-oxide gate sees the pad. The switch has two branches, a PMOS of 1500 um (g5v0d10v5) whose n-well and gate follow the higher of the pad and VDD, and a native NMOS in series with a low-threshold NMOS of 400 um, which carries the middle of the range. A comparator opens the switch once the pad is 35 mV to 58 mV above VDD. The switch is also open in power-down and without VDD, and the core side is then held at vss. Switch and resistor measure at most 0.852 kohm from 0.1 V to VDD - 0.1 V at ss, 0 C and 0.356 kohm at tt (benches/hv_switch_resistance.sp, schematic).
+
+10.2 States
+-----------
+
+The states of the variant are listed below with their figures. Currents are into the pad at 85 C, worst over the corners of the variant run (section 10.3).
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - VDD
+     - Pad
+     - Figure
+   * - test mode
+     - 1.62 V to 1.98 V
+     - driven by the macro, 10 pF
+     - every row of section 10.3
+   * - test mode, pad overdriven
+     - 1.62 V to 1.98 V
+     - held by the tester, 0 V to 5.5 V
+     - switch open from VDD + 58 mV, below that the buffer takes the tester's current
+   * - power-down
+     - 1.62 V to 1.98 V
+     - 0 V to 5.5 V
+     - at most 33.7 nA (ff, pad at 5.5 V)
+   * - unpowered
+     - 0 V, held or open
+     - 0 V to 5.5 V
+     - at most 30.4 nA (ff, VDD held at 0 V), and an open VDD rises to at most 0.048 V
+   * - pad edges
+     - any of the above
+     - 0 V to 5.5 V in 100 ns
+     - at most 76.2 nA 1 us after the edge (tt), clamp off
+   * - ESD
+     - unpowered
+     - 1.33 A for 150 ns, both polarities
+     - core side within -0.74 V and 2.46 V, pad within -0.98 V and 10.1 V
+
+The curve below gives the pad current against the pad level in each state at 85 C (make plots-hv, schematic pad network with the drawn core extracted).
+
+.. figure:: pad_current_hv.png
+
+   Current into the pad of the variant against the pad level, in power-down and with VDD held at 0 V or open, at 85 C on every corner (make plots-hv).
+
+10.3 Rows of the variant
+------------------------
+
+The rows of signoff/mural_hv.toml are listed below with their figures from one run of `signoff run signoff/mural_hv.toml`, called the variant run, in which the drawn core is simulated as its extracted netlist and the bias reference, the pad network and the rail clamp as schematics with estimated wire loads. The first eleven rows are those of section 4.2 through the variant, and the others belong to the variant alone.
+
+==================================  ===========  =====  =====  =====
+Row                                 Limit        tt     ss     ff
+==================================  ===========  =====  =====  =====
+function_typical                    5 mV max     0.264
+function                            5 mV max     0.264  0.157  0.437
+inl, 100 kohm, 10 samples           3 mV max     1.36   1.32   1.49
+thd, 10 kHz 1.4 Vpp, 10 samples     -55 dB max   -58.9  -58.5  -59.1
+isolation, 1 MHz                    60 dB min    88.1   88.3   87.9
+settling to 1 mV, 0 C and 85 C      2 us max     0.92   1.02   0.89
+phase_margin, 0 C and 85 C          55 deg min   67.9   70.1   64.8
+test_current                        150 uA max   105.3
+powerdown_current                   100 nA max   33.6
+quiet_charge (project)              0.1 pC max   0.039  0.041  0.037
+force_error (project)               1 mV max     0.003  0.006  0.082
+hv_pad_current (project), 85 C      100 nA max   18.7   11.2   33.7
+hv_vdd_lift (project), 85 C         0.3 V max    0.047  0.045  0.048
+hv_pad_edge (project), 85 C         100 nA max   76.2   66.4   65.5
+hv_device_stress (project)          1.98 V max   1.803  1.622  1.984
+hv_gate_stress (project)            5.5 V max    5.500  5.500  5.500
+hv_drain_stress (project)           10.5 V max   5.500  5.500  5.500
+hv_pad_zap (stretch, project)       3.3 V max    2.46   2.40   2.44
+==================================  ===========  =====  =====  =====
+
+The row hv_device_stress misses its limit at ff by 4 mV. At ff the supply is 1.98 V itself, and the node-side gate driver of the selected channel passes VDD by 4 mV for about 100 ns as the switch opens while the tester ramps the pad through VDD in test mode. The row stands in signoff/pending with six recorded attempts and its best figure of 1.983 V (doc/records/hv_device_stress.rst). Every 5 V gate sits at exactly 5.5 V with the pad at 5.5 V, because the gates held at vss face the pad. The powerdown_current row includes the pad network's comparator and keepers, 33.6 nA against 14.8 nA with the standard pad. The stretch row hv_pad_zap gates nothing.
+
+10.4 Rules for the tester and the board
+---------------------------------------
+
+The rules below add to those of section 8, which hold for both pads except where this table says otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - Standard pad
+     - Pad tolerant of 5.5 V
+   * - pad level while VDD is absent
+     - not forced, the pad's diodes conduct from about 0.2 V
+     - 0 V to 5.5 V
+   * - pad level in power-down
+     - vss to VDD
+     - 0 V to 5.5 V
+   * - tester edges on the pad in power-down or without VDD
+     - within the levels above
+     - 0 V to 5.5 V in 100 ns or slower
+   * - pad edges in test mode, while the buffer drives the pad
+     - none
+     - none
+   * - selection changes while the tester holds the pad above VDD
+     - not allowed, the pad must stay within the rails
+     - none
+   * - load in test mode
+     - 10 pF or less
+     - 10 pF or less
+
+In test mode the tester may hold the pad above VDD, and the switch then opens. It must move the pad slowly there (the stress bench ramps at 0.1 V/us and 0.55 V/us) and must not change the selection. A step of the core side under the open switch lifts the switch's n-well and gate above the pad, and with the pad at 5.5 V that puts the gates of xgate_p and xgate_n, which sit at vss, above 5.5 V by 3.3 mV for a step of 1 us, 10.9 mV for 300 ns and 32.6 mV for 100 ns (benches/hv_core_step.sp at ff, 85 C, pad network alone).

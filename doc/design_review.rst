@@ -215,7 +215,7 @@ The later work (force mode and quiet selection, the pad variant tolerant of 5.5 
      - The native NMOS of the pad variant's switch leaks in power-down and unpowered. At ff, 85 C nfet_05v0_nvt has a threshold near -0.04 V, so with the pad at 0 V in power-down it passes the output PMOS's off-current (112 nA to 234 nA) to the pad, against 100 nA. Unpowered, with the pad between 0.2 V and 5.5 V, it lifts the core side until about 1.4 uA flows and charges a floating VDD.
      - serious
      - The native branch gets a series device that is off whenever en is low or VDD is 0.
-     - Pad-current bench of the variant with the pad at 0 V in power-down and from 0.2 V to 5.5 V unpowered, at ff, 85 C. Not built yet: the variant stands as mural_hv in signoff/pending.
+     - hv_pad_current row of signoff/mural_hv.toml (benches/hv_pad_current.sp), with the pad at 0 V to 5.5 V in power-down and 0.2 V to 5.5 V with VDD held at 0 V and open, at every corner at 85 C: 18.7 nA, 11.2 nA and 33.7 nA at tt, ss and ff in the run of section 10.3 of the datasheet, met. The series device is nfet_01v8_lvt xseries_n on the line on, which is low whenever en is low, VDD is 0 or the pad is above VDD.
    * - L2
      - A whole channel's switching uses up the quiet-selection budget. On channel 7 (1.78 V) at ff, the two PMOS gates swinging 1.98 V draw about 55 fC to 60 fC, the middle node's p-well junction charging from vss 27 fC to 45 fC, and with the tester 20 mV off on 1.2 pF the node gives 95 fC to 115 fC against 0.1 pC.
      - serious
@@ -225,17 +225,17 @@ The later work (force mode and quiet selection, the pad variant tolerant of 5.5 
      - A slope-triggered clamp on the pad variant's ESD rail fires on tester edges. A 5.5 V edge of 1 us lags a 1 us trigger by about 3.5 V, so the 1.33 A clamp conducts for about a microsecond.
      - serious
      - The clamp is triggered by the rail's level, silent at 5.5 V and 85 C and conducting near 7 V.
-     - A 0 V to 5.5 V pad edge of 100 ns in the variant's pad-current bench. Not built yet (mural_hv in signoff/pending).
+     - hv_pad_edge row (benches/hv_pad_edge.sp), pad current 1 us after a 0 V to 5.5 V edge of 100 ns in power-down and with VDD held at 0 V and open, 85 C: 76.2 nA, 66.4 nA and 65.5 nA at tt, ss and ff, met. The clamp is level-triggered (section 7, V1 and V8).
    * - L4
      - Gate tracking leaves a band above VDD where the variant's switch still conducts. With the pad at 2.7 V in test mode at ff, 85 C the switch PMOS keeps its gate at vss and passes the pad to the core side, which overstresses the output NMOS and the input gates, and in power-down it passes microamperes.
      - serious
      - The switch is off for every pad level above VDD, for example by a nanoamp comparator on VDD that moves gate and n-well to the pad about 0.1 V above VDD.
-     - Stress and pad-current benches of the variant with the pad from VDD to VDD + 1.2 V in 50 mV steps, test mode and power-down, at ss, 0 C and ff, 85 C. Not built yet (mural_hv in signoff/pending).
+     - hv_pad_current row with the pad from VDD to VDD + 1.2 V in 50 mV steps in power-down, and hv_device_stress, hv_gate_stress and hv_drain_stress rows (benches/hv_stress.sp) with slow pad ramps through that range in test mode, power-down and unpowered, at every corner: hv_gate_stress and hv_drain_stress give 5.500 V at every corner and are met, and hv_device_stress gives 1.803 V, 1.622 V and 1.984 V, unmet at ff by 4 mV and pending with six recorded attempts (doc/records/hv_device_stress.rst). The comparator (xref_p, xsense_p) opens the switch 35 mV to 45 mV above VDD.
    * - L5
      - A sense port on the pad side would put 5.5 V on thin oxide, because the input gates would see the overdriven pad behind only the series resistor.
      - serious
      - The loop stays closed on the core side, where 1 kohm of switch and resistor outside the loop costs under 0.5 mV of drop and leaves THD near -61 dB.
-     - phase_margin, thd and settling rows of signoff/mural_hv.toml. Not built yet (mural_hv in signoff/pending).
+     - phase_margin, thd and settling rows of signoff/mural_hv.toml, with the same decks as signoff/mural.toml: 67.9 deg, 70.1 deg and 64.8 deg of phase margin, -58.9 dB, -58.5 dB and -59.1 dB of THD and 0.92 us, 1.02 us and 0.89 us of settling at tt, ss and ff, all met.
 
 6 Findings of force mode and the quiet selection
 ================================================
@@ -275,3 +275,67 @@ Force mode, the split channel control and the quiet selection were built after t
      - minor
      - The secondary diode from vss to the core side grew from 10 um2 to 160 um2, which holds the core side at -0.70 V (doc/failures/pad_zap_negative_stop.rst).
      - pad_zap row at every corner. phase_margin and settling rows.
+
+7 Review of the pad variant tolerant of 5.5 V
+=============================================
+
+Once cells/mural_pad_hv.spice held its first complete ESD path (a level detector and a slope trigger into a driver held by a capacitor and a long NMOS), its schematic was reviewed by one reviewer who had no part in it, with the specification, the plan and the cell. The reviewer simulated the cell alone and the whole macro with the kit's models. The table below keeps each failing case that the review showed, with the fix and the run that covers it. Cases V8 to V10 were found later, by the variant's own runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - V1
+     - The clamp released about 90 ns into the 1.33 A, 150 ns pulse, because the long NMOS drained the capacitor that held its driver. The pad then rose to 14.05 V at ff, 0 C, and the runs at tt and ss stopped.
+     - serious
+     - The timed driver and the slope trigger are gone. A level detector drives the clamp through three stages, and the clamp holds the rail for the whole pulse (doc/failures/pad_hv_esd_detector.rst).
+     - hv_pad_zap row at every corner: 2.46 V, 2.40 V and 2.44 V on the core side at tt, ss and ff, with the pad at most 10.1 V, met. benches/hv_esd.sp gives the rail at the end of the pulse (make record-crossings-hv).
+   * - V2
+     - bias_n, the gate of the comparator's sinks, had no keeper. Without VDD a pad edge lifted it, and with trip at the pad level a sink's gate saw 5.60 V.
+     - serious
+     - A native cascode (xsense_n, gate on VDD) holds trip near VDD, so the sinks never see the pad, and bias_n has a native keeper and 25 um2 of MIM capacitance (doc/failures/pad_hv_bias_keeper.rst).
+     - hv_gate_stress row at every corner: 5.500 V at every corner, met.
+   * - V3
+     - Switch and series resistor gave 1.73 kohm to 1.83 kohm at ss, 0 C against the plan's budget of 1 kohm.
+     - minor
+     - The series NMOS is 400 um at L = 0.18 and the switch PMOS 1500 um (doc/failures/pad_hv_switch_resistance.rst, pad_hv_series_leakage.rst).
+     - benches/hv_switch_resistance.sp: 0.852 kohm at ss, 0 C and 0.356 kohm at tt (`signoff sim benches/records_hv.toml hv_switch_resistance`, schematic), and make record-crossings-hv at the crossings. phase_margin, settling and thd rows of signoff/mural_hv.toml.
+   * - V4
+     - A fast step of the core side, with the tester holding the pad at 5.5 V in test mode, couples the switch PMOS's n-well and gate above the pad through its 1500 um drain, so xgate_p and xgate_n, whose gates sit at vss, pass the 5.5 V gate limit. The reviewer reported 5.87 V on a 5 V gate after a fast step of the core side.
+     - minor
+     - An operating rule: with the pad overdriven above VDD in test mode, the tester does not change the selection (doc/datasheet.rst section 10). A 5 V gate at vss under a pad at 5.5 V sits exactly at its limit, so no sizing removes the case.
+     - benches/hv_core_step.sp (benches/records_hv.toml) at ff, 85 C: 3.3 mV above the pad for a step of 1 us, 10.9 mV for 300 ns and 32.6 mV for 100 ns. Not a row, because the rule excludes the case.
+   * - V5
+     - A 100 ns tester edge onto the pad while the buffer drives it in test mode lifts the line on to 1.990 V, and the core side above VDD before the comparator trips.
+     - minor
+     - An operating rule: in test mode the tester does not step the pad (doc/datasheet.rst section 10). hv_stress steps the pad only in power-down and unpowered.
+     - doc/records/hv_device_stress.rst, attempt 2 (2.083 V with a test-mode edge).
+   * - V6
+     - VDD of the open, unpowered macro rose to 0.269 V at ss, 0 C in a run of the cell alone, near the 0.3 V limit.
+     - minor
+     - None. The limit holds at 85 C, where the specification states it, and at ss, 0 C the cell-level figure is within it.
+     - hv_vdd_lift row at 85 C at every corner: 0.047 V, 0.045 V and 0.048 V at tt, ss and ff, met.
+   * - V7
+     - The switch opens with a lag after the pad passes VDD (about 58 mV above VDD, 150 ns to 170 ns after the crossing on a ramp of 0.37 V/us), so the buffer briefly takes the tester's current.
+     - minor
+     - None beyond the comparator's offset of 35 mV to 45 mV. The stress that the lag leaves on a channel's gate driver is the worst case of hv_device_stress.
+     - hv_device_stress row: 1.984 V at ff. The row stands in signoff/pending with six recorded attempts (doc/records/hv_device_stress.rst).
+   * - V8
+     - At low ESD-rail levels (pad 0.5 V to 1.5 V, tt and ss, 85 C) the detector's nodes were set by leakage ratios alone, the operating point depended on gmin, and the pad drew 0.5 uA to 3.1 uA.
+     - serious
+     - Every detector and driver node has a kit resistor or a conducting device to its rail, and the string shares one n-well (doc/failures/pad_hv_esd_detector.rst).
+     - hv_pad_current row at every corner at 85 C: 18.7 nA, 11.2 nA and 33.7 nA at tt, ss and ff, met. Below 85 C the operating points at gmin = 1e-15 still fail to converge at some pad levels, while gmin = 1e-12 gives 0.2 nA to 17 nA (doc/failures/pad_hv_esd_hold.rst). benches/hv_esd.sp compares gmin = 1e-15 and 1e-12.
+   * - V9
+     - The first level-only detector fired the clamp on a 5.5 V tester edge of 100 ns (22.3 mA at tt, 16.8 mA at ff, 1 us after the edge), because the string's wells and gates carried the edge onto the sense node.
+     - serious
+     - MIM capacitors divide the rail onto the sense node (xcrail and xcsense), xload and xcdetect let esd_detect follow the rail within 1 us, and esd_level is held by 30 kohm (doc/failures/pad_hv_esd_edge.rst).
+     - hv_pad_edge row at every corner at 85 C: 76.2 nA, 66.4 nA and 65.5 nA at tt, ss and ff, met.
+   * - V10
+     - With the sense node slowed against tester edges, the discharge fired the clamp only through the rail's coupling onto the driver, and the clamp held on stored charge.
+     - serious
+     - A second string, switched in by the clamp's gate, and a second detector NMOS hold the sense node above its trip for the rest of the pulse, so the clamp releases 0.4 V to 0.7 V below its trip, and every node of the driver is pulled by 1 Mohm or less (doc/failures/pad_hv_esd_hold.rst). The rail's coupling still lifts the gate in the first nanosecond, and the level path holds it from about 20 ns on.
+     - hv_pad_zap row and benches/hv_esd.sp: the sense node stays above its trip from about 20 ns to the end of the pulse at tt and ff at 85 C and at ss, 0 C, and hv_pad_zap is met at every corner.

@@ -23,7 +23,7 @@ The hold string is switched at the foot. With the switch at the rail, the string
 3. Results
 ----------
 
-benches/hv_esd.sp now also ramps the pad from 4 V to 10 V and back in 1 ms each way, and reports the rail levels at which the clamp's gate crosses half the rail (trip and release), together with the lowest esd_sense and clamp gate between 30 ns and 159 ns of the pulse. The table lists its figures for the pad network alone, run in /work/runs/esd3 (blk_tt85, blk_ff85, blk_ss0).
+benches/hv_esd.sp now also ramps the pad from 4 V to 10 V and back in 1 ms each way, and reports the rail levels at which the clamp's gate crosses half the rail (trip and release), together with the lowest esd_sense and clamp gate between 30 ns and 159 ns of the pulse. The table lists its figures for the pad network alone, from `signoff sim benches/records_hv.toml hv_esd` at tt and ff with `--at temp=85` and at ss (0 C).
 
 =========  ======  ========  =========  ===============  =================  ===========  ==========
 Corner     Trip    Release   Rail peak  Rail, 60-159 ns  esd_sense, lowest  Pad at 5.5 V  Edge
@@ -33,7 +33,7 @@ ff, 85 C   6.61 V  6.19 V    8.84 V     8.26 V           1.24 V             29.4
 ss, 0 C    7.36 V  6.72 V    8.97 V     7.39 V           1.04 V             not solved   7.9 nA
 =========  ======  ========  =========  ===============  =================  ===========  ==========
 
-On a 5.5 V pad edge of 20 ns, the probe decks of mk.py in the same folder give at most 0.21 V on esd_level, 0.35 V between the rail and esd_drive, and 0.28 V on the clamp's gate, at tt and ff, 85 C and ss, 0 C.
+On a 5.5 V pad edge of 20 ns, cell-level probe decks, which are not kept in the project, gave at most 0.21 V on esd_level, 0.35 V between the rail and esd_drive, and 0.28 V on the clamp's gate, at tt and ff, 85 C and ss, 0 C.
 
 The table below lists the rows of the macro after the fix, with the edge and the pad current at 85 C and pad_zap at the corner's own temperature.
 
@@ -48,4 +48,4 @@ ff       41.7 nA           40.8 nA       2.22 V         9.75 V
 4. Open points
 --------------
 
-The edge current of 62.0 nA at ff, 85 C has not been traced to a device. The clamp's gate still rises by coupling in the first nanosecond of the pulse, where the rail climbs at several volts per nanosecond, and the level path holds it from about 20 ns on. Below 85 C the operating point at gmin = 1e-15 does not converge at some pad levels, because the inner nodes of the hold string carry only leakage while the switch is open. benches/hv_esd.sp at tt, 27 C reports a gmin shift of 17 uA for that reason. Commit 35c7d09 also failed there, at 0.5 V and 1.0 V of pad. At 85 C the two values of gmin agree.
+The edge current of 62.0 nA at ff, 85 C in the block bench has not been traced to a device. The macro's edge row gives 41.7 nA there. The clamp's gate still rises by coupling in the first nanosecond of the pulse, where the rail climbs at several volts per nanosecond, and the level path holds it from about 20 ns on. Below 85 C the operating point at gmin = 1e-15 does not converge at some pad levels, and the block bench then prints the currents of the failed solution (about 10 uA of either sign), while gmin = 1e-12 gives 0.2 nA to 17 nA. The inner nodes of both strings carry only the leakage of thick-oxide devices there, which at ss, 0 C is comparable with 1e-15 S. benches/hv_esd.sp at tt, 27 C reports a gmin shift of 17 uA for that reason. Commit 35c7d09 also failed there, at 0.5 V and 1.0 V of pad. At 85 C the two values of gmin agree.
