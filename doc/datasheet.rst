@@ -361,7 +361,7 @@ The macro can be built with mural_pad_hv in place of the dual-diode pad network,
 
 The pad has no diode to VDD. Two pd2nw diodes of 100 um2 each carry a discharge from the pad into a local ESD rail, two pw2nd diodes of 100 um2 each carry one out of the pad from vss, and a PMOS lets the rail follow the pad on a rising edge. A clamp of 2400 um of nfet_g5v0d10v5 at L = 2 um holds the rail. It is triggered by the rail's level alone. A string of PMOS diodes into two NMOS diodes sets a sense node, which fires the clamp's driver once the rail passes 6.6 V to 7.4 V and holds it, with a second string switched in, until the rail falls below 6.2 V to 6.7 V (benches/hv_esd.sp, pad network alone, ff at 85 C to ss at 0 C). The clamp has no slope trigger, so a tester edge up to 5.5 V leaves it off.
 
-About 200 ohm of high-resistance poly (298 ohm at ss with high R) and a secondary diode lead to the switch. The switch joins the pad side to the buffer's output, and the buffer's loop stays closed on the core side, so no thin-oxide gate sees the pad. The switch has two branches, a PMOS of 1500 um (g5v0d10v5) whose n-well and gate follow the higher of the pad and VDD, and a native NMOS in series with a low-threshold NMOS of 400 um, which carries the middle of the range. A comparator opens the switch once the pad is 35 mV to 58 mV above VDD. The switch is also open in power-down and without VDD, and the core side is then held at vss. Switch and resistor measure at most 0.852 kohm from 0.1 V to VDD - 0.1 V at ss, 0 C and 0.356 kohm at tt (benches/hv_switch_resistance.sp, schematic).
+About 200 ohm of high-resistance poly (298 ohm at ss with high R) and a secondary diode lead to the switch. The switch joins the pad side to the buffer's output, and the buffer's loop stays closed on the core side, so no thin-oxide gate sees the pad. The switch has two branches, a PMOS of 1500 um (g5v0d10v5) whose n-well and gate follow the higher of the pad and VDD, and a native NMOS in series with a low-threshold NMOS of 400 um, which carries the middle of the range. A comparator opens the switch once the pad is 35 mV to 45 mV above VDD, and about 58 mV above it on a ramp of 0.37 V/us. The switch is also open in power-down and without VDD, and the core side is then held at vss. Switch and resistor measure at most 0.852 kohm from 0.1 V to VDD - 0.1 V at ss, 0 C and 0.356 kohm at tt (benches/hv_switch_resistance.sp, schematic).
 
 10.2 States
 -----------
@@ -382,7 +382,7 @@ The states of the variant are listed below with their figures. Currents are into
    * - test mode, pad overdriven
      - 1.62 V to 1.98 V
      - held by the tester, 0 V to 5.5 V
-     - switch open from VDD + 58 mV, below that the buffer takes the tester's current
+     - switch open from 35 mV to 45 mV above VDD, below that the buffer takes the tester's current
    * - power-down
      - 1.62 V to 1.98 V
      - 0 V to 5.5 V

@@ -55,6 +55,31 @@ The power-down figure includes about 7 nA from the 1 Tohm simulator shunts that 
 
 The drawn core is judged on its own by `signoff run signoff/mural_core.toml`: zero DRC errors in the KLayout deck and in Magic, an LVS match, and its row core_channel_resistance, the worst series resistance of channel 0 from 0.1 V to VDD - 0.1 V on the extracted core (3.69 kohm at tt, 18.6 kohm at ss, 1.79 kohm at ff, limit 20 kohm).
 
+The macro with the pad tolerant of 5.5 V (cells/mural_pad_hv.spice, doc/datasheet.rst section 10) is judged by `signoff run signoff/mural_hv.toml`, with the same decks and corners. Its rows are listed below from one such run, with the drawn core extracted and the bias reference, the pad network and the rail clamp as schematics with estimated wire loads. The rows of the specification that do not pass through the pad network (leakage, startup, the register and the model) are judged in signoff/mural.toml alone.
+
+| Row | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|
+| function_typical | 5 mV | 0.264 mV | | | met |
+| function | 5 mV | 0.264 mV | 0.157 mV | 0.437 mV | met |
+| inl, ten samples | 3 mV | 1.36 mV | 1.32 mV | 1.49 mV | met |
+| thd, ten samples | -55 dB | -58.9 dB | -58.5 dB | -59.1 dB | met |
+| isolation | 60 dB | 88.1 dB | 88.3 dB | 87.9 dB | met |
+| settling, worst of 0 C and 85 C | 2 us | 0.92 us | 1.02 us | 0.89 us | met |
+| phase_margin, worst of 0 C and 85 C | 55 deg | 67.9 deg | 70.1 deg | 64.8 deg | met |
+| test_current | 150 uA | 105.3 uA | | | met |
+| powerdown_current | 100 nA | 33.6 nA | | | met |
+| quiet_charge (project row) | 0.1 pC | 0.039 pC | 0.041 pC | 0.037 pC | met |
+| force_error (project row) | 1 mV | 0.003 mV | 0.006 mV | 0.082 mV | met |
+| hv_pad_current (project row), pad 0 V to 5.5 V in power-down and unpowered, 85 C | 100 nA | 18.7 nA | 11.2 nA | 33.7 nA | met |
+| hv_vdd_lift (project row), VDD open, 85 C | 0.3 V | 0.047 V | 0.045 V | 0.048 V | met |
+| hv_pad_edge (project row), 1 us after a 5.5 V edge of 100 ns, 85 C | 100 nA | 76.2 nA | 66.4 nA | 65.5 nA | met |
+| hv_device_stress (project row), 1.8 V devices | 1.98 V | 1.803 V | 1.622 V | 1.984 V | unmet at ff, pending |
+| hv_gate_stress (project row), 5 V gates | 5.5 V | 5.500 V | 5.500 V | 5.500 V | met |
+| hv_drain_stress (project row), 5 V drain to source | 10.5 V | 5.500 V | 5.500 V | 5.500 V | met |
+| hv_pad_zap (stretch, project row), core side under 1.33 A for 150 ns | 3.3 V | 2.46 V | 2.40 V | 2.44 V | under the limit |
+
+The row hv_device_stress misses its limit at ff by 4 mV, on a channel's gate driver as the switch opens while the tester ramps the pad through VDD in test mode. It stands in signoff/pending with six recorded attempts (doc/records/hv_device_stress.rst). The planted fault tests/faults/pad_hv_switch_well_on_vdd.patch ties the n-well of both switch PMOS instances to VDD, and the row hv_pad_current fails with it (14 mA to 18 mA at 85 C).
+
 The recorded runs below are kept outside CI (make targets named in the table, results under doc/records). R1, R5, R8, R13, the force switch, the datasheet figures and the model's spectra and fault were recorded on the present cells. The others were recorded before force mode was added and have not been run again.
 
 | Run | Target, source | Corner | Figure |
@@ -76,6 +101,9 @@ The recorded runs below are kept outside CI (make targets named in the table, re
 | long THD spectra, 64 coherent periods | record-model-thd, Verilog-A model | tt, ss, ff | -68.5 dB, -66.9 dB, -69.2 dB |
 | model bench with half-area Miller capacitors | record-model-fault, model and extracted core | tt | unity-gain frequency 5.53 MHz to 8.36 MHz, settle_error_pct 6.0 % to 23.4 % |
 | routed register with three planted sel decoders | record-register-gatesim, routed netlist with SDF | slow, fast | 0 glitches on the design, 66 at each corner with sel decoded from the next channel |
+| tolerant pad, switch resistance from 0.1 V to VDD - 0.1 V | `signoff sim benches/records_hv.toml hv_switch_resistance --corner ss --at temp=0`, schematic | ss, 0 C | 0.852 kohm at 0.97 V (budget 1 kohm) |
+| tolerant pad, core side stepped while the tester holds the pad at 5.5 V in test mode | `signoff sim benches/records_hv.toml hv_core_step --corner ff`, schematic | ff, 85 C | switch n-well and gate 3.3 mV above the pad for a step of 1 us, 32.6 mV for 100 ns, so the datasheet forbids selection changes in that state |
+| tolerant pad, each block's shortest bench at ss 85 C, ff 0 C and ff 1.62 V 85 C | record-crossings-hv, drawn core extracted in select | three crossings | function at most 0.36 mV (ff, 1.62 V, 85 C), switch at most 0.437 kohm (ss, 85 C), pad current 11.2 nA and 33.3 nA at 85 C, ESD trip 6.75 V to 7.04 V and release 6.19 V to 6.53 V on a slow ramp, rail at most 9.16 V under 1.33 A, core side of the pad network alone up to 3.30 V (ff, 0 C). At ff, 0 C the pad-current bench had not finished its operating points after 30 minutes (doc/records/crossings_hv.txt) |
 
 ## 2 Use
 
