@@ -31,15 +31,31 @@ save pad core xpad.xhv.well xpad.xhv.gate_p
 tran 1n 16u 0 2n
 let well_over = v(xpad.xhv.well) - v(pad)
 let gate_over = v(xpad.xhv.gate_p) - v(pad)
+* A failed meas keeps the value that its vector had, so each starts at 1e99
+set measures = ( well_1us gate_1us well_300ns gate_300ns well_100ns gate_100ns )
+foreach name $measures
+  let $name = 1e99
+end
 meas tran well_1us   max well_over from=2u  to=8u
 meas tran gate_1us   max gate_over from=2u  to=8u
 meas tran well_300ns max well_over from=8u  to=12u
 meas tran gate_300ns max gate_over from=8u  to=12u
 meas tran well_100ns max well_over from=12u to=16u
 meas tran gate_100ns max gate_over from=12u to=16u
-let over_1us_mv = max(well_1us, gate_1us) * 1000
-let over_300ns_mv = max(well_300ns, gate_300ns) * 1000
-let over_100ns_mv = max(well_100ns, gate_100ns) * 1000
-print over_1us_mv over_300ns_mv over_100ns_mv
+set missed = 0
+foreach name $measures
+  if $name > 1e98
+    echo "the measure $name found nothing"
+    set missed = 1
+  end
+end
+if $missed > 0
+  echo "a measure found nothing, so no figure is printed"
+else
+  let over_1us_mv = max(well_1us, gate_1us) * 1000
+  let over_300ns_mv = max(well_300ns, gate_300ns) * 1000
+  let over_100ns_mv = max(well_100ns, gate_100ns) * 1000
+  print over_1us_mv over_300ns_mv over_100ns_mv
+end
 .endc
 .end
