@@ -141,7 +141,7 @@ let sense_low = 1e99
 let gate_low = 1e99
 meas tran sense_low min v(xpad.xhv.esd_sense) from=30n to=159n
 meas tran gate_low  min v(xpad.xhv.esd_gate) from=30n to=159n
-if rail_peak > 1e98 | rail_end > 1e98 | rail_low > 1e98 | core_peak > 1e98 | sense_low > 1e98
+if rail_peak > 1e98 | rail_end > 1e98 | rail_low > 1e98 | rail_high > 1e98 | core_peak > 1e98 | sense_low > 1e98 | gate_low > 1e98
   echo "a measure of the discharge found nothing"
   set missed = 1
 end
