@@ -117,7 +117,7 @@ buffer_open_loop_gain (project)    80 dB min   80.4   84.7   69.8   schematic   
 register_sel_glitches (project)    0 max       0                    routed            CI run
 quiet_charge (project)             0.1 pC max  0.040  0.041  0.038  extracted         CI run
 force_error (project)              1 mV max    0.002  0.006  0.143  extracted         CI run
-esd_clamp (stretch)                3.3 V max   2.58   2.69   2.52   extracted         CI run
+esd_clamp (stretch), 10 ns rise    3.3 V max   2.58   2.69   2.52   extracted         CI run
 pad_zap (stretch, project)         3.3 V max   3.10   3.16   3.09   extracted         CI run
 =================================  ==========  =====  =====  =====  ================  ====================
 
@@ -235,7 +235,7 @@ power-down                   15.5 nA  11.8 nA  217.8 nA
 power-down, sclk at 10 MHz   3.92 uA
 ===========================  =======  =======  ========
 
-The bias reference starts within 10 us after a VDD ramp of 10 us or 1 ms and after an enable edge (startup row). The rail clamp holds VDD at 2.69 V or less while 1.33 A flows for 150 ns into the unpowered macro (esd_clamp row), and draws at most 1.8 uA on 10 us ramps (make record-r12). The same pulse into or out of the pad of the unpowered macro leaves the pad between -0.98 V and 3.54 V and the core side of the pad network, the buffer's output and inverting input, between -0.73 V and 3.16 V (pad_zap row, CI run).
+The bias reference starts within 10 us after a VDD ramp of 10 us or 1 ms and after an enable edge (startup row). The rail clamp holds VDD at 2.69 V or less while 1.33 A flows for 150 ns, with a 10 ns rise, into the unpowered macro (esd_clamp row). With a 2 ns rise VDD passes 3.3 V, so the stretch row fails for fast edges. The clamp draws at most 1.8 uA on 10 us ramps (make record-r12). The same pulse into or out of the pad of the unpowered macro leaves the pad between -0.98 V and 3.54 V and the core side of the pad network, the buffer's output and inverting input, between -0.73 V and 3.16 V (pad_zap row, CI run).
 
 5 Force mode and quiet selection
 ================================

@@ -79,7 +79,7 @@ The plan was reviewed against the specification before design work, and a second
      - A fast ramp fires the rail clamp.
      - minor
      - 10 us ramp rule.
-     - Fixed in the circuit as well: the clamp's first stage switches near mid-rail and its off PMOS are L = 0.25 um (doc/failures/clamp_ramp_conduction.rst). make record-r12 (doc/records/r12_clamp_ramps.txt, schematic): at most 1.8 uA on 10 us ramps at tt, ss and ff, 0 C and 85 C, 435 mA to 712 mA on 1 us ramps, 30.5 nA off at ff, 85 C, and 2.82 V worst under the 1.33 A pulse (ss).
+     - Fixed in the circuit as well: the clamp's first stage switches near mid-rail and its off PMOS are L = 0.25 um (doc/failures/clamp_ramp_conduction.rst). make record-r12 (doc/records/r12_clamp_ramps.txt, schematic): at most 1.8 uA on 10 us ramps at tt, ss and ff, 0 C and 85 C, 435 mA to 712 mA on 1 us ramps, 30.5 nA off at ff, 85 C, and 2.82 V worst under the 1.33 A pulse with a 10 ns rise (ss).
    * - R13
      - Selection draws charge from a node.
      - minor

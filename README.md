@@ -48,7 +48,7 @@ The table below gives the worst figure of each row of the specification at each 
 | register_sel_glitches (project row), transitions of sel, connect, force_on and mute outside their windows in the routed gate-level runs at the slow and fast corners | 0 | 0 | | | met |
 | quiet_charge (project row), net charge into a 10 nA, 10 pF node on a quiet selection, tester within 20 mV | 0.1 pC | 0.040 pC | 0.041 pC | 0.038 pC | met |
 | force_error (project row), mux node against the pad 5 us after a force frame's select edge, 10 kohm tester | 1 mV | 0.002 mV | 0.006 mV | 0.143 mV | met |
-| esd_clamp (stretch), 1.33 A for 150 ns into the unpowered macro | 3.3 V | 2.58 V | 2.69 V | 2.52 V | under the limit |
+| esd_clamp (stretch), 1.33 A for 150 ns with a 10 ns rise into the unpowered macro | 3.3 V | 2.58 V | 2.69 V | 2.52 V | under the limit with a 10 ns rise, failing with a 2 ns rise |
 | pad_zap (stretch, project row), core side under 1.33 A for 150 ns into and out of the pad of the unpowered macro | 3.3 V | 3.10 V | 3.16 V | 3.09 V | under the limit |
 
 The power-down figure includes about 7 nA from the 1 Tohm simulator shunts that the supply bench needs (benches/supply.sp). The stretch rows gate nothing, and `signoff run` judges both at every corner, with the reason that their pulse strikes the unpowered macro. The inl and thd rows take the worst of ten fixed-seed mismatch samples. The devices added for force mode changed the order in which the samples are drawn, so the ten samples are not the same ones as before, and the worst sample moved from 0.78 mV to 1.49 mV of INL and from -61.8 dB to -58.7 dB of THD. A nominal THD run at ss (`signoff sim signoff/mural.toml distortion --corner ss --samples 0`) gave -67.4 dB, against -67.5 dB in record R6.
